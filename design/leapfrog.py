@@ -1,0 +1,511 @@
+#!/usr/bin/env python3
+# ============================================================================
+# leapfrog.py : exact LDI leapfrog design, response to capacitors
+# ============================================================================
+"""Exact LDI leapfrog design of an odd all-pole ladder (Davis and Trick's method).
+
+Run as a script, it reads design/filter.toml and writes cells/caps.spice.
+"""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, signal
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "design" / "filter.toml"
+CAPS = ROOT / "cells" / "caps.spice"
+
+INTEGRATORS = ("integ1", "integ2", "integ3")
+
+# Branches of each integrator: name, ratio key, role. The ratio is referred to
+# the integrator's own integrating capacitor.
+BRANCHES = {
+    "integ1": (("c1i", "int"), ("c1in", "vin"), ("c1d", "damp"), ("c12", "v2")),
+    "integ2": (("c2i", "int"), ("c21", "v1"), ("c23", "v3")),
+    "integ3": (("c3i", "int"), ("c32", "v2"), ("c3d", "damp")),
+}
+
+
+class SpecError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Specification
+# ----------------------------------------------------------------------------
+
+def _number(table, key, where):
+    if key not in table:
+        raise SpecError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"{where}: '{key}' must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise SpecError(f"{where}: '{key}' must be finite")
+    return float(value)
+
+
+def _section(spec, name):
+    if not isinstance(spec.get(name), dict):
+        raise SpecError(f"missing section [{name}]")
+    return spec[name]
+
+
+def check_spec(spec):
+    """Return the specification as plain numbers, or raise SpecError."""
+    response = _section(spec, "response")
+    caps = _section(spec, "capacitors")
+    trim = _section(spec, "trim")
+    kit = _section(spec, "kit")
+
+    order = _number(response, "order", "[response]")
+    if order != 3:
+        raise SpecError(f"[response]: order {order:g} is not built; this script designs the third-order leapfrog only")
+    ripple = _number(response, "ripple_db", "[response]")
+    if ripple <= 0:
+        raise SpecError(f"[response]: ripple_db must be above zero, not {ripple:g}")
+    edge = _number(response, "band_edge_hz", "[response]")
+    clock = _number(response, "clock_hz", "[response]")
+    if clock <= 0 or edge <= 0:
+        raise SpecError("[response]: band_edge_hz and clock_hz must be above zero")
+    if edge >= clock / 2:
+        raise SpecError(f"[response]: band edge {edge:g} Hz is at or above half the clock ({clock / 2:g} Hz)")
+
+    smallest = caps.get("smallest_pf")
+    if not isinstance(smallest, list) or len(smallest) != 3:
+        raise SpecError("[capacitors]: smallest_pf must list three capacitances, one for each integrator")
+    for value in smallest:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SpecError(f"[capacitors]: smallest_pf holds {value!r}, not a capacitance above zero")
+    error = _number(caps, "max_ratio_error", "[capacitors]")
+    if not 0 < error < 0.1:
+        raise SpecError("[capacitors]: max_ratio_error must lie between 0 and 0.1")
+
+    side = _number(trim, "unit_side_um", "[trim]")
+    reference = _number(trim, "reference_v", "[trim]")
+    bits = _number(trim, "bits", "[trim]")
+    if side <= 0 or reference <= 0 or bits < 1 or bits != int(bits):
+        raise SpecError("[trim]: unit_side_um and reference_v must be above zero and bits a whole number of 1 or more")
+
+    rules = {key: _number(kit, key, "[kit]") for key in
+             ("mim_area_ff_um2", "mim_perimeter_ff_um", "mim_min_width_um", "mim_min_area_um2")}
+    if side < rules["mim_min_width_um"] or side * side < rules["mim_min_area_um2"]:
+        raise SpecError(f"[trim]: a {side:g} um unit is below the kit's minimum MIM width "
+                        f"{rules['mim_min_width_um']:g} um or area {rules['mim_min_area_um2']:g} um2")
+
+    return {"order": int(order), "ripple_db": ripple, "band_edge_hz": edge, "clock_hz": clock,
+            "smallest_pf": [float(value) for value in smallest], "max_ratio_error": error,
+            "trim_side_um": side, "trim_reference_v": reference, "trim_bits": int(bits), **rules}
+
+
+def read_spec(path=SPEC):
+    try:
+        with open(path, "rb") as handle:
+            raw = tomllib.load(handle)
+    except OSError as error:
+        raise SpecError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: {error}") from None
+    return check_spec(raw)
+
+
+# ----------------------------------------------------------------------------
+# Prototype and LDI poles (thesis section 3.3.1)
+# ----------------------------------------------------------------------------
+
+def ladder_elements(order, ripple_db):
+    """Element values g1..gn of the doubly terminated Chebyshev ladder, unit terminations."""
+    beta = math.log(1 / math.tanh(ripple_db / (40 / math.log(10))))
+    gamma = math.sinh(beta / (2 * order))
+    a = [math.sin((2 * k - 1) * math.pi / (2 * order)) for k in range(1, order + 1)]
+    b = [gamma ** 2 + math.sin(k * math.pi / order) ** 2 for k in range(1, order + 1)]
+    g = [2 * a[0] / gamma]
+    for k in range(1, order):
+        g.append(4 * a[k - 1] * a[k] / (b[k - 1] * g[k - 1]))
+    return g
+
+
+def prewarped_edge(edge_hz, clock_hz):
+    return 2 * clock_hz * math.sin(math.pi * edge_hz / clock_hz)
+
+
+def ldi_pole(s, period):
+    """The root inside the unit circle of z = (2 + s^2 T^2 +- sqrt(s^2 T^2 (4 + s^2 T^2))) / 2."""
+    x = complex(s) ** 2 * period ** 2
+    root = np.sqrt(x * (4 + x))
+    return min(((2 + x + root) / 2, (2 + x - root) / 2), key=abs)
+
+
+def coefficients(poles):
+    """f1, f2, f3 of the denominator f1 z^3 + f2 z^2 + f3 z - 1 (equations 3.12)."""
+    product = np.prod(poles)
+    f1 = 1 / product
+    f2 = -np.sum(poles) / product
+    f3 = np.sum(1 / np.asarray(poles))
+    return tuple(float(np.real(value)) for value in (f1, f2, f3))
+
+
+def denominator(a):
+    """f1, f2, f3 of the minus-half-delay leapfrog in terms of a1, a2, a3 (equations 3.9)."""
+    a1, a2, a3 = a
+    return ((a1 + 1) * (a3 + 1),
+            (a1 + a3) * (a2 - 2) + a1 * a3 * (2 * a2 - 1) - 3,
+            (a1 + a3) * (1 - a2) + 3)
+
+
+def gain_constants(f, start):
+    """Every real positive root a1, a2, a3 of equations 3.9, by the closed form (3.13, 3.14).
+
+    Newton's method from the nominal constants must land on one of them.
+    """
+    f1, f2, f3 = f
+    big_a = 2 * (f1 - 1)
+    big_b = f3 - f2 - 3 * (f1 + 1)
+    big_c = f1 + f2 + f3 - 1
+    found = []
+    disc2 = big_b ** 2 - 4 * big_a * big_c
+    for sign2 in (1, -1) if disc2 >= 0 else ():
+        a2 = (-big_b + sign2 * math.sqrt(disc2)) / (2 * big_a)
+        if a2 == 1:
+            continue
+        big_d = (3 - f3) / (1 - a2)
+        disc3 = big_d ** 2 - 4 * big_d - 2 * big_a
+        for sign3 in (1, -1) if disc3 >= 0 else ():
+            a3 = (-big_d + sign3 * math.sqrt(disc3)) / 2
+            a1 = -big_d - a3
+            if min(a1, a2, a3) > 0 and max(abs(x - y) for x, y in zip(denominator((a1, a2, a3)), f)) < 1e-9:
+                found.append((a1, a2, a3))
+    if not found:
+        raise SpecError("no real positive gain constants solve the coefficient equations")
+    newton = optimize.fsolve(lambda a: np.subtract(denominator(a), f), start, xtol=1e-13)
+    if min(max(abs(x - y) for x, y in zip(root, newton)) for root in found) > 1e-9:
+        raise SpecError("Newton's method from the nominal constants found no root of the closed form")
+    return found
+
+
+def nominal_constants(elements, ripple_db, edge_rad, period):
+    """T / (g / edge) with g normalized to the 3 dB frequency, as the thesis tabulates them.
+
+    They only seed Newton's method, so the normalization does not reach the design.
+    """
+    order = len(elements)
+    epsilon = math.sqrt(10 ** (ripple_db / 10) - 1)
+    three_db = math.cosh(math.acosh(1 / epsilon) / order)
+    return tuple(period * edge_rad / (g * three_db) for g in elements)
+
+
+# ----------------------------------------------------------------------------
+# Node responses and scaling (thesis section 4.2)
+# ----------------------------------------------------------------------------
+
+def node_responses(a, z):
+    """V1, I2, V3 per unit E of the flowgraph of Fig. 3.3(e), solved as a linear system at each z."""
+    a1, a2, a3 = a
+    z = np.atleast_1d(np.asarray(z, dtype=complex))
+    half = np.sqrt(z)
+    integ = half / (z - 1)
+    out = np.zeros((3, z.size), dtype=complex)
+    for index, (k, h) in enumerate(zip(integ, half)):
+        # V1 = a1 I (-E - h V1 + I2); I2 = a2 I (-V1 - V3); V3 = a3 I (I2 - h V3)
+        matrix = np.array([[1 + a1 * k * h, -a1 * k, 0],
+                           [a2 * k, 1, a2 * k],
+                           [0, -a3 * k, 1 + a3 * k * h]])
+        out[:, index] = np.linalg.solve(matrix, np.array([-a1 * k, 0, 0]))
+    return out
+
+
+def peak(function):
+    """Largest magnitude of function(z) on the unit circle, 0 <= wT <= pi."""
+    grid = np.linspace(1e-6, math.pi, 4001)
+    values = np.abs(function(np.exp(1j * grid)))
+    best = int(np.argmax(values))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    refined = optimize.minimize_scalar(lambda w: -abs(function(np.exp(1j * w))[0]),
+                                       bounds=(low, high), method="bounded", options={"xatol": 1e-12})
+    return max(float(values[best]), -float(refined.fun))
+
+
+def node_peaks(a):
+    return tuple(peak(lambda z, row=row: node_responses(a, z)[row]) for row in range(3))
+
+
+def branch_ratios(a, m):
+    """Scaled branch ratios, each referred to its own integrating capacitor."""
+    a1, a2, a3 = a
+    m1, m2, m3 = m
+    return {
+        "integ1": {"int": 1.0, "vin": a1 / m1, "damp": a1, "v2": a1 * m2 / m1},
+        "integ2": {"int": 1.0, "v1": a2 * m1 / m2, "v3": a2 * m3 / m2},
+        "integ3": {"int": 1.0, "v2": a3 * m2 / m3, "damp": a3},
+    }
+
+
+# ----------------------------------------------------------------------------
+# Capacitors (thesis section 4.3)
+# ----------------------------------------------------------------------------
+
+def unit_side_um(capacitance_ff, area_ff_um2, perimeter_ff_um):
+    """Side of a square cap_cmim of the given capacitance."""
+    return (-4 * perimeter_ff_um + math.sqrt(16 * perimeter_ff_um ** 2 + 4 * area_ff_um2 * capacitance_ff)) / (2 * area_ff_um2)
+
+
+def square_capacitance_ff(side_um, area_ff_um2, perimeter_ff_um):
+    return area_ff_um2 * side_um ** 2 + 4 * perimeter_ff_um * side_um
+
+
+@dataclass
+class Integrator:
+    name: str
+    ratios: dict
+    smallest_pf: float
+    units: dict = field(default_factory=dict)
+    unit_ff: float = 0.0
+    unit_side_um: float = 0.0
+
+    def capacitance_pf(self, role):
+        return self.units[role] * self.unit_ff / 1000
+
+    @property
+    def total_pf(self):
+        return sum(self.units.values()) * self.unit_ff / 1000
+
+    @property
+    def total_in_cmin(self):
+        return sum(self.ratios.values()) / min(self.ratios.values())
+
+
+def size_integrator(name, ratios, smallest_pf, max_error, rules):
+    """Unit counts: the smallest count for the smallest capacitor whose rounding stays within max_error."""
+    smallest_ratio = min(ratios.values())
+    relative = {role: ratio / smallest_ratio for role, ratio in ratios.items()}
+    for count in range(1, 200):
+        units = {role: max(1, round(count * value)) for role, value in relative.items()}
+        error = max(abs(units[role] / (count * value) - 1) for role, value in relative.items())
+        unit_ff = smallest_pf * 1000 / count
+        side = unit_side_um(unit_ff, rules["mim_area_ff_um2"], rules["mim_perimeter_ff_um"])
+        if side < rules["mim_min_width_um"] or side * side < rules["mim_min_area_um2"]:
+            break
+        if error <= max_error:
+            return Integrator(name, ratios, smallest_pf, units, unit_ff, side)
+    raise SpecError(f"{name}: no unit count up to 200 keeps every ratio within {max_error:g}")
+
+
+@dataclass
+class Design:
+    spec: dict
+    elements: list
+    edge_rad: float
+    s_poles: np.ndarray
+    z_poles: np.ndarray
+    f: tuple
+    nominal: tuple
+    a: tuple
+    m: tuple
+    ratios: dict
+    integrators: dict
+    trim_unit_ff: float
+    trim_lsb_mv: float
+
+
+def design(spec):
+    order, period = spec["order"], 1 / spec["clock_hz"]
+    elements = ladder_elements(order, spec["ripple_db"])
+    edge = prewarped_edge(spec["band_edge_hz"], spec["clock_hz"])
+    _, prototype, _ = signal.cheb1ap(order, spec["ripple_db"])
+    s_poles = np.sort_complex(prototype * edge)
+    z_poles = np.array([ldi_pole(s, period) for s in s_poles])
+    f = coefficients(z_poles)
+    nominal = nominal_constants(elements, spec["ripple_db"], edge, period)
+
+    # The equations are symmetric in a1 and a3; the root with less capacitance is built
+    candidates = []
+    for a in gain_constants(f, nominal):
+        m = node_peaks(a)
+        ratios = branch_ratios(a, m)
+        integrators = {name: size_integrator(name, ratios[name], smallest, spec["max_ratio_error"], spec)
+                       for name, smallest in zip(INTEGRATORS, spec["smallest_pf"])}
+        total = sum(integ.total_pf for integ in integrators.values())
+        candidates.append((total, a, m, ratios, integrators))
+    _, a, m, ratios, integrators = min(candidates, key=lambda candidate: candidate[0])
+    unit = square_capacitance_ff(spec["trim_side_um"], spec["mim_area_ff_um2"], spec["mim_perimeter_ff_um"])
+    lsb = unit * spec["trim_reference_v"] / (integrators["integ1"].capacitance_pf("vin") * 1000) * 1000
+    return Design(spec, elements, edge, s_poles, z_poles, f, nominal, a, m, ratios, integrators, unit, lsb)
+
+
+# ----------------------------------------------------------------------------
+# The circuit as built: branch equations, phases and signs of the integrators
+# ----------------------------------------------------------------------------
+
+def built_capacitors(integrators):
+    """Capacitances in pF by branch name (c1i, c1in, ...) of sized integrators."""
+    return {branch: integrators[name].capacitance_pf(role)
+            for name in INTEGRATORS for branch, role in BRANCHES[name]}
+
+
+def state_matrices(caps):
+    """x[n] = A x[n-1] + B vin[n] + G vos, with x = (V1, V2, V3) after phase 2 of cycle n.
+
+    Integrator 2 integrates in phase 1 on V1 and V3 held from the previous phase 2
+    (delaying, non-inverting). Integrators 1 and 3 integrate in phase 2 on VIN and
+    the new V2 (non-delaying, inverting), with their damping capacitors across the
+    OTA in phase 2 and cleared in phase 1. Each OTA offset adds C vos for every
+    branch capacitor that reaches its summing node.
+    """
+    c = caps
+    k21, k23 = c["c21"] / c["c2i"], c["c23"] / c["c2i"]
+    d1 = c["c1i"] + c["c1d"]
+    d3 = c["c3i"] + c["c3d"]
+    # V2[n] = V2[n-1] + k21 V1[n-1] + k23 V3[n-1] + (k21 + k23) vos2
+    row2 = np.array([k21, 1.0, k23])
+    # V1[n] = (c1i V1[n-1] - c1in vin - c12 V2[n] + (c1in + c12 + c1d) vos1) / d1
+    row1 = np.array([c["c1i"], 0.0, 0.0]) / d1 - c["c12"] / d1 * row2
+    # V3[n] = (c3i V3[n-1] - c32 V2[n] + (c32 + c3d) vos3) / d3
+    row3 = np.array([0.0, 0.0, c["c3i"]]) / d3 - c["c32"] / d3 * row2
+    a_matrix = np.vstack([row1, row2, row3])
+    b_vector = np.array([-c["c1in"] / d1, 0.0, 0.0])
+    g2 = np.array([0.0, k21 + k23, 0.0])
+    g_matrix = np.array([[(c["c1in"] + c["c12"] + c["c1d"]) / d1, -c["c12"] / d1 * g2[1], 0.0],
+                         [0.0, g2[1], 0.0],
+                         [0.0, -c["c32"] / d3 * g2[1], (c["c32"] + c["c3d"]) / d3]])
+    return a_matrix, b_vector, g_matrix
+
+
+def simulate(caps, vin, vos=(0.0, 0.0, 0.0)):
+    """Sample-by-sample charge model; returns V1, V2, V3 after each cycle's phase 2."""
+    c = caps
+    v1 = v2 = v3 = 0.0
+    out = np.zeros((3, len(vin)))
+    for n, sample in enumerate(vin):
+        v2 = v2 + (c["c21"] * (v1 + vos[1]) + c["c23"] * (v3 + vos[1])) / c["c2i"]
+        v1 = (c["c1i"] * v1 - c["c1in"] * sample - c["c12"] * v2
+              + (c["c1in"] + c["c12"] + c["c1d"]) * vos[0]) / (c["c1i"] + c["c1d"])
+        v3 = (c["c3i"] * v3 - c["c32"] * v2 + (c["c32"] + c["c3d"]) * vos[2]) / (c["c3i"] + c["c3d"])
+        out[:, n] = (v1, v2, v3)
+    return out
+
+
+def built_response(caps, frequency_hz, clock_hz):
+    """V1, V2, V3 per unit VIN at the given frequencies, from the branch equations."""
+    a_matrix, b_vector, _ = state_matrices(caps)
+    z = np.exp(2j * math.pi * np.atleast_1d(frequency_hz) / clock_hz)
+    out = np.zeros((3, z.size), dtype=complex)
+    for index, point in enumerate(z):
+        out[:, index] = np.linalg.solve(np.eye(3) - a_matrix / point, b_vector)
+    return out
+
+
+def offset_gains(caps):
+    """DC gain from each OTA's input offset to VOUT."""
+    a_matrix, _, g_matrix = state_matrices(caps)
+    return np.linalg.solve(np.eye(3) - a_matrix, g_matrix)[2]
+
+
+def tone_figures(caps, clock_hz):
+    """Design gain at 5 kHz relative to 1 kHz, and attenuation at 30 kHz, of the output samples."""
+    response = np.abs(built_response(caps, [1e3, 5e3, 30e3], clock_hz)[2])
+    dc = abs(built_response(caps, [0.0], clock_hz)[2][0])
+    return 20 * math.log10(response[1] / response[0]), -20 * math.log10(response[2] / dc)
+
+
+# ----------------------------------------------------------------------------
+# Reading the generated netlist back
+# ----------------------------------------------------------------------------
+
+def read_caps(path=CAPS, area_ff_um2=1.5, perimeter_ff_um=0.04):
+    """Capacitance in pF of each branch subcircuit of caps.spice, summed over its cap_cmim units."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SpecError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for name, body in re.findall(r"(?ims)^\.subckt\s+(\w+)\s.*?\n(.*?)^\.ends", text):
+        total = 0.0
+        for width, length in re.findall(r"(?im)^x\S+\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u\s*$", body):
+            w, l = float(width), float(length)
+            total += area_ff_um2 * w * l + 2 * perimeter_ff_um * (w + l)
+        found[name.lower()] = total / 1000
+    wanted = [branch for name in INTEGRATORS for branch, _ in BRANCHES[name]]
+    missing = [branch for branch in wanted if not found.get(branch)]
+    if missing:
+        raise SpecError(f"{path}: no capacitor units for {', '.join(missing)}")
+    return {branch: found[branch] for branch in wanted}
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+def caps_netlist(result, generator="design/leapfrog.py", source="design/filter.toml"):
+    lines = [
+        "* " + "=" * 76,
+        "* caps.spice : generated integrator capacitor arrays",
+        "* " + "=" * 76,
+        f"* Generated by {generator} from {source}. Do not edit; run make design.",
+        "",
+    ]
+    for name in INTEGRATORS:
+        integ = result.integrators[name]
+        side = f"{integ.unit_side_um:.3f}"
+        lines.append(f"* {name}: unit {integ.unit_ff:.2f} fF, {side} um square")
+        for branch, role in BRANCHES[name]:
+            count = integ.units[role]
+            lines.append(f".subckt {branch} PLUS MINUS")
+            lines += [f"xu{index} PLUS MINUS cap_cmim w={side}u l={side}u" for index in range(1, count + 1)]
+            lines += [f".ends {branch}", ""]
+    return "\n".join(lines)
+
+
+def report(result):
+    rows = [
+        f"edge             {result.edge_rad:.1f} rad/s",
+        "s poles          " + "  ".join(f"{p.real:.1f}{p.imag:+.1f}j" for p in result.s_poles),
+        "z poles          " + "  ".join(f"{p.real:.5f}{p.imag:+.5f}j" for p in result.z_poles),
+        "f1 f2 f3         " + "  ".join(f"{x:.5f}" for x in result.f),
+        "nominal b        " + "  ".join(f"{x:.5f}" for x in result.nominal),
+        "a1 a2 a3         " + "  ".join(f"{x:.4f}" for x in result.a),
+        "m1 m2 m3         " + "  ".join(f"{x:.4f}" for x in result.m),
+    ]
+    caps = built_capacitors(result.integrators)
+    for name in INTEGRATORS:
+        integ = result.integrators[name]
+        parts = "  ".join(f"{branch} {integ.units[role]:3d} u {caps[branch]:.3f} pF"
+                          for branch, role in BRANCHES[name])
+        rows.append(f"{name:16s} {parts}  ({integ.total_in_cmin:.2f} Cmin)")
+    total = sum(integ.total_pf for integ in result.integrators.values())
+    gains = offset_gains(caps)
+    g5k, att30k = tone_figures(caps, result.spec["clock_hz"])
+    rows += [
+        f"total            {total:.2f} pF",
+        "offset gains     " + "  ".join(f"{x:.3f}" for x in gains),
+        f"trim unit        {result.trim_unit_ff:.3f} fF, LSB {result.trim_lsb_mv:.3f} mV, "
+        f"range {result.trim_lsb_mv * (2 ** result.spec['trim_bits'] - 1):.1f} mV",
+        f"g5k              {g5k:.4f} dB",
+        f"att30k           {att30k:.3f} dB",
+    ]
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Exact LDI leapfrog design")
+    parser.add_argument("--spec", default=str(SPEC))
+    parser.add_argument("--out", default=str(CAPS))
+    args = parser.parse_args(argv)
+    try:
+        result = design(read_spec(args.spec))
+    except SpecError as error:
+        print(f"leapfrog: {error}", file=sys.stderr)
+        return 2
+    print(report(result))
+    Path(args.out).write_text(caps_netlist(result) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,29 @@
+# ============================================================================
+# spec_trim_unit_small.toml : garbled filter specification, must be refused
+# ============================================================================
+
+[response]
+order        = 3          # odd, all-pole leapfrog
+ripple_db    = 0.1        # Chebyshev passband ripple
+band_edge_hz = 11000.0
+clock_hz     = 100000.0
+
+# Smallest capacitor of each integrator. Noise sets 2 pF in integrators 2
+# and 3; integrator 1 keeps 1 pF because the trim step scales with 1/Cin.
+[capacitors]
+smallest_pf = [1.0, 2.0, 2.0]
+max_ratio_error = 0.006   # unit rounding allowed on any branch
+
+# Sign and five binary bits of square cap_cmim units, switched between the
+# trim reference and VSS.
+[trim]
+unit_side_um  = 1.14
+reference_v   = 0.9
+bits          = 5
+
+# Kit rules the units must meet (cap_cmim, DRC rules Mim.a and Mim.f)
+[kit]
+mim_area_ff_um2     = 1.5
+mim_perimeter_ff_um = 0.04
+mim_min_width_um    = 1.14
+mim_min_area_um2    = 1.30
