@@ -1,0 +1,30 @@
+* corlap power: supply power of the filter while filtering
+.param vdd=1.2 vcm=0.6 vtrim=0.9
+.param amp=0.1
+.include ../cells/corlap.spice
+.include filter.inc
+
+* tone around VCM
+vsigdc  sig0  0     {vcm}
+vtone5  src   sig0  sin(0 {amp} 5k)
+
+* code zero, filter running
+vc5     code5      0  0
+vc4     code4      0  0
+vc3     code3      0  0
+vc2     code2      0  0
+vc1     code1      0  0
+vc0     code0      0  0
+vcal    cal_in     0  0
+vstr    strobe_in  0  0
+
+* average over twenty whole periods after ten of settling
+.meas tran idd_avg avg i(vdd) from={tclk+100u} to={tclk+300u}
+.meas tran p_uw param='-idd_avg*vdd*1e6'
+
+.control
+set num_threads=1
+save i(vdd)
+tran 100n 302u
+.endc
+.end

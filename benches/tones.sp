@@ -1,0 +1,31 @@
+* corlap tones: whole filter at code zero, tones at 1, 5 and 30 kHz
+.param vdd=1.2 vcm=0.6 vtrim=0.9
+.param amp=0.08
+.include ../cells/corlap.spice
+.include filter.inc
+
+* tones around VCM
+* The input rides on its own copy of VCM, so that the filter's reference
+* current does not reach it.
+vsigdc  sig0  0     {vcm}
+vtone1  sig1  sig0  sin(0 {amp} 1k)
+vtone5  sig5  sig1  sin(0 {amp} 5k)
+vtone30 src   sig5  sin(0 {amp} 30k)
+
+* code zero, filter running
+vc5     code5      0  0
+vc4     code4      0  0
+vc3     code3      0  0
+vc2     code2      0  0
+vc1     code1      0  0
+vc0     code0      0  0
+vcal    cal_in     0  0
+vstr    strobe_in  0  0
+
+.control
+set num_threads=1
+save v(vout) v(clk) v(src)
+tran 100n 1.2m
+wrdata tones.txt v(vout) v(clk) v(src)
+.endc
+.end

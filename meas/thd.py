@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+# ============================================================================
+# thd.py : harmonic distortion at 5 kHz and 300 mVpp
+# ============================================================================
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waveform  # noqa: E402
+
+WINDOW = 40           # two periods of 5 kHz at the 100 kHz clock
+CYCLES = 2
+SETTLE = 15
+SWING_MVPP = 300.0    # the output level the row is stated at
+SWING_TOLERANCE = 0.05
+
+
+def measure(path):
+    data = waveform.read_wrdata(path, ("vout", "clk"))
+    at = waveform.end_of_phase1(data["time"], data["clk"])
+    if at.size < WINDOW + SETTLE:
+        raise waveform.MeasureError(f"{at.size} clock periods recorded, {WINDOW + SETTLE} needed")
+    out = waveform.last(waveform.sample(data["time"], data["vout"], at), WINDOW)
+    swing = 2 * abs(waveform.tone(out, CYCLES)) * 1000
+    if abs(swing / SWING_MVPP - 1) > SWING_TOLERANCE:
+        raise waveform.MeasureError(f"the output swings {swing:.1f} mVpp, not {SWING_MVPP:g} mVpp")
+    return {"thd_dbc": waveform.thd_db(out, CYCLES)}
+
+
+def main():
+    try:
+        figures = measure(waveform.run_folder() / "thd.txt")
+    except waveform.MeasureError as error:
+        print(f"thd: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        waveform.figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trim.py : trim range, shift at code zero and single-bit weights
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waveform  # noqa: E402
+
+PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+LEVEL_SAMPLES = 4         # samples averaged at the end of each code window
+SETTLED_MV = 0.05         # largest spread of those samples
+FULL = 31
+
+
+def codes(data, at):
+    """Signed code at each instant, from the TRIM pin levels (trim5 is the sign)."""
+    bits = []
+    for pin in PINS:
+        level = waveform.sample(data["time"], data[pin], at)
+        swing = float(np.max(data[pin]) - np.min(data[pin]))
+        if swing > 0.5 and np.any((level > 0.25 * swing) & (level < 0.75 * swing)):
+            raise waveform.MeasureError(f"{pin} is between levels at a sampling instant")
+        bits.append(level > 0.5 * max(swing, 1.0))
+    sign = np.where(bits[0], -1, 1)
+    magnitude = sum(bit.astype(int) << (4 - index) for index, bit in enumerate(bits[1:]))
+    return sign * magnitude
+
+
+def window_levels(code, out):
+    """Settled output level of each run of one code, in order: [(code, volts)]."""
+    levels = []
+    start = 0
+    for index in range(1, code.size + 1):
+        if index == code.size or code[index] != code[start]:
+            if index - start < LEVEL_SAMPLES + 4:
+                raise waveform.MeasureError(f"code {code[start]} is held for only {index - start} samples")
+            tail = out[index - LEVEL_SAMPLES:index]
+            if (tail.max() - tail.min()) * 1000 > SETTLED_MV:
+                raise waveform.MeasureError(f"the output at code {code[start]} has not settled")
+            levels.append((int(code[start]), float(tail.mean())))
+            start = index
+    return levels
+
+
+def measure(path):
+    data = waveform.read_wrdata(path, ("vout", "clk", "vcm") + PINS)
+    at = waveform.end_of_phase1(data["time"], data["clk"])
+    code = codes(data, at)
+    out = waveform.sample(data["time"], data["vout"], at)
+    vcm = waveform.sample(data["time"], data["vcm"], at)
+    levels = window_levels(code, out)
+    by_code = {}
+    for value, level in levels:
+        by_code.setdefault(value, level)
+    missing = [value for value in (0, FULL, -FULL) if value not in by_code]
+    if missing:
+        raise waveform.MeasureError(f"the record holds no window of code {missing[0]}")
+    zero = by_code[0]
+    up = (by_code[FULL] - zero) * 1000
+    down = (zero - by_code[-FULL]) * 1000
+    lsb = (up + down) / (2 * FULL)
+    errors = []
+    for weight in (16, 8, 4, 2, 1):
+        for sign in (1, -1):
+            if sign * weight not in by_code:
+                raise waveform.MeasureError(f"the record holds no window of code {sign * weight}")
+            shift = (by_code[sign * weight] - zero) * 1000 * sign
+            errors.append(abs(shift / (weight * lsb) - 1) * 100)
+    return {"up_mv": up, "down_mv": down, "zero_mv": (zero - float(vcm.mean())) * 1000,
+            "bit_err_pct": max(errors)}
+
+
+def main():
+    try:
+        figures = measure(waveform.run_folder() / "trim.txt")
+    except waveform.MeasureError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        waveform.figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

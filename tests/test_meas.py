@@ -1,0 +1,263 @@
+# ============================================================================
+# test_meas.py : measurement scripts on records with known answers
+# ============================================================================
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "meas"))
+sys.path.insert(0, str(ROOT / "design"))
+import leapfrog  # noqa: E402
+import thd  # noqa: E402
+import tones  # noqa: E402
+import trim  # noqa: E402
+import waveform  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PERIOD = 10e-6
+TCLK = 1e-6
+VDD = 1.2
+
+
+# ----------------------------------------------------------------------------
+# Synthetic records
+# ----------------------------------------------------------------------------
+
+def clock_record(periods, points=200):
+    """Time grid and a bench clock: high in the first half of each period, 2 ns edges."""
+    edge = 2e-9
+    starts = TCLK + np.arange(periods) * PERIOD
+    corners = np.concatenate([starts, starts + edge, starts + PERIOD / 2, starts + PERIOD / 2 + edge])
+    time = np.union1d(np.linspace(0, TCLK + periods * PERIOD, periods * points + 1), corners)
+    phase = np.mod(time - TCLK, PERIOD)
+    clock = np.interp(phase, [0, edge, PERIOD / 2, PERIOD / 2 + edge, PERIOD], [0, VDD, VDD, 0, 0])
+    clock[time < TCLK] = 0.0
+    return time, clock
+
+
+def held(time, values):
+    """An output that moves in phase 2 of period k to values[k] and holds through phase 1."""
+    index = np.floor((time - TCLK - PERIOD / 2 - 1e-6) / PERIOD).astype(int)
+    out = np.where(index >= 0, np.asarray(values)[np.clip(index, 0, len(values) - 1)], values[0])
+    return out
+
+
+def sampling_instants(periods):
+    """10 ns before each falling edge crosses half the swing."""
+    return TCLK + PERIOD / 2 + 1e-9 + np.arange(periods) * PERIOD - 10e-9
+
+
+def write(path, time, columns):
+    table = np.column_stack([part for column in columns for part in (time, column)])
+    np.savetxt(path, table)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# waveform
+# ----------------------------------------------------------------------------
+
+def test_read_wrdata(tmp_path):
+    time = np.linspace(0, 1, 5)
+    data = waveform.read_wrdata(write(tmp_path / "a.txt", time, [time * 2, time * 3]), ("x", "y"))
+    assert data["y"] == pytest.approx(time * 3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wave_text.txt", "not a table of numbers"),
+    ("wave_columns.txt", "columns"),
+    ("wave_times.txt", "time columns disagree"),
+    ("wave_short.txt", "fewer than two rows"),
+])
+def test_read_wrdata_refuses_garbled_files(case, message):
+    with pytest.raises(waveform.MeasureError, match=message):
+        waveform.read_wrdata(CASES / case, ("x", "y"))
+
+
+def test_read_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="missing"):
+        waveform.read_wrdata(tmp_path / "none.txt", ("x",))
+
+
+def test_crossings_of_a_sine_by_edge():
+    time = np.linspace(0, 1e-3, 20001)
+    value = np.sin(2 * math.pi * 1e3 * time + 0.3)
+    rise = waveform.crossings(time, value, 0.0, "rise")
+    fall = waveform.crossings(time, value, 0.0, "fall")
+    assert rise == pytest.approx([(2 * math.pi - 0.3) / (2 * math.pi * 1e3)], abs=1e-9)
+    assert fall == pytest.approx([(math.pi - 0.3) / (2 * math.pi * 1e3)], abs=1e-9)
+
+
+def test_end_of_phase1_is_before_the_falling_edge():
+    time, clock = clock_record(12)
+    at = waveform.end_of_phase1(time, clock)
+    assert at == pytest.approx(sampling_instants(12), abs=1e-10)
+
+
+def test_clock_that_never_toggles_fails():
+    time = np.linspace(0, 1e-4, 100)
+    with pytest.raises(waveform.MeasureError, match="swings"):
+        waveform.clock_edges(time, np.full(100, 0.6), "fall")
+
+
+def test_tone_amplitude_and_bin():
+    n = 100
+    samples = 0.3 * np.cos(2 * math.pi * 5 * np.arange(n) / n + 0.7) + 0.05 * np.sin(2 * math.pi * 7 * np.arange(n) / n)
+    assert abs(waveform.tone(samples, 5)) == pytest.approx(0.3)
+    assert abs(waveform.tone(samples, 7)) == pytest.approx(0.05)
+    assert abs(waveform.tone(samples, 6)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_thd_of_known_harmonics():
+    n, cycles = 40, 2
+    k = np.arange(n)
+    samples = np.sin(2 * math.pi * cycles * k / n) + 0.01 * np.sin(4 * math.pi * cycles * k / n) \
+        + 0.005 * np.cos(6 * math.pi * cycles * k / n)
+    assert waveform.thd_db(samples, cycles) == pytest.approx(20 * math.log10(math.hypot(0.01, 0.005)), abs=1e-9)
+
+
+def test_thd_refuses_a_harmonic_on_the_fundamental():
+    with pytest.raises(waveform.MeasureError, match="harmonic"):
+        waveform.thd_db(np.sin(2 * math.pi * 5 * np.arange(20) / 20), 5)
+
+
+# ----------------------------------------------------------------------------
+# tones
+# ----------------------------------------------------------------------------
+
+def tones_record(path, gains, periods=120, amplitude=0.08):
+    time, clock = clock_record(periods)
+    at = sampling_instants(periods)
+    src = 0.6 + sum(amplitude * np.sin(2 * math.pi * f * time) for f in (1e3, 5e3, 30e3))
+    out = 0.6 + sum(gain * amplitude * np.sin(2 * math.pi * f * (at - 3e-6))
+                    for f, gain in zip((1e3, 5e3, 30e3), gains))
+    return write(path, time, [held(time, out), clock, src])
+
+
+def test_tones_known_gains(tmp_path):
+    design_g5k, _ = leapfrog.tone_figures(leapfrog.read_caps(), 1e5)
+    figures = tones.measure(tones_record(tmp_path / "t.txt", (0.99, 0.97, 0.14)))
+    assert figures["g5k_err_db"] == pytest.approx(20 * math.log10(0.97 / 0.99) - design_g5k, abs=1e-6)
+    assert figures["att30k_db"] == pytest.approx(-20 * math.log10(0.14), abs=1e-4)
+
+
+def test_tones_swapped_gains_change_sign(tmp_path):
+    design_g5k, _ = leapfrog.tone_figures(leapfrog.read_caps(), 1e5)
+    figures = tones.measure(tones_record(tmp_path / "t.txt", (0.97, 0.99, 0.14)))
+    assert figures["g5k_err_db"] == pytest.approx(20 * math.log10(0.99 / 0.97) - design_g5k, abs=1e-6)
+
+
+def test_tones_short_record_fails(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="periods recorded"):
+        tones.measure(tones_record(tmp_path / "t.txt", (1, 1, 0.1), periods=60))
+
+
+# ----------------------------------------------------------------------------
+# thd
+# ----------------------------------------------------------------------------
+
+def thd_record(path, amplitude, second, third, periods=70):
+    time, clock = clock_record(periods)
+    at = sampling_instants(periods)
+    phase = 2 * math.pi * 5e3 * at
+    out = 0.6 + amplitude * (np.sin(phase) + second * np.sin(2 * phase) + third * np.sin(3 * phase))
+    return write(path, time, [held(time, out), clock])
+
+
+def test_thd_known(tmp_path):
+    figures = thd.measure(thd_record(tmp_path / "d.txt", 0.15, 0.002, 0.001))
+    assert figures["thd_dbc"] == pytest.approx(20 * math.log10(math.hypot(0.002, 0.001)), abs=1e-6)
+
+
+def test_thd_wrong_level_fails(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="mVpp"):
+        thd.measure(thd_record(tmp_path / "d.txt", 0.075, 0.002, 0.001))
+
+
+# ----------------------------------------------------------------------------
+# trim
+# ----------------------------------------------------------------------------
+
+SCHEDULE = [(0, 25), (31, 20), (-31, 25)] + [(s * w, 15) for w in (16, 8, 4, 2, 1) for s in (1, -1)]
+
+
+def trim_record(path, shift_of, schedule=SCHEDULE, zero=0.6012):
+    """Windows of codes on the TRIM pins, with the output at zero + shift_of(code)."""
+    periods = sum(length for _, length in schedule)
+    time, clock = clock_record(periods, points=40)
+    codes, levels = [], []
+    for code, length in schedule:
+        codes += [code] * length
+        levels += [zero + shift_of(code)] * length
+    change = TCLK + 2.5e-6 + np.arange(periods) * PERIOD
+    index = np.clip(np.searchsorted(change, time, side="right") - 1, 0, periods - 1)
+    pins = []
+    for bit in (5, 4, 3, 2, 1, 0):
+        value = [(1 if code < 0 else 0) if bit == 5 else (abs(code) >> bit) & 1 for code in codes]
+        pins.append(VDD * np.asarray(value, dtype=float)[index])
+    return write(path, time, [held(time, levels), clock, np.full(time.size, 0.6)] + pins)
+
+
+def ideal(lsb=1.14e-3):
+    return lambda code: code * lsb
+
+
+def test_trim_ideal(tmp_path):
+    figures = trim.measure(trim_record(tmp_path / "r.txt", ideal()))
+    assert figures["up_mv"] == pytest.approx(31 * 1.14, abs=1e-6)
+    assert figures["down_mv"] == pytest.approx(31 * 1.14, abs=1e-6)
+    assert figures["zero_mv"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["bit_err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_trim_unequal_range_both_ways(tmp_path):
+    up = trim.measure(trim_record(tmp_path / "a.txt", lambda c: c * (1.2e-3 if c > 0 else 1.0e-3)))
+    down = trim.measure(trim_record(tmp_path / "b.txt", lambda c: c * (1.0e-3 if c > 0 else 1.2e-3)))
+    assert (up["up_mv"], up["down_mv"]) == pytest.approx((37.2, 31.0), abs=1e-6)
+    assert (down["up_mv"], down["down_mv"]) == pytest.approx((31.0, 37.2), abs=1e-6)
+
+
+def test_trim_inverted_sign_reads_negative(tmp_path):
+    figures = trim.measure(trim_record(tmp_path / "r.txt", lambda code: -code * 1.14e-3))
+    assert figures["up_mv"] < 0 and figures["down_mv"] < 0
+
+
+def swapped(code):
+    """B3 and B2 controls exchanged: 8 and 4 units trade places."""
+    magnitude = abs(code)
+    b3, b2 = (magnitude >> 3) & 1, (magnitude >> 2) & 1
+    magnitude = magnitude & ~0b1100 | b3 << 2 | b2 << 3
+    return math.copysign(magnitude, code) * 1.14e-3 if code else 0.0
+
+
+def test_trim_swapped_bits_are_caught(tmp_path):
+    figures = trim.measure(trim_record(tmp_path / "r.txt", swapped))
+    assert figures["up_mv"] == pytest.approx(31 * 1.14, abs=1e-6)
+    assert figures["bit_err_pct"] == pytest.approx(100.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bad", [4, -1])
+def test_trim_worst_bit_in_either_place(tmp_path, bad):
+    def shift(code):
+        return code * 1.14e-3 * (1.3 if code == bad else 1.0)
+    figures = trim.measure(trim_record(tmp_path / "r.txt", shift))
+    assert figures["bit_err_pct"] == pytest.approx(30.0, rel=0.02)
+
+
+def test_trim_missing_window_fails(tmp_path):
+    schedule = [(0, 25), (31, 20)]
+    with pytest.raises(waveform.MeasureError, match="code -31"):
+        trim.measure(trim_record(tmp_path / "r.txt", ideal(), schedule))
+
+
+def test_trim_unsettled_window_fails(tmp_path):
+    path = trim_record(tmp_path / "r.txt", ideal())
+    table = np.loadtxt(path)
+    table[:, 1] += 1e-3 * np.sin(table[:, 0] * 2e4)
+    np.savetxt(path, table)
+    with pytest.raises(waveform.MeasureError, match="settled"):
+        trim.measure(path)
