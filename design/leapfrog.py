@@ -407,6 +407,60 @@ def offset_gains(caps):
     return np.linalg.solve(np.eye(3) - a_matrix, g_matrix)[2]
 
 
+BOLTZMANN = 1.380649e-23
+
+# Switched branches and the integrator whose summing node each one charges
+SWITCHED = (("c1in", 0), ("c12", 0), ("c1d", 0), ("c21", 1), ("c23", 1), ("c32", 2), ("c3d", 2))
+
+
+def output_power(a_matrix, vector):
+    """Sum over n of (V3 of A^n vector)^2: VOUT variance per unit variance of a white disturbance."""
+    from scipy.linalg import solve_discrete_lyapunov
+    covariance = solve_discrete_lyapunov(a_matrix, np.outer(vector, vector))
+    return float(covariance[2, 2])
+
+
+def charge_vectors(caps):
+    """State change per coulomb landing on each summing node."""
+    _, _, g_matrix = state_matrices(caps)
+    sums = (caps["c1in"] + caps["c12"] + caps["c1d"], caps["c21"] + caps["c23"], caps["c32"] + caps["c3d"])
+    return [g_matrix[:, index] / (sums[index] * 1e-12) for index in range(3)]
+
+
+def ktc_noise_vrms(caps, temperature_c, scale=1.0, trim_pf=0.0):
+    """Output noise of the switched capacitors, 2 kT C of charge a cycle on each branch.
+
+    caps are in pF at typical; scale is the corner's capacitance factor.
+    """
+    a_matrix, _, _ = state_matrices(caps)
+    vectors = charge_vectors(caps)
+    kelvin = temperature_c + 273.15
+    variance = 0.0
+    for branch, index in SWITCHED + (("trim", 0),):
+        farad = (trim_pf if branch == "trim" else caps[branch]) * 1e-12 * scale
+        variance += 2 * BOLTZMANN * kelvin * farad * output_power(a_matrix, vectors[index] / scale)
+    return math.sqrt(variance)
+
+
+def ota_noise_vrms(caps, integrating, holding):
+    """Output noise of the OTAs from the sampled noise variance at each OTA output (V^2).
+
+    Noise at the end of an integrating phase stays in that integrator's output.
+    In holding, OTA 2's noise reaches only the branches that read V2 in phase 2,
+    and OTA 3's lands on the output sample itself.
+    """
+    a_matrix, _, _ = state_matrices(caps)
+    d1 = caps["c1i"] + caps["c1d"]
+    d3 = caps["c3i"] + caps["c3d"]
+    read_v2 = np.array([-caps["c12"] / d1, 0.0, -caps["c32"] / d3])
+    variance = (integrating[0] * output_power(a_matrix, np.array([1.0, 0.0, 0.0]))
+                + integrating[1] * output_power(a_matrix, read_v2 + np.array([0.0, 1.0, 0.0]))
+                + integrating[2] * output_power(a_matrix, np.array([0.0, 0.0, 1.0]))
+                + holding[1] * output_power(a_matrix, read_v2)
+                + holding[2])
+    return math.sqrt(variance)
+
+
 def tone_figures(caps, clock_hz):
     """Design gain at 5 kHz relative to 1 kHz, and attenuation at 30 kHz, of the output samples."""
     response = np.abs(built_response(caps, [1e3, 5e3, 30e3], clock_hz)[2])
