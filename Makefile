@@ -1,0 +1,39 @@
+# ============================================================================
+# Makefile : corlap design, simulation and sign-off
+# ============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all design rtl filter check test signoff clean
+
+# ---- main job: design, then the whole filter at the typical corner
+all: design rtl filter
+
+design: cells/caps.spice
+
+cells/caps.spice: design/leapfrog.py design/filter.toml
+	$(PYTHON) design/leapfrog.py
+
+include rtl/calsar.mk
+
+rtl: build/calsar.vvp
+
+filter: design rtl
+	$(SIGNOFF) sim signoff/corlap.toml tones --corner tt
+
+# ---- the test command
+check: test signoff
+
+test: design rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: design rtl
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+clean:
+	rm -rf build
