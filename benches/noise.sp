@@ -1,7 +1,7 @@
 * corlap noise: OTA noise of each held loop, for the output noise estimate
 .param vdd=1.2 vcm=0.6 vtrim=0.9
 * Each loop is closed through its 0 V injection source. The totals include the
-* switches and the 1 Gohm bench resistors, so they err high.
+* switches and the 10 Mohm bench resistors, so they err high.
 .include loops.inc
 
 .control

@@ -1,7 +1,9 @@
 * corlap stab: loop gain of each OTA in its integrator, integrating and holding
 .param vdd=1.2 vcm=0.6 vtrim=0.9
 * The output is broken at yK/oK by vzK (voltage) and izK (current injection);
-* 1 Gohm from OUT to the summing node and on to VSS sets OUT at 2 VCMI.
+* 10 Mohm from OUT to the summing node and on to VSS sets OUT at 2 VCMI. At
+* 1 Gohm the gate current of the switches and the pair (0.5 nA at fast) would
+* move OUT off VCM; 10 Mohm puts the zero near 4 kHz, far below crossover.
 .include loops.inc
 
 .control
@@ -39,8 +41,8 @@ let ti1i = -io1i / (io1i + 1)
 let t1i = (tv1i * ti1i - 1) / (tv1i + ti1i + 2)
 let tdb1i = db(t1i)
 let tph1i = cph(t1i) * 180 / pi
-meas ac fc1i when tdb1i=0 fall=1
-meas ac ph1i find tph1i at=fc1i
+meas ac fc1i when tdb1i=0 fall=1 > /dev/null
+meas ac ph1i find tph1i at=fc1i > /dev/null
 let turns1i = floor(tph1i[0] / 360 + 0.5)
 let pm1i = 180 + ph1i - 360 * turns1i
 let fc1i_mhz = fc1i / 1e6
@@ -51,8 +53,8 @@ let ti1h = -io1h / (io1h + 1)
 let t1h = (tv1h * ti1h - 1) / (tv1h + ti1h + 2)
 let tdb1h = db(t1h)
 let tph1h = cph(t1h) * 180 / pi
-meas ac fc1h when tdb1h=0 fall=1
-meas ac ph1h find tph1h at=fc1h
+meas ac fc1h when tdb1h=0 fall=1 > /dev/null
+meas ac ph1h find tph1h at=fc1h > /dev/null
 let turns1h = floor(tph1h[0] / 360 + 0.5)
 let pm1h = 180 + ph1h - 360 * turns1h
 let fc1h_mhz = fc1h / 1e6
@@ -63,8 +65,8 @@ let ti2i = -io2i / (io2i + 1)
 let t2i = (tv2i * ti2i - 1) / (tv2i + ti2i + 2)
 let tdb2i = db(t2i)
 let tph2i = cph(t2i) * 180 / pi
-meas ac fc2i when tdb2i=0 fall=1
-meas ac ph2i find tph2i at=fc2i
+meas ac fc2i when tdb2i=0 fall=1 > /dev/null
+meas ac ph2i find tph2i at=fc2i > /dev/null
 let turns2i = floor(tph2i[0] / 360 + 0.5)
 let pm2i = 180 + ph2i - 360 * turns2i
 let fc2i_mhz = fc2i / 1e6
@@ -75,8 +77,8 @@ let ti2h = -io2h / (io2h + 1)
 let t2h = (tv2h * ti2h - 1) / (tv2h + ti2h + 2)
 let tdb2h = db(t2h)
 let tph2h = cph(t2h) * 180 / pi
-meas ac fc2h when tdb2h=0 fall=1
-meas ac ph2h find tph2h at=fc2h
+meas ac fc2h when tdb2h=0 fall=1 > /dev/null
+meas ac ph2h find tph2h at=fc2h > /dev/null
 let turns2h = floor(tph2h[0] / 360 + 0.5)
 let pm2h = 180 + ph2h - 360 * turns2h
 let fc2h_mhz = fc2h / 1e6
@@ -87,8 +89,8 @@ let ti3i = -io3i / (io3i + 1)
 let t3i = (tv3i * ti3i - 1) / (tv3i + ti3i + 2)
 let tdb3i = db(t3i)
 let tph3i = cph(t3i) * 180 / pi
-meas ac fc3i when tdb3i=0 fall=1
-meas ac ph3i find tph3i at=fc3i
+meas ac fc3i when tdb3i=0 fall=1 > /dev/null
+meas ac ph3i find tph3i at=fc3i > /dev/null
 let turns3i = floor(tph3i[0] / 360 + 0.5)
 let pm3i = 180 + ph3i - 360 * turns3i
 let fc3i_mhz = fc3i / 1e6
@@ -99,8 +101,8 @@ let ti3h = -io3h / (io3h + 1)
 let t3h = (tv3h * ti3h - 1) / (tv3h + ti3h + 2)
 let tdb3h = db(t3h)
 let tph3h = cph(t3h) * 180 / pi
-meas ac fc3h when tdb3h=0 fall=1
-meas ac ph3h find tph3h at=fc3h
+meas ac fc3h when tdb3h=0 fall=1 > /dev/null
+meas ac ph3h find tph3h at=fc3h > /dev/null
 let turns3h = floor(tph3h[0] / 360 + 0.5)
 let pm3h = 180 + ph3h - 360 * turns3h
 let fc3h_mhz = fc3h / 1e6
