@@ -1,0 +1,79 @@
+* startup : bias start-up from fast and slow supply ramps
+* ============================================================================
+* startup.sp : bias start-up testbench, 1 us and 100 us ramps
+* ============================================================================
+.param vdd=1.2 vcm=0.6 vtrim=0.9
+.param fast_ramp=1u slow_ramp=100u
+
+* ============================================================================
+* Copy with the 1 us ramp
+* ============================================================================
+vdd vdd 0 dc {vdd} pwl(0 0 {fast_ramp} {vdd})
+vcm_fast cm_src_fast 0 dc {vcm} pwl(0 0 {fast_ramp} {vcm})
+rcm_fast cm_src_fast vcm_fast 100
+xfast ib1_fast ib2_fast ib3_fast vcm_fast vcmi_fast vdd 0 bias
+
+* OTA input diodes, the first probed in series
+vprobe_fast vdd load_fast 0
+xload1_fast ib1_fast ib1_fast load_fast load_fast sg13_lv_pmos w=2u l=1u
+xload2_fast ib2_fast ib2_fast vdd vdd sg13_lv_pmos w=2u l=1u
+xload3_fast ib3_fast ib3_fast vdd vdd sg13_lv_pmos w=2u l=1u
+
+cwire1_fast ib1_fast  0 20f
+cwire2_fast ib2_fast  0 20f
+cwire3_fast ib3_fast  0 20f
+cwire4_fast vcmi_fast 0 20f
+cwire5_fast vcm_fast  0 20f
+
+* ============================================================================
+* Copy with the 100 us ramp
+* ============================================================================
+vdd_slow vdd_slow 0 dc {vdd} pwl(0 0 {slow_ramp} {vdd})
+vcm_slow cm_src_slow 0 dc {vcm} pwl(0 0 {slow_ramp} {vcm})
+rcm_slow cm_src_slow vcm_slow 100
+xslow ib1_slow ib2_slow ib3_slow vcm_slow vcmi_slow vdd_slow 0 bias
+
+vprobe_slow vdd_slow load_slow 0
+xload1_slow ib1_slow ib1_slow load_slow load_slow sg13_lv_pmos w=2u l=1u
+xload2_slow ib2_slow ib2_slow vdd_slow vdd_slow sg13_lv_pmos w=2u l=1u
+xload3_slow ib3_slow ib3_slow vdd_slow vdd_slow sg13_lv_pmos w=2u l=1u
+
+cwire1_slow ib1_slow  0 20f
+cwire2_slow ib2_slow  0 20f
+cwire3_slow ib3_slow  0 20f
+cwire4_slow vcmi_slow 0 20f
+cwire5_slow vcm_slow  0 20f
+
+.control
+set num_threads=1
+save vprobe_fast#branch vprobe_slow#branch vcmi_fast vcm_fast vcmi_slow vcm_slow
+tran 20n 120u 0 100n
+
+* ---- settled levels over the last 5 us
+meas tran ib_fast  avg vprobe_fast#branch from=115u to=120u > /dev/null
+meas tran ib_slow  avg vprobe_slow#branch from=115u to=120u > /dev/null
+meas tran vcmi_end_fast avg vcmi_fast from=115u to=120u > /dev/null
+meas tran vcm_end_fast  avg vcm_fast  from=115u to=120u > /dev/null
+meas tran vcmi_end_slow avg vcmi_slow from=115u to=120u > /dev/null
+meas tran vcm_end_slow  avg vcm_slow  from=115u to=120u > /dev/null
+
+* ---- last rise through 90 %, counted from the end of each ramp
+let level_fast = 0.9 * ib_fast
+let level_slow = 0.9 * ib_slow
+meas tran cross_fast when vprobe_fast#branch=$&level_fast rise=last > /dev/null
+meas tran cross_slow when vprobe_slow#branch=$&level_slow rise=last > /dev/null
+let start_fast = max(cross_fast - 1u, 0)
+let start_slow = max(cross_slow - 100u, 0)
+let t_start_us = max(start_fast, start_slow) * 1e6
+
+let ib_ua = ib_fast * 1e6
+let error_fast = vcmi_end_fast - vcm_end_fast / 2
+let error_slow = vcmi_end_slow - vcm_end_slow / 2
+if abs(error_fast) > abs(error_slow)
+  let vcmi_err_mv = error_fast * 1000
+else
+  let vcmi_err_mv = error_slow * 1000
+end
+print t_start_us ib_ua vcmi_err_mv
+.endc
+.end
