@@ -1,18 +1,19 @@
 * ============================================================================
 * filter.inc : whole-filter bench surroundings
 * ============================================================================
-.param tclk=1u
+.param tclk=2u tramp=0.5u
 
 * supplies
 * VDD feeds the filter alone, so its current is the filter's; the bench's own
-* logic drivers sit on VDDL.
-vdd     vdd        0  {vdd}
-vddl    vddl       0  {vdd}
+* logic drivers sit on VDDL. Supplies and references ramp up from zero, since
+* the cross-coupled clock phases have no operating point to start from.
+vdd     vdd        0  pwl(0 0 {tramp} {vdd})
+vddl    vddl       0  pwl(0 0 {tramp} {vdd})
 
 * references, 100 ohm sources
-vcmref  vcm_src    0  {vcm}
+vcmref  vcm_src    0  pwl(0 0 {tramp} {vcm})
 rcm     vcm_src    vcm    100
-vtrref  vtrim_src  0  {vtrim}
+vtrref  vtrim_src  0  pwl(0 0 {tramp} {vtrim})
 rtrim   vtrim_src  vtrim  100
 
 * input, 1 kohm source (decks drive src)
@@ -21,16 +22,6 @@ rin     src  vin  1k
 * clock, 2 ns edges through a kit buffer
 vclk    clk_src  0  pulse(0 {vdd} {tclk} 2n 2n {5u-2n} 10u)
 xclkbuf clk  clk_src  vddl  0  sg13g2_buf_2
-
-* logic pins through kit buffers (decks drive code5..code0, cal_in, strobe_in)
-xbuf5   trim5   code5      vddl  0  sg13g2_buf_2
-xbuf4   trim4   code4      vddl  0  sg13g2_buf_2
-xbuf3   trim3   code3      vddl  0  sg13g2_buf_2
-xbuf2   trim2   code2      vddl  0  sg13g2_buf_2
-xbuf1   trim1   code1      vddl  0  sg13g2_buf_2
-xbuf0   trim0   code0      vddl  0  sg13g2_buf_2
-xbufcal cal     cal_in     vddl  0  sg13g2_buf_2
-xbufstr strobe  strobe_in  vddl  0  sg13g2_buf_2
 
 * filter
 xdut    vin vout vcm vtrim clk cmp trim5 trim4 trim3 trim2 trim1 trim0 cal strobe vdd 0  corlap

@@ -3,9 +3,10 @@
 .param amp=0.1
 .include ../cells/corlap.spice
 .include filter.inc
+.include pins.inc
 
 * tone around VCM
-vsigdc  sig0  0     {vcm}
+vsigdc  sig0  0     pwl(0 0 {tramp} {vcm})
 vtone5  src   sig0  sin(0 {amp} 5k)
 
 * code zero, filter running

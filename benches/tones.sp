@@ -3,11 +3,12 @@
 .param amp=0.08
 .include ../cells/corlap.spice
 .include filter.inc
+.include pins.inc
 
 * tones around VCM
 * The input rides on its own copy of VCM, so that the filter's reference
 * current does not reach it.
-vsigdc  sig0  0     {vcm}
+vsigdc  sig0  0     pwl(0 0 {tramp} {vcm})
 vtone1  sig1  sig0  sin(0 {amp} 1k)
 vtone5  sig5  sig1  sin(0 {amp} 5k)
 vtone30 src   sig5  sin(0 {amp} 30k)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# trim.py : trim range, shift at code zero and single-bit weights
+# trim.py : trim range, shift at code zero, single-bit weights
 # ============================================================================
 import sys
 from pathlib import Path
@@ -46,37 +46,58 @@ def window_levels(code, out):
     return levels
 
 
-def measure(path):
+def levels_by_code(path):
     data = waveform.read_wrdata(path, ("vout", "clk", "vcm") + PINS)
     at = waveform.end_of_phase1(data["time"], data["clk"])
     code = codes(data, at)
     out = waveform.sample(data["time"], data["vout"], at)
     vcm = waveform.sample(data["time"], data["vcm"], at)
-    levels = window_levels(code, out)
     by_code = {}
-    for value, level in levels:
+    for value, level in window_levels(code, out):
         by_code.setdefault(value, level)
-    missing = [value for value in (0, FULL, -FULL) if value not in by_code]
-    if missing:
-        raise waveform.MeasureError(f"the record holds no window of code {missing[0]}")
+    return by_code, float(vcm.mean())
+
+
+def need(by_code, wanted):
+    for value in wanted:
+        if value not in by_code:
+            raise waveform.MeasureError(f"the record holds no window of code {value}")
+
+
+def measure_range(path):
+    """Shifts of the two full-range codes from code zero, and code zero from VCM."""
+    by_code, vcm = levels_by_code(path)
+    need(by_code, (0, FULL, -FULL))
     zero = by_code[0]
-    up = (by_code[FULL] - zero) * 1000
-    down = (zero - by_code[-FULL]) * 1000
-    lsb = (up + down) / (2 * FULL)
-    errors = []
-    for weight in (16, 8, 4, 2, 1):
-        for sign in (1, -1):
-            if sign * weight not in by_code:
-                raise waveform.MeasureError(f"the record holds no window of code {sign * weight}")
-            shift = (by_code[sign * weight] - zero) * 1000 * sign
-            errors.append(abs(shift / (weight * lsb) - 1) * 100)
-    return {"up_mv": up, "down_mv": down, "zero_mv": (zero - float(vcm.mean())) * 1000,
-            "bit_err_pct": max(errors)}
+    return {"up_mv": (by_code[FULL] - zero) * 1000, "down_mv": (zero - by_code[-FULL]) * 1000,
+            "zero_mv": (zero - vcm) * 1000}
 
 
-def main():
+def measure_bits(path):
+    """Each single bit in both signs against its binary share of a fitted LSB."""
+    by_code, _ = levels_by_code(path)
+    weights = (16, 8, 4, 2, 1)
+    need(by_code, (0,) + weights + tuple(-weight for weight in weights))
+    zero = by_code[0]
+    shifts = [((by_code[sign * weight] - zero) * 1000 * sign, weight) for weight in weights for sign in (1, -1)]
+    lsb = sum(shift * weight for shift, weight in shifts) / sum(weight * weight for _, weight in shifts)
+    if lsb <= 0:
+        raise waveform.MeasureError(f"the fitted LSB is {lsb:.4f} mV, so the bits move the output the wrong way")
+    errors = [abs(shift / (weight * lsb) - 1) * 100 for shift, weight in shifts]
+    return {"lsb_mv": lsb, "bit_err_pct": max(errors)}
+
+
+MODES = {"range": (measure_range, "trim.txt"), "bits": (measure_bits, "trimbits.txt")}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in MODES:
+        print(f"trim: give one mode of {', '.join(MODES)}", file=sys.stderr)
+        return 2
+    measure, name = MODES[argv[0]]
     try:
-        figures = measure(waveform.run_folder() / "trim.txt")
+        figures = measure(waveform.run_folder() / name)
     except waveform.MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

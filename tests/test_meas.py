@@ -182,10 +182,11 @@ def test_thd_wrong_level_fails(tmp_path):
 # trim
 # ----------------------------------------------------------------------------
 
-SCHEDULE = [(0, 25), (31, 20), (-31, 25)] + [(s * w, 15) for w in (16, 8, 4, 2, 1) for s in (1, -1)]
+RANGE = [(0, 20), (31, 19), (-31, 23)]
+BITS = [(0, 20), (1, 12), (2, 12), (4, 13), (8, 15), (16, 17), (-1, 21), (-2, 12), (-4, 13), (-8, 15), (-16, 17)]
 
 
-def trim_record(path, shift_of, schedule=SCHEDULE, zero=0.6012):
+def trim_record(path, shift_of, schedule, zero=0.6012):
     """Windows of codes on the TRIM pins, with the output at zero + shift_of(code)."""
     periods = sum(length for _, length in schedule)
     time, clock = clock_record(periods, points=40)
@@ -206,24 +207,29 @@ def ideal(lsb=1.14e-3):
     return lambda code: code * lsb
 
 
-def test_trim_ideal(tmp_path):
-    figures = trim.measure(trim_record(tmp_path / "r.txt", ideal()))
+def test_trim_range_ideal(tmp_path):
+    figures = trim.measure_range(trim_record(tmp_path / "r.txt", ideal(), RANGE))
     assert figures["up_mv"] == pytest.approx(31 * 1.14, abs=1e-6)
     assert figures["down_mv"] == pytest.approx(31 * 1.14, abs=1e-6)
     assert figures["zero_mv"] == pytest.approx(1.2, abs=1e-6)
-    assert figures["bit_err_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_trim_unequal_range_both_ways(tmp_path):
-    up = trim.measure(trim_record(tmp_path / "a.txt", lambda c: c * (1.2e-3 if c > 0 else 1.0e-3)))
-    down = trim.measure(trim_record(tmp_path / "b.txt", lambda c: c * (1.0e-3 if c > 0 else 1.2e-3)))
+def test_trim_range_unequal_both_ways(tmp_path):
+    up = trim.measure_range(trim_record(tmp_path / "a.txt", lambda c: c * (1.2e-3 if c > 0 else 1.0e-3), RANGE))
+    down = trim.measure_range(trim_record(tmp_path / "b.txt", lambda c: c * (1.0e-3 if c > 0 else 1.2e-3), RANGE))
     assert (up["up_mv"], up["down_mv"]) == pytest.approx((37.2, 31.0), abs=1e-6)
     assert (down["up_mv"], down["down_mv"]) == pytest.approx((31.0, 37.2), abs=1e-6)
 
 
-def test_trim_inverted_sign_reads_negative(tmp_path):
-    figures = trim.measure(trim_record(tmp_path / "r.txt", lambda code: -code * 1.14e-3))
+def test_trim_range_inverted_sign_reads_negative(tmp_path):
+    figures = trim.measure_range(trim_record(tmp_path / "r.txt", lambda code: -code * 1.14e-3, RANGE))
     assert figures["up_mv"] < 0 and figures["down_mv"] < 0
+
+
+def test_trim_bits_ideal(tmp_path):
+    figures = trim.measure_bits(trim_record(tmp_path / "b.txt", ideal(), BITS))
+    assert figures["lsb_mv"] == pytest.approx(1.14, abs=1e-6)
+    assert figures["bit_err_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def swapped(code):
@@ -234,33 +240,50 @@ def swapped(code):
     return math.copysign(magnitude, code) * 1.14e-3 if code else 0.0
 
 
-def test_trim_swapped_bits_are_caught(tmp_path):
-    figures = trim.measure(trim_record(tmp_path / "r.txt", swapped))
-    assert figures["up_mv"] == pytest.approx(31 * 1.14, abs=1e-6)
-    assert figures["bit_err_pct"] == pytest.approx(100.0, abs=1e-6)
+def test_trim_swapped_bits_pass_the_range_but_not_the_bits(tmp_path):
+    assert trim.measure_range(trim_record(tmp_path / "r.txt", swapped, RANGE))["up_mv"] == pytest.approx(31 * 1.14)
+    assert trim.measure_bits(trim_record(tmp_path / "b.txt", swapped, BITS))["bit_err_pct"] > 40
+
+
+def test_trim_dead_bit_is_caught(tmp_path):
+    def dead_b3(code):
+        return math.copysign(abs(code) & ~0b1000, code) * 1.14e-3 if code else 0.0
+    assert trim.measure_bits(trim_record(tmp_path / "b.txt", dead_b3, BITS))["bit_err_pct"] == pytest.approx(100.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("bad", [4, -1])
 def test_trim_worst_bit_in_either_place(tmp_path, bad):
     def shift(code):
         return code * 1.14e-3 * (1.3 if code == bad else 1.0)
-    figures = trim.measure(trim_record(tmp_path / "r.txt", shift))
-    assert figures["bit_err_pct"] == pytest.approx(30.0, rel=0.02)
+    figures = trim.measure_bits(trim_record(tmp_path / "b.txt", shift, BITS))
+    weights = [w for w in (16, 8, 4, 2, 1) for _ in (1, -1)]
+    fitted = 1.14 * (sum(w * w for w in weights) + 0.3 * bad * bad) / sum(w * w for w in weights)
+    assert figures["lsb_mv"] == pytest.approx(fitted, rel=1e-6)
+    assert figures["bit_err_pct"] == pytest.approx((1.3 * 1.14 / fitted - 1) * 100, rel=1e-4)
+
+
+def test_trim_wrong_way_bits_fail(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="wrong way"):
+        trim.measure_bits(trim_record(tmp_path / "b.txt", lambda code: -code * 1.14e-3, BITS))
 
 
 def test_trim_missing_window_fails(tmp_path):
-    schedule = [(0, 25), (31, 20)]
     with pytest.raises(waveform.MeasureError, match="code -31"):
-        trim.measure(trim_record(tmp_path / "r.txt", ideal(), schedule))
+        trim.measure_range(trim_record(tmp_path / "r.txt", ideal(), [(0, 25), (31, 20)]))
 
 
 def test_trim_unsettled_window_fails(tmp_path):
-    path = trim_record(tmp_path / "r.txt", ideal())
+    path = trim_record(tmp_path / "r.txt", ideal(), RANGE)
     table = np.loadtxt(path)
     table[:, 1] += 1e-3 * np.sin(table[:, 0] * 2e4)
     np.savetxt(path, table)
     with pytest.raises(waveform.MeasureError, match="settled"):
-        trim.measure(path)
+        trim.measure_range(path)
+
+
+def test_trim_mode_is_required(capsys):
+    assert trim.main([]) == 2
+    assert trim.main(["nokit"]) == 2
 
 
 # ----------------------------------------------------------------------------

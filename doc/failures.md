@@ -9,3 +9,83 @@ A prototype run of the whole filter, with every switch and capacitor as built an
 Cause: every branch capacitor moves its charge C (Vk - VCM) through VCMI once a period, about 1.5 uS times the signal in all, and VCMI is every OTA's reference, so the divider's impedance closes an extra loop around the filter.
 
 Fix: VCMI is buffered in the bias block.
+
+## 2. OTA mirror out of saturation at fast
+
+The first OTA (mirror 1.5/8 um, second stage 8/0.5 um) left the mirror's output device 204 mV out of saturation at fast, and the pair in triode, with OUT at 0.41 V (ota_op, fast).
+
+Cause: the mirror's VDSAT in strong inversion was 0.44 V at 125 C, while the second stage's VGS, which sets the mirror's drain, was only 0.24 V.
+
+Fix: a mirror in moderate inversion and a longer second-stage device, so that the two VGS track over temperature.
+
+## 3. OTA open-loop gain under 60 dB
+
+A0 was 58.3 dB at tt, 59.5 dB at slow and 56.1 dB at fast (ota_ac).
+
+Cause: the NMOS intrinsic gain of the kit is low (gm/gds about 21 at 0.5 um), and the second stage's output conductance set the gain.
+
+Fix: the second stage at 8/2 um, later 8/3 um, with its PMOS load at 2 um.
+
+## 4. Mirror pole too low after the gain fix
+
+The next attempt (mirror 6/10 um, Cc 2.5 pF) gave A0 59.7 dB at fast, a 0.96 MHz crossover for OTA 1 at slow and 59.6 degrees for OTA 2 in hold at fast (ota_ac).
+
+Cause: the 6/10 um mirror put 0.46 pF on its gate and its pole near 5 MHz, and the Miller capacitor was larger than the slow crossover needed.
+
+Fix: mirror 4/8 um, second stage 8/3 um at 8 times the bias, Cc 2.2 pF and a 20 kohm nulling resistor of rppd, which put the zero in the left half plane near 5 MHz.
+
+## 5. OTA offset near its budget
+
+With a 3/6 um mirror the offset sigma was 1.28 mV over 30 seeds (ota_op, tt), inside the 1.5 mV budget with little room.
+
+Cause: the mirror's gm/Id against the pair's.
+
+Fix: the 4/8 um mirror, 1.14 mV over 100 seeds.
+
+## 6. Gate current moved the loops off their DC point
+
+With the plan's 1 Gohm DC resistors, OUT of the held loops sat 53 mV below VCM at tt and at 0.12 V at fast (ota_ac).
+
+Cause: gate current into the summing node from the top-plate switches, whose gates sit at VDD, and from the input pair, about 0.5 nA in all at fast.
+
+Fix: 10 Mohm, which puts the DC zero near 4 kHz, three decades below crossover. The stab bench still prints every OUT level and withholds the margins when one is more than 50 mV from VCM.
+
+## 7. Bias current out of its window, first two attempts
+
+An NMOS weak-inversion pair with plain mirrors at 2 um gave 0.60 and 1.65 times the typical current at slow and fast, with outputs 25 % above the diode current (bias_op). A cascoded core with cascode gates biased from the core gave 0.68 and 1.99.
+
+Cause: the output conductance of the halo-implanted devices (still 20 % per 0.4 V at 10 um), one 80 um finger ratioed against 5 um fingers, and, in the second attempt, cascodes in triode at fast, where the NMOS weak-inversion VGS is only 0.12 V.
+
+Fix: a PMOS weak-inversion pair, self-cascodes on every core and output device, and ratios set by finger count with equal fingers. The current is 0.706 and 1.476 times typical at slow and fast. The plan's window is 0.7 to 1.45; T/R alone gives 0.714 and 1.444, so the fast figure stays 2 % over that budget, which is the plan's and not a limit of the specification.
+
+## 8. Start-up devices drew too much
+
+A single 0.15/40 um pull-down drew 0.6 uA against the sense current, and a single 0.3/2 um kick device leaked 44 nA into the core at fast (bias_op).
+
+Cause: short, single devices.
+
+Fix: stacked long devices, 0.1 uA and 5 nA.
+
+## 9. VCMI buffer margin and offset
+
+The first VCMI buffer (3 uA tail, 5.2 kohm nulling resistor) had 51 to 56 degrees of margin, 38 to 44 with 10 pF more load, and VCMI's offset sigma was 2.44 mV over mismatch seeds.
+
+Cause: the tail current against the Miller and load capacitors, and small input and load devices.
+
+Fix: a 1.2 uA tail, a 20 kohm nulling resistor, 40/2 um input devices and 4/4 um loads, giving 71 to 77 degrees and 1.56 mV.
+
+## 10. Transmission-gate hold droop at fast
+
+A 1 pF capacitor held behind an off 8/8 um transmission gate droops 4.6 mV in 5 us at fast (tg_ron), against the plan's 0.1 mV.
+
+Cause: the PMOS drain-to-well junctions leak about 0.1 nA per um of width at 125 C, 25 times the NMOS leakage.
+
+Fix: none. A 0.15 um PMOS meets the droop but not the on-resistance. The budget does not bind in this filter, because every bottom plate is held by a closed switch on VCM or on a driven node in both phases, and floats only for the non-overlap of 21 to 58 ns.
+
+## 11. Operating points of the clocked benches
+
+The clkgen bench and the whole-filter benches stopped with 'timestep too small' at their operating point.
+
+Cause: the cross-coupled phases of the clock generator have no unique DC state.
+
+Fix: the benches ramp supplies and references up from zero, and the circuit powers up in the transient.
