@@ -182,8 +182,8 @@ def test_thd_wrong_level_fails(tmp_path):
 # trim
 # ----------------------------------------------------------------------------
 
-RANGE = [(0, 20), (31, 19), (-31, 23)]
-BITS = [(0, 20), (1, 12), (2, 12), (4, 13), (8, 15), (16, 17), (-1, 21), (-2, 12), (-4, 13), (-8, 15), (-16, 17)]
+RANGE = [(0, 30), (31, 19), (-31, 23)]
+BITS = [(0, 30), (1, 12), (2, 12), (4, 13), (8, 15), (16, 17), (-1, 21), (-2, 12), (-4, 13), (-8, 15), (-16, 17)]
 
 
 def trim_record(path, shift_of, schedule, zero=0.6012):
@@ -332,3 +332,11 @@ def test_noise_garbled_log_fails(text):
 def test_noise_unknown_capacitor_corner_fails():
     with pytest.raises(waveform.MeasureError, match="unknown"):
         noise.estimate(noise_log([0.0] * 6), 27.0, "nokit")
+
+
+def test_trim_decks_are_current():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import codes
+    for name, (title, wave, windows) in codes.DECKS.items():
+        assert (ROOT / "benches" / name).read_text() == codes.deck(title, wave, windows)
+    assert codes.DECKS["trim.sp"][2] == RANGE and codes.DECKS["trimbits.sp"][2] == BITS

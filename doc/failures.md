@@ -89,3 +89,11 @@ The clkgen bench and the whole-filter benches stopped with 'timestep too small' 
 Cause: the cross-coupled phases of the clock generator have no unique DC state.
 
 Fix: the benches ramp supplies and references up from zero, and the circuit powers up in the transient.
+
+## 12. Trim range 16 % short
+
+The first trim array gave 29.7 mV of range each way at tt against 35.3 mV by design (trim, tt).
+
+Cause: each bottom plate was driven by an inverter that followed the delayed phase, so it dropped to VSS 10 ns after the top plate was released and while the top plate floated. With little parasitic on the top plate, the top swung to -0.38 V, which turned on the open NMOS switch to the summing node (gate at 0 V) and drew charge out of it after the phase had ended.
+
+Fix: each bottom plate reaches VTRIM or VSS through a switch that closes only in a delayed phase, and floats in the non-overlap, as the integrators' branches do.
