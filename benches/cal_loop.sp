@@ -6,17 +6,19 @@
 .param offset=20m
 .include cosim.inc
 
-* The supply ramps up from zero, as at power-up. Starting from a full supply,
-* the operating point fails at the slow corner: the XOR cells and the
-* co-simulated logic do not settle together.
+* The supply ramps up from zero as at power-up. Started at full supply, the
+* operating point failed at the slow corner with the XOR cells driven from
+* the co-simulated logic.
 vdd vdd 0 pwl(0 0 2u {vdd})
 
 * ---- modelled filter output
 * INP is VCM plus the offset plus the trim code times one unit, through a
-* 20 kohm Thevenin source, high enough that the cells' output resistance
-* moves INP by under 0.05 mV. A linear network cannot change the sign of the
-* bits, so each bit passes through an XOR with the sign, and the inverted
-* sign adds back the constant 31 units that this takes away.
+* 20 kohm Thevenin source. The resistors scale with the supply, so the unit
+* is 1.14 mV at every corner, and they are high enough that the output
+* resistance of the cells moves INP by under 0.1 mV. A linear network cannot
+* change the sign of the bits, so each bit passes through an XOR with the
+* sign, and the inverted sign adds back the constant 31 units that this
+* takes away.
 .param unit=1.14m rtot=20k
 .param runit={vdd*rtot/unit}
 .param rbase={1/(1/rtot - 62/runit)}

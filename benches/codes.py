@@ -15,9 +15,9 @@ NODES = "v(vout) v(clk) v(vcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(tr
 # the first also covers the power-up transient.
 DECKS = {
     "trim.sp": ("trim: whole filter at code zero and the two full-range codes", "trim.txt",
-                [(0, 30), (31, 19), (-31, 23)]),
+                [(0, 40), (31, 19), (-31, 23)]),
     "trimbits.sp": ("trimbits: whole filter at each single trim bit, both signs", "trimbits.txt",
-                    [(0, 30), (1, 12), (2, 12), (4, 13), (8, 15), (16, 17),
+                    [(0, 40), (1, 12), (2, 12), (4, 13), (8, 15), (16, 17),
                      (-1, 21), (-2, 12), (-4, 13), (-8, 15), (-16, 17)]),
 }
 

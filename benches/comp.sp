@@ -1,4 +1,4 @@
-comp bench: offset search, differential kickback and decision time
+* comp : comparator offset, kickback and decision time
 * ============================================================================
 * comp.sp : comparator offset, kickback and decision time
 * ============================================================================
@@ -37,8 +37,9 @@ set num_threads=1
 save v(inp) v(inn) v(clk) v(q) v(qb)
 
 * ---- offset by bisection
-* One strobe a run and 15 halvings of +-20 mV find the trip point to about
-* 1 uV. Q high moves the upper bound down.
+* The offset is INP minus INN at the trip point. One strobe a run and 15
+* halvings of +-20 mV find it to about 1 uV. Q high moves the upper bound
+* down.
 let lo = -20e-3
 let hi = 20e-3
 let step = 0

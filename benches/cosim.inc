@@ -1,7 +1,7 @@
 * ============================================================================
 * cosim.inc : calsar co-simulated in Icarus, with cell drivers
 * ============================================================================
-* The deck builds build/calsar.vvp first (rtl/calsar.mk) and places one
+* build/calsar.vvp must be built first (rtl/calsar.mk). A deck places one
 * instance, for example
 *   xcalsar clk rstn cmp trim0 trim1 trim2 trim3 trim4 trim5 cal strobe done
 *   + vdd 0 calsar_cosim
@@ -10,17 +10,12 @@
 + CAL STROBE DONE VDD VSS
 
 * ---- analog to digital
-* CLK and RSTN switch at half the supply. CMP switches at 70 %, because the
-* comparator's SR latch sits metastable near half the supply in the
-* operating point, and a bridge that flips there at every iteration makes
-* the operating point fail. A band of unknown levels would not do, since
-* each pass through it reads as two clock edges. Every bridge delay is set,
-* as XSPICE would otherwise add 1 ns.
-aclkin  [CLK RSTN] [dclk drstn] calsar_in
+* One threshold at half the supply. A band of unknown levels between two
+* thresholds must not be used, since each pass through it reads as two
+* clock edges. Every bridge delay is set, as XSPICE would otherwise add
+* 1 ns.
+ain [CLK RSTN CMP] [dclk drstn dcmp] calsar_in
 .model calsar_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-+ rise_delay=10p fall_delay=10p
-acmpin  [CMP] [dcmp] calsar_cmp
-.model calsar_cmp adc_bridge in_low={0.7*vdd} in_high={0.7*vdd}
 + rise_delay=10p fall_delay=10p
 
 * ---- the logic

@@ -58,11 +58,11 @@ def crossings(time, value, level, edge):
     return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
 
 
-def clock_edges(time, clock, edge):
-    """Edges of a logic clock at half its swing; fails on a clock that never toggles."""
+def clock_edges(time, clock, edge, name="the clock"):
+    """Edges of a logic signal at half its swing; fails on one that never toggles."""
     low, high = float(np.min(clock)), float(np.max(clock))
     if high - low < 0.5:
-        raise MeasureError(f"the clock swings only {high - low:.3f} V")
+        raise MeasureError(f"{name} swings only {high - low:.3f} V")
     return crossings(time, clock, (low + high) / 2, edge)
 
 

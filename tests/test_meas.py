@@ -182,8 +182,8 @@ def test_thd_wrong_level_fails(tmp_path):
 # trim
 # ----------------------------------------------------------------------------
 
-RANGE = [(0, 30), (31, 19), (-31, 23)]
-BITS = [(0, 30), (1, 12), (2, 12), (4, 13), (8, 15), (16, 17), (-1, 21), (-2, 12), (-4, 13), (-8, 15), (-16, 17)]
+RANGE = [(0, 40), (31, 19), (-31, 23)]
+BITS = [(0, 40), (1, 12), (2, 12), (4, 13), (8, 15), (16, 17), (-1, 21), (-2, 12), (-4, 13), (-8, 15), (-16, 17)]
 
 
 def trim_record(path, shift_of, schedule, zero=0.6012):
@@ -340,3 +340,52 @@ def test_trim_decks_are_current():
     for name, (title, wave, windows) in codes.DECKS.items():
         assert (ROOT / "benches" / name).read_text() == codes.deck(title, wave, windows)
     assert codes.DECKS["trim.sp"][2] == RANGE and codes.DECKS["trimbits.sp"][2] == BITS
+
+
+# ----------------------------------------------------------------------------
+# powerup
+# ----------------------------------------------------------------------------
+
+import powerup  # noqa: E402
+
+
+def powerup_record(path, untrimmed, residual, code, release_period=3, done_period=90, periods=110):
+    """Reset released in one period, one strobe before the first decision, done later."""
+    time, clock = clock_record(periods, points=40)
+    start = TCLK + release_period * PERIOD + 1e-6
+    rstn = np.where(time > start, VDD, 0.0)
+    first = TCLK + (release_period + 33) * PERIOD + PERIOD / 2 + 1e-9
+    strobe = np.where((time > first) & (time < first + PERIOD / 2), VDD, 0.0)
+    finish = TCLK + done_period * PERIOD + 3e-9
+    done = np.where(time > finish, VDD, 0.0)
+    vcm = np.full(time.size, 0.6)
+    vout = np.where(time < finish, 0.6 + untrimmed, 0.6 + residual)
+    pins = []
+    for bit in (5, 4, 3, 2, 1, 0):
+        pins.append(np.where(time > finish, VDD * ((1 if code < 0 else 0) if bit == 5 else (abs(code) >> bit) & 1), 0.0))
+    return write(path, time, [vout, clock, vcm, rstn, done, strobe] + pins)
+
+
+def test_powerup_known(tmp_path):
+    figures = powerup.measure(powerup_record(tmp_path / "p.txt", 0.0123, -0.0007, -11))
+    assert figures["untrimmed_mv"] == pytest.approx(12.3, abs=1e-6)
+    assert figures["residual_mv"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["code"] == -11
+    assert figures["cal_cycles"] == 90 - 3
+
+
+def test_powerup_positive_code(tmp_path):
+    figures = powerup.measure(powerup_record(tmp_path / "p.txt", -0.0201, 0.0004, 18))
+    assert figures["untrimmed_mv"] == pytest.approx(-20.1, abs=1e-6)
+    assert figures["residual_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["code"] == 18
+
+
+def test_powerup_without_done_fails(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="done swings only"):
+        powerup.measure(powerup_record(tmp_path / "p.txt", 0.01, 0.0, 3, done_period=200))
+
+
+def test_powerup_short_tail_fails(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="after done"):
+        powerup.measure(powerup_record(tmp_path / "p.txt", 0.01, 0.0, 3, done_period=100))
