@@ -1,12 +1,13 @@
 * ============================================================================
-* pins.inc : static logic pins through kit buffers
+* pins.inc : static logic pins through their source impedance
 * ============================================================================
-* Decks drive code5..code0, cal_in and strobe_in.
-xbuf5   trim5   code5      vddl  0  sg13g2_buf_2
-xbuf4   trim4   code4      vddl  0  sg13g2_buf_2
-xbuf3   trim3   code3      vddl  0  sg13g2_buf_2
-xbuf2   trim2   code2      vddl  0  sg13g2_buf_2
-xbuf1   trim1   code1      vddl  0  sg13g2_buf_2
-xbuf0   trim0   code0      vddl  0  sg13g2_buf_2
-xbufcal cal     cal_in     vddl  0  sg13g2_buf_2
-xbufstr strobe  strobe_in  vddl  0  sg13g2_buf_2
+* Decks drive code5..code0, cal_in and strobe_in. Held pins need no driver
+* cell, and each cell costs as much simulation time as a switch.
+rpin5   trim5   code5      1k
+rpin4   trim4   code4      1k
+rpin3   trim3   code3      1k
+rpin2   trim2   code2      1k
+rpin1   trim1   code1      1k
+rpin0   trim0   code0      1k
+rpincal cal     cal_in     1k
+rpinstr strobe  strobe_in  1k

@@ -19,7 +19,7 @@ cwdone  done  0  20f
 .control
 set num_threads=1
 save v(vout) v(clk) v(vcm) v(rstn) v(done) v(strobe) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 100n 1.1m
+tran 100n 1.13m
 wrdata powerup.txt v(vout) v(clk) v(vcm) v(rstn) v(done) v(strobe) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end
