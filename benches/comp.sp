@@ -25,6 +25,12 @@ xbuf  clk clkin vdd 0 sg13g2_buf_2
 xdut  inp inn clk q qb vdd 0 comp
 xload qload q vdd 0 sg13g2_buf_2
 
+* ---- starting state
+* The operating point otherwise leaves the SR latch metastable, and its
+* resolution in the first nanoseconds stopped one slow-corner run with a
+* timestep too small.
+.nodeset v(q)=0 v(qb)=1
+
 * ---- wire loads between blocks
 cwinp inp 0 20f
 cwinn inn 0 20f
@@ -50,6 +56,10 @@ while step lt 15
   reset
   tran 1n 1.5u
   let last = length(time) - 1
+  if time[last] lt 1.49e-6
+    echo "error: a search run stopped early"
+    quit 1
+  end
   if v(q)[last] gt v(qb)[last]
     let hi = mid
   else
@@ -80,6 +90,10 @@ while sense lt 2
   alterparam vdiff = $&test
   reset
   tran 1n 17u
+  if time[length(time) - 1] lt 16.99e-6
+    echo "error: a decision run stopped early"
+    quit 1
+  end
   let half = vecmax(v(clk))/2
 
   let tclk = -1

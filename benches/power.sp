@@ -19,13 +19,15 @@ vc0     code0      0  0
 vcal    cal_in     0  0
 vstr    strobe_in  0  0
 
-* average over twenty whole periods after ten of settling
-.meas tran idd_avg avg i(vdd) from={tclk+100u} to={tclk+300u}
-.meas tran p_uw param='-idd_avg*vdd*1e6'
-
 .control
 set num_threads=1
-save i(vdd)
+save i(vdd) v(vdd)
 tran 100n 302u
+
+* average over twenty whole periods after ten of settling
+meas tran idd_avg avg i(vdd) from=102u to=302u > /dev/null
+meas tran vdd_avg avg v(vdd) from=102u to=302u > /dev/null
+let p_uw = -idd_avg * vdd_avg * 1e6
+print p_uw
 .endc
 .end

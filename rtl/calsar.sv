@@ -1,0 +1,101 @@
+// ============================================================================
+// calsar.sv : offset calibration SAR sequencer
+// ============================================================================
+`timescale 1ns / 1ps
+
+module calsar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic [5:0] trim,
+    output logic       cal,
+    output logic       strobe,
+    output logic       done
+);
+
+    // ---- settling waits, in cycles
+    localparam logic [5:0] SETTLE = 6'd32;
+    localparam logic [5:0] WAIT4  = 6'd16;
+    localparam logic [5:0] WAIT3  = 6'd13;
+    localparam logic [5:0] WAIT2  = 6'd11;
+    localparam logic [5:0] WAIT1  = 6'd9;
+    localparam logic [5:0] WAIT0  = 6'd7;
+
+    logic [5:0] count;
+    logic [2:0] bit_index;
+    logic       sign;
+    logic [4:0] bits;
+    logic       due;
+    logic       strobe_set;
+    logic       strobe_clear;
+
+    // A decision is due on the rising edge after the count reaches zero
+    assign due = (count == 6'd0) && !done;
+
+    function automatic logic [5:0] wait_for(input logic [2:0] index);
+        case (index)
+            3'd4:    wait_for = WAIT4;
+            3'd3:    wait_for = WAIT3;
+            3'd2:    wait_for = WAIT2;
+            3'd1:    wait_for = WAIT1;
+            default: wait_for = WAIT0;
+        endcase
+    endfunction
+
+    // ---- sequence
+    // bit_index 5 is the sign decision, 4 to 0 the bits B4 to B0
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count     <= SETTLE;
+            bit_index <= 3'd5;
+            sign      <= 1'b0;
+            bits      <= 5'd0;
+            cal       <= 1'b1;
+            done      <= 1'b0;
+        end else if (due) begin
+            if (bit_index == 3'd5) begin
+                sign    <= cmp;
+                bits[4] <= 1'b1;
+                count   <= wait_for(3'd4);
+            end else begin
+                // drop the bit once the output has crossed VCM
+                if (cmp != sign)
+                    bits[bit_index] <= 1'b0;
+                if (bit_index != 3'd0) begin
+                    bits[bit_index - 3'd1] <= 1'b1;
+                    count <= wait_for(bit_index - 3'd1);
+                end else begin
+                    cal  <= 1'b0;
+                    done <= 1'b1;
+                end
+            end
+            bit_index <= bit_index - 3'd1;
+        end else if (!done) begin
+            count <= count - 6'd1;
+        end
+    end
+
+    // ---- comparator strobe
+    // The strobe rises at the end of phase 1 (falling edge) and falls at the
+    // rising edge where cmp is sampled. A falling-edge register sets it and a
+    // rising-edge register clears it. Only one of them changes at any edge,
+    // so the gate that joins them cannot glitch.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            strobe_set <= 1'b0;
+        else
+            strobe_set <= due;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            strobe_clear <= 1'b0;
+        else
+            strobe_clear <= strobe_set;
+    end
+
+    assign strobe = strobe_set && !strobe_clear;
+
+    assign trim = {sign, bits};
+
+endmodule

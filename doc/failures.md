@@ -97,3 +97,43 @@ The first trim array gave 29.7 mV of range each way at tt against 35.3 mV by des
 Cause: each bottom plate was driven by an inverter that followed the delayed phase, so it dropped to VSS 10 ns after the top plate was released and while the top plate floated. With little parasitic on the top plate, the top swung to -0.38 V, which turned on the open NMOS switch to the summing node (gate at 0 V) and drew charge out of it after the phase had ended.
 
 Fix: each bottom plate reaches VTRIM or VSS through a switch that closes only in a delayed phase, and floats in the non-overlap, as the integrators' branches do.
+
+## 13. Comparator systematic offset from its latch
+
+The first comparator had a 3.4 mV systematic offset at tt (comp).
+
+Cause: a NOR SR latch sat directly on the StrongARM's outputs, so their load depended on the last decision.
+
+Fix: inverters on both outputs, then a NAND SR latch.
+
+## 14. Comparator disturbed its inputs at reconnection
+
+The input rose 2.3 mV when the sampling switches closed again, and the kickback was 0.74 mV, then 0.27 mV after a first fix, and 0.23 mV at fast after a second (comp).
+
+Cause: the floating tail left the input gates about 100 mV high; switch gate edges of 0.1 ns fed through into the 100 ohm reference; the NMOS and PMOS halves of the switches turned off in sequence; and at fast, gate leakage moved the sampling capacitors while the latch stayed fired through the strobe.
+
+Fix: the tail is pulled to VSS in reset, the switch gates have weak drivers, the NMOS half is narrower than the PMOS, and a self-timed pulse fires the latch for about 0.3 us only. The kickback is 0.11 mV or less at every corner.
+
+## 15. Comparator offset sigma over budget
+
+The first sizes gave 1.37 mV of offset sigma at tt and the second 1.12 mV at fast, over 30 seeds (comp).
+
+Cause: the strong tail left the NMOS latch pair in strong inversion (1.07 mV of the first figure), the reset devices were released on the edge that turned the tail on (0.67 mV), and at ff and 125 C the NMOS pair engaged early.
+
+Fix: a separate reset release, a weak tail, a 32/1 um input pair and a 1/4 um NMOS latch pair, giving 0.58 mV at tt, 0.56 at slow and 0.62 at fast.
+
+## 16. Logic clocked twice per cycle through its bridge
+
+In the first co-simulation calsar finished in 46 cycles with code -31 (cal_loop).
+
+Cause: the analog-to-digital bridge had a band of unknown levels between its two thresholds, and each pass through it read as two clock edges.
+
+Fix: one threshold at VDD/2 on every input bridge.
+
+## 17. Comparator latch metastable from a full-supply start
+
+A comparator run started at full supply stopped with 'timestep too small' at 11 ns.
+
+Cause: the operating point left the SR latch metastable.
+
+Fix: the comparator bench sets the latch with a .nodeset; the whole-circuit benches ramp their supplies from zero.
