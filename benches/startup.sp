@@ -11,13 +11,16 @@
 vdd vdd 0 dc {vdd} pwl(0 0 {fast_ramp} {vdd})
 vcm_fast cm_src_fast 0 dc {vcm} pwl(0 0 {fast_ramp} {vcm})
 rcm_fast cm_src_fast vcm_fast 100
-xfast ib1_fast ib2_fast ib3_fast vcm_fast vcmi_fast vdd 0 bias
+xfast ib1b_fast ib2_fast ib3_fast vcm_fast vcmi_fast vdd 0 bias
 
-* OTA input diodes, the first probed in series
-vprobe_fast vdd load_fast 0
-xload1_fast ib1_fast ib1_fast load_fast load_fast sg13_lv_pmos w=2u l=1u
-xload2_fast ib2_fast ib2_fast vdd vdd sg13_lv_pmos w=2u l=1u
-xload3_fast ib3_fast ib3_fast vdd vdd sg13_lv_pmos w=2u l=1u
+* the three OTAs as followers at VCMI, the first probed in its bias line
+vprobe_fast ib1_fast ib1b_fast 0
+xota1_fast vcmi_fast out1_fast out1_fast ib1_fast vdd 0 ota
+xota2_fast vcmi_fast out2_fast out2_fast ib2_fast vdd 0 ota
+xota3_fast vcmi_fast out3_fast out3_fast ib3_fast vdd 0 ota
+cout1_fast out1_fast 0 2p
+cout2_fast out2_fast 0 2p
+cout3_fast out3_fast 0 2p
 
 cwire1_fast ib1_fast  0 20f
 cwire2_fast ib2_fast  0 20f
@@ -31,12 +34,16 @@ cwire5_fast vcm_fast  0 20f
 vdd_slow vdd_slow 0 dc {vdd} pwl(0 0 {slow_ramp} {vdd})
 vcm_slow cm_src_slow 0 dc {vcm} pwl(0 0 {slow_ramp} {vcm})
 rcm_slow cm_src_slow vcm_slow 100
-xslow ib1_slow ib2_slow ib3_slow vcm_slow vcmi_slow vdd_slow 0 bias
+xslow ib1b_slow ib2_slow ib3_slow vcm_slow vcmi_slow vdd_slow 0 bias
 
-vprobe_slow vdd_slow load_slow 0
-xload1_slow ib1_slow ib1_slow load_slow load_slow sg13_lv_pmos w=2u l=1u
-xload2_slow ib2_slow ib2_slow vdd_slow vdd_slow sg13_lv_pmos w=2u l=1u
-xload3_slow ib3_slow ib3_slow vdd_slow vdd_slow sg13_lv_pmos w=2u l=1u
+* the three OTAs as followers at VCMI, the first probed in its bias line
+vprobe_slow ib1_slow ib1b_slow 0
+xota1_slow vcmi_slow out1_slow out1_slow ib1_slow vdd_slow 0 ota
+xota2_slow vcmi_slow out2_slow out2_slow ib2_slow vdd_slow 0 ota
+xota3_slow vcmi_slow out3_slow out3_slow ib3_slow vdd_slow 0 ota
+cout1_slow out1_slow 0 2p
+cout2_slow out2_slow 0 2p
+cout3_slow out3_slow 0 2p
 
 cwire1_slow ib1_slow  0 20f
 cwire2_slow ib2_slow  0 20f
