@@ -11,14 +11,17 @@ TCLK = 2e-6          # first rising clock edge, as in filter.inc
 EDGE = 2e-9
 NODES = "v(vout) v(clk) v(vcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"
 
-# Each window outlasts its step's decay at the slowest pole (0.70 a period);
-# the first also covers the power-up transient.
+# A code step of S mV rings at the slowest pole (0.70 a period) with an
+# overshoot near 1.5 S and shows two periods late, so a window of
+# 2 + ln(0.02 mV / 1.5 S) / ln 0.70 periods leaves its last samples within
+# 0.05 mV. The first window also covers the power-up transient.
 DECKS = {
     "trim.sp": ("trim: whole filter at code zero and the two full-range codes", "trim.txt",
-                [(0, 40), (31, 19), (-31, 23)]),
-    "trimbits.sp": ("trimbits: whole filter at each single trim bit, both signs", "trimbits.txt",
-                    [(0, 40), (1, 12), (2, 12), (4, 13), (8, 15), (16, 17),
-                     (-1, 21), (-2, 12), (-4, 13), (-8, 15), (-16, 17)]),
+                [(0, 40), (31, 24), (-31, 28)]),
+    "trimbits_up.sp": ("trimbits_up: whole filter at each single upward trim bit", "trimbits_up.txt",
+                       [(0, 40), (1, 14), (2, 14), (4, 16), (8, 18), (16, 20)]),
+    "trimbits_down.sp": ("trimbits_down: whole filter at each single downward trim bit", "trimbits_down.txt",
+                         [(0, 40), (-1, 14), (-2, 14), (-4, 16), (-8, 18), (-16, 20)]),
 }
 
 

@@ -73,13 +73,13 @@ def measure_range(path):
             "zero_mv": (zero - vcm) * 1000}
 
 
-def measure_bits(path):
-    """Each single bit in both signs against its binary share of a fitted LSB."""
+def measure_bits(path, sign):
+    """Each single bit of one sign against its binary share of a fitted LSB."""
     by_code, _ = levels_by_code(path)
     weights = (16, 8, 4, 2, 1)
-    need(by_code, (0,) + weights + tuple(-weight for weight in weights))
+    need(by_code, (0,) + tuple(sign * weight for weight in weights))
     zero = by_code[0]
-    shifts = [((by_code[sign * weight] - zero) * 1000 * sign, weight) for weight in weights for sign in (1, -1)]
+    shifts = [((by_code[sign * weight] - zero) * 1000 * sign, weight) for weight in weights]
     lsb = sum(shift * weight for shift, weight in shifts) / sum(weight * weight for _, weight in shifts)
     if lsb <= 0:
         raise waveform.MeasureError(f"the fitted LSB is {lsb:.4f} mV, so the bits move the output the wrong way")
@@ -87,7 +87,9 @@ def measure_bits(path):
     return {"lsb_mv": lsb, "bit_err_pct": max(errors)}
 
 
-MODES = {"range": (measure_range, "trim.txt"), "bits": (measure_bits, "trimbits.txt")}
+MODES = {"range": (measure_range, "trim.txt"),
+         "up": (lambda path: measure_bits(path, 1), "trimbits_up.txt"),
+         "down": (lambda path: measure_bits(path, -1), "trimbits_down.txt")}
 
 
 def main(argv=None):

@@ -182,8 +182,9 @@ def test_thd_wrong_level_fails(tmp_path):
 # trim
 # ----------------------------------------------------------------------------
 
-RANGE = [(0, 40), (31, 19), (-31, 23)]
-BITS = [(0, 40), (1, 12), (2, 12), (4, 13), (8, 15), (16, 17), (-1, 21), (-2, 12), (-4, 13), (-8, 15), (-16, 17)]
+RANGE = [(0, 40), (31, 24), (-31, 28)]
+UP = [(0, 40), (1, 14), (2, 14), (4, 16), (8, 18), (16, 20)]
+DOWN = [(0, 40), (-1, 14), (-2, 14), (-4, 16), (-8, 18), (-16, 20)]
 
 
 def trim_record(path, shift_of, schedule, zero=0.6012):
@@ -226,8 +227,9 @@ def test_trim_range_inverted_sign_reads_negative(tmp_path):
     assert figures["up_mv"] < 0 and figures["down_mv"] < 0
 
 
-def test_trim_bits_ideal(tmp_path):
-    figures = trim.measure_bits(trim_record(tmp_path / "b.txt", ideal(), BITS))
+@pytest.mark.parametrize("sign, schedule", [(1, UP), (-1, DOWN)])
+def test_trim_bits_ideal(tmp_path, sign, schedule):
+    figures = trim.measure_bits(trim_record(tmp_path / "b.txt", ideal(), schedule), sign)
     assert figures["lsb_mv"] == pytest.approx(1.14, abs=1e-6)
     assert figures["bit_err_pct"] == pytest.approx(0.0, abs=1e-6)
 
@@ -242,21 +244,22 @@ def swapped(code):
 
 def test_trim_swapped_bits_pass_the_range_but_not_the_bits(tmp_path):
     assert trim.measure_range(trim_record(tmp_path / "r.txt", swapped, RANGE))["up_mv"] == pytest.approx(31 * 1.14)
-    assert trim.measure_bits(trim_record(tmp_path / "b.txt", swapped, BITS))["bit_err_pct"] > 40
+    assert trim.measure_bits(trim_record(tmp_path / "b.txt", swapped, UP), 1)["bit_err_pct"] > 40
+    assert trim.measure_bits(trim_record(tmp_path / "c.txt", swapped, DOWN), -1)["bit_err_pct"] > 40
 
 
 def test_trim_dead_bit_is_caught(tmp_path):
     def dead_b3(code):
         return math.copysign(abs(code) & ~0b1000, code) * 1.14e-3 if code else 0.0
-    assert trim.measure_bits(trim_record(tmp_path / "b.txt", dead_b3, BITS))["bit_err_pct"] == pytest.approx(100.0, abs=1e-6)
+    assert trim.measure_bits(trim_record(tmp_path / "b.txt", dead_b3, DOWN), -1)["bit_err_pct"] == pytest.approx(100.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("bad", [4, -1])
+@pytest.mark.parametrize("bad", [4, 1])
 def test_trim_worst_bit_in_either_place(tmp_path, bad):
     def shift(code):
         return code * 1.14e-3 * (1.3 if code == bad else 1.0)
-    figures = trim.measure_bits(trim_record(tmp_path / "b.txt", shift, BITS))
-    weights = [w for w in (16, 8, 4, 2, 1) for _ in (1, -1)]
+    figures = trim.measure_bits(trim_record(tmp_path / "b.txt", shift, UP), 1)
+    weights = [16, 8, 4, 2, 1]
     fitted = 1.14 * (sum(w * w for w in weights) + 0.3 * bad * bad) / sum(w * w for w in weights)
     assert figures["lsb_mv"] == pytest.approx(fitted, rel=1e-6)
     assert figures["bit_err_pct"] == pytest.approx((1.3 * 1.14 / fitted - 1) * 100, rel=1e-4)
@@ -264,7 +267,7 @@ def test_trim_worst_bit_in_either_place(tmp_path, bad):
 
 def test_trim_wrong_way_bits_fail(tmp_path):
     with pytest.raises(waveform.MeasureError, match="wrong way"):
-        trim.measure_bits(trim_record(tmp_path / "b.txt", lambda code: -code * 1.14e-3, BITS))
+        trim.measure_bits(trim_record(tmp_path / "b.txt", lambda code: -code * 1.14e-3, UP), 1)
 
 
 def test_trim_missing_window_fails(tmp_path):
@@ -339,7 +342,8 @@ def test_trim_decks_are_current():
     import codes
     for name, (title, wave, windows) in codes.DECKS.items():
         assert (ROOT / "benches" / name).read_text() == codes.deck(title, wave, windows)
-    assert codes.DECKS["trim.sp"][2] == RANGE and codes.DECKS["trimbits.sp"][2] == BITS
+    assert codes.DECKS["trim.sp"][2] == RANGE
+    assert codes.DECKS["trimbits_up.sp"][2] == UP and codes.DECKS["trimbits_down.sp"][2] == DOWN
 
 
 # ----------------------------------------------------------------------------
