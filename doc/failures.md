@@ -137,3 +137,19 @@ A comparator run started at full supply stopped with 'timestep too small' at 11 
 Cause: the operating point left the SR latch metastable.
 
 Fix: the comparator bench sets the latch with a .nodeset; the whole-circuit benches ramp their supplies from zero.
+
+## 18. Trim windows too short to settle
+
+The first trim records read codes whose output had not settled to 0.05 mV by the end of their window: code zero after 20 and 30 periods, +31 after 19, and the single bits after 12 to 21 (trim, trimbits, tt).
+
+Cause: a code step rings at the slowest pole (0.70 a period) with an overshoot near 1.5 times the step and shows two periods late; the power-up transient before code zero starts near 0.5 V. The windows had been sized for a plain decay of the step alone.
+
+Fix: windows of 2 + ln(0.02 mV / 1.5 S) / ln 0.70 periods for a step of S mV, 40 periods before code zero, and the single bits split by sign into two benches that run side by side.
+
+## 19. Looser tolerance stopped the whole-filter transient
+
+With reltol at 1e-3 the tones record ran 1.7 times faster, but stopped at 1.02 ms with 'timestep too small' at VTRIM (tones, tt, hand run).
+
+Cause: the stiff edges of the clock phases and the switched charge.
+
+Fix: gear integration at reltol 1e-4 stays, as the kit's notes advise. A whole-filter period costs 5.4 s at tt with no other run on the machine.
