@@ -50,14 +50,7 @@ def measure(path):
 
 
 def main():
-    try:
-        figures = measure(waveform.run_folder() / "powerup.txt")
-    except waveform.MeasureError as error:
-        print(f"powerup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        waveform.figure(name, value)
-    return 0
+    return waveform.report("powerup", measure, "powerup.txt")
 
 
 if __name__ == "__main__":

@@ -28,14 +28,7 @@ def measure(path):
 
 
 def main():
-    try:
-        figures = measure(waveform.run_folder() / "thd.txt")
-    except waveform.MeasureError as error:
-        print(f"thd: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        waveform.figure(name, value)
-    return 0
+    return waveform.report("thd", measure, "thd.txt")
 
 
 if __name__ == "__main__":

@@ -30,14 +30,7 @@ def measure(path, caps_path=leapfrog.CAPS, clock_hz=1e5):
 
 
 def main():
-    try:
-        figures = measure(waveform.run_folder() / "tones.txt")
-    except (waveform.MeasureError, leapfrog.SpecError) as error:
-        print(f"tones: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        waveform.figure(name, value)
-    return 0
+    return waveform.report("tones", measure, "tones.txt", (leapfrog.SpecError,))
 
 
 if __name__ == "__main__":

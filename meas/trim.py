@@ -97,15 +97,8 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in MODES:
         print(f"trim: give one mode of {', '.join(MODES)}", file=sys.stderr)
         return 2
-    measure, name = MODES[argv[0]]
-    try:
-        figures = measure(waveform.run_folder() / name)
-    except waveform.MeasureError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        waveform.figure(name, value)
-    return 0
+    measure, record = MODES[argv[0]]
+    return waveform.report("trim", measure, record)
 
 
 if __name__ == "__main__":

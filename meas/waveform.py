@@ -3,6 +3,7 @@
 # ============================================================================
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -118,3 +119,15 @@ def figure(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
     print(f"{name} = {value:.6g}")
+
+
+def report(name, measure, record, errors=()):
+    """Measure one record of the run folder, print its figures; 1 on any failure."""
+    try:
+        figures = measure(run_folder() / record)
+    except (MeasureError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        figure(key, value)
+    return 0

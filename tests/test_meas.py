@@ -393,3 +393,26 @@ def test_powerup_without_done_fails(tmp_path):
 def test_powerup_short_tail_fails(tmp_path):
     with pytest.raises(waveform.MeasureError, match="after done"):
         powerup.measure(powerup_record(tmp_path / "p.txt", 0.01, 0.0, 3, done_period=100))
+
+
+# ----------------------------------------------------------------------------
+# report, the scripts' shared entry
+# ----------------------------------------------------------------------------
+
+def test_report_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    thd_record(tmp_path / "thd.txt", 0.15, 0.002, 0.0)
+    assert thd.main() == 0
+    assert capsys.readouterr().out.startswith("thd_dbc = -53.979")
+
+
+def test_report_fails_without_a_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert thd.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_report_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert powerup.main() == 1
+    assert "missing" in capsys.readouterr().err
