@@ -6,12 +6,20 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all design rtl filter check test signoff clean
+.PHONY: all setup design rtl filter check test signoff clean
 
 # ---- main job: design, then the whole filter at the typical corner
 all: design rtl filter
 
-design: cells/caps.spice
+# ---- Python packages the project imports, from PyPI
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+design: setup cells/caps.spice
 
 cells/caps.spice: design/leapfrog.py design/filter.toml
 	$(PYTHON) design/leapfrog.py

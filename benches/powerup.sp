@@ -18,6 +18,9 @@ cwdone  done  0  20f
 
 .control
 set num_threads=1
+* Twelve digits, since the default eight cannot tell apart time steps of
+* under 10 ps after 1 ms.
+set numdgt=12
 save v(vout) v(clk) v(vcm) v(rstn) v(done) v(strobe) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 100n 1.13m
 wrdata powerup.txt v(vout) v(clk) v(vcm) v(rstn) v(done) v(strobe) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

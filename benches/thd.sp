@@ -22,6 +22,9 @@ vstr    strobe_in  0  0
 
 .control
 set num_threads=1
+* Twelve digits, since the default eight cannot tell apart time steps of
+* under 10 ps after 1 ms.
+set numdgt=12
 save v(vout) v(clk)
 tran 100n 0.7m
 wrdata thd.txt v(vout) v(clk)

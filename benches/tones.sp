@@ -25,6 +25,9 @@ vstr    strobe_in  0  0
 
 .control
 set num_threads=1
+* Twelve digits, since the default eight cannot tell apart time steps of
+* under 10 ps after 1 ms.
+set numdgt=12
 save v(vout) v(clk) v(src)
 tran 100n 1.2m
 wrdata tones.txt v(vout) v(clk) v(src)

@@ -37,10 +37,10 @@ Two commands do everything on a fresh machine with the tools listed below.
 
 | command | what it does |
 |---|---|
-| `make` | runs the design script, compiles the calibration logic, and simulates the whole filter at the typical corner, printing its figures |
-| `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
+| `make` | installs the Python packages the project imports, runs the design script, compiles the calibration logic, and simulates the whole filter at the typical corner, printing its figures |
+| `make check` | the test command: the same set-up, pytest, then `signoff run` on each configuration in `signoff/` |
 
-The project needs ngspice with XSPICE and its Icarus co-simulation library, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off tool of this team. `signoff run` judges every row of the specification at the typical, slow and fast corners; its last line is the verdict, and only SIGNOFF PASS is signed off. Rows not yet met stand in `signoff/pending`, which CI prints. `.ci/run` installs what is missing and calls `make check`.
+The project needs ngspice with XSPICE and its Icarus co-simulation library, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 (the packages in `requirements.txt` come from PyPI through the Makefile), and `signoff`, the sign-off tool of this team. `signoff run` judges every row of the specification at the typical, slow and fast corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. Rows not yet met, and parts not built yet, stand in `signoff/pending`, which CI prints; while it holds any row the verdict is SIGNOFF OPEN. `.ci/run` installs what is missing and calls `make check`.
 
 ## 4. Layout of the project
 
