@@ -153,3 +153,11 @@ With reltol at 1e-3 the tones record ran 1.7 times faster, but stopped at 1.02 m
 Cause: the stiff edges of the clock phases and the switched charge.
 
 Fix: gear integration at reltol 1e-4 stays, as the kit's notes advise. A whole-filter period costs 5.4 s at tt with no other run on the machine.
+
+## 20. Record times printed equal after 1 ms
+
+The tones record at tt stopped its measurement with 'time does not increase' (tones, tt, hand run).
+
+Cause: wrdata prints eight significant digits by default, so two time steps less than 10 ps apart after 1 ms print as the same time.
+
+Fix: every whole-filter deck sets numdgt to 12 before it writes its record.
