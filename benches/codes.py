@@ -2,6 +2,7 @@
 # ============================================================================
 # codes.py : writes the trim decks' code windows
 # ============================================================================
+import math
 import sys
 from pathlib import Path
 
@@ -11,17 +12,31 @@ TCLK = 2e-6          # first rising clock edge, as in filter.inc
 EDGE = 2e-9
 NODES = "v(vout) v(clk) v(vcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"
 
-# A code step of S mV rings at the slowest pole (0.70 a period) with an
-# overshoot near 1.5 S and shows two periods late, so a window of
-# 2 + ln(0.02 mV / 1.5 S) / ln 0.70 periods leaves its last samples within
-# 0.05 mV. The first window also covers the power-up transient.
+LSB_MV = 1.14        # trim step at the output, from the design script
+FIRST = 40           # periods at code zero, which also cover the power-up transient
+# Code zero, each single bit upward, full range upward, then the same downward.
+ORDER = (0, 1, 2, 4, 8, 16, 31, -1, -2, -4, -8, -16, -31)
+
+
+def window(step):
+    """Periods for which a code is held after a step of `step` codes.
+
+    A step of S mV rings at the slowest pole (0.70 a period) with an overshoot
+    near 1.5 S and shows late, so 1.5 + ln(0.02 mV / 1.5 S) / ln 0.70 periods
+    leave the last samples of the window within 0.05 mV.
+    """
+    size = abs(step) * LSB_MV
+    return math.ceil(1.5 + math.log(0.02 / (1.5 * size)) / math.log(0.70))
+
+
+def schedule(order=ORDER):
+    """[(code, periods)] for the codes in order."""
+    return [(order[0], FIRST)] + [(code, window(code - before)) for before, code in zip(order, order[1:])]
+
+
 DECKS = {
-    "trim.sp": ("trim: whole filter at code zero and the two full-range codes", "trim.txt",
-                [(0, 40), (31, 24), (-31, 28)]),
-    "trimbits_up.sp": ("trimbits_up: whole filter at each single upward trim bit", "trimbits_up.txt",
-                       [(0, 40), (1, 14), (2, 14), (4, 16), (8, 18), (16, 20)]),
-    "trimbits_down.sp": ("trimbits_down: whole filter at each single downward trim bit", "trimbits_down.txt",
-                         [(0, 40), (-1, 14), (-2, 14), (-4, 16), (-8, 18), (-16, 20)]),
+    "trim.sp": ("trim: whole filter at code zero, each single trim bit and the full range, both signs",
+                "trim.txt", schedule()),
 }
 
 
@@ -56,7 +71,9 @@ def deck(title, wave, windows):
             previous = now
         lines.append(f"vcode{bit}  code{bit}  0  pwl(" + " ".join(points) + ")")
     lines += ["vcal    cal_in     0  0", "vstr    strobe_in  0  0", "",
-              ".control", "set num_threads=1", f"save {NODES}",
+              ".control", "set num_threads=1",
+              "* Twelve digits, since the default eight cannot tell apart time steps of",
+              "* under 10 ps after 1 ms.", "set numdgt=12", f"save {NODES}",
               f"tran 100n {round(time * 1e6 + 2)}u", f"wrdata {wave} {NODES}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -114,5 +114,6 @@ The table lists every finding in the order of the review.
      - The trim bench measures each single bit in both signs from the
        top-level TRIM pins and prints the worst weight error; the model is
        to take these measured weights.
-     - The trim bench's ``bit_err_pct`` with its own row, trim_bits. The
-       model's use of the weights comes with the model (not built yet).
+     - The trim bench's ``bit_err_up_pct`` and ``bit_err_down_pct``, each
+       with its own row, trim_bits_up and trim_bits_down. The model's use
+       of the weights comes with the model (not built yet).

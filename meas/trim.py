@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# trim.py : trim range, shift at code zero, single-bit weights
+# trim.py : trim range, shift at code zero, single-bit weights of each sign
 # ============================================================================
 import sys
 from pathlib import Path
@@ -64,41 +64,38 @@ def need(by_code, wanted):
             raise waveform.MeasureError(f"the record holds no window of code {value}")
 
 
-def measure_range(path):
-    """Shifts of the two full-range codes from code zero, and code zero from VCM."""
-    by_code, vcm = levels_by_code(path)
-    need(by_code, (0, FULL, -FULL))
-    zero = by_code[0]
-    return {"up_mv": (by_code[FULL] - zero) * 1000, "down_mv": (zero - by_code[-FULL]) * 1000,
-            "zero_mv": (zero - vcm) * 1000}
-
-
-def measure_bits(path, sign):
-    """Each single bit of one sign against its binary share of a fitted LSB."""
-    by_code, _ = levels_by_code(path)
+def bits(by_code, sign):
+    """Each single bit of one sign against its binary share of a fitted LSB: (lsb, worst error %)."""
     weights = (16, 8, 4, 2, 1)
-    need(by_code, (0,) + tuple(sign * weight for weight in weights))
     zero = by_code[0]
     shifts = [((by_code[sign * weight] - zero) * 1000 * sign, weight) for weight in weights]
     lsb = sum(shift * weight for shift, weight in shifts) / sum(weight * weight for _, weight in shifts)
     if lsb <= 0:
-        raise waveform.MeasureError(f"the fitted LSB is {lsb:.4f} mV, so the bits move the output the wrong way")
+        name = "upward" if sign > 0 else "downward"
+        raise waveform.MeasureError(f"the fitted {name} LSB is {lsb:.4f} mV, so the bits move the output the wrong way")
     errors = [abs(shift / (weight * lsb) - 1) * 100 for shift, weight in shifts]
-    return {"lsb_mv": lsb, "bit_err_pct": max(errors)}
+    return lsb, max(errors)
 
 
-MODES = {"range": (measure_range, "trim.txt"),
-         "up": (lambda path: measure_bits(path, 1), "trimbits_up.txt"),
-         "down": (lambda path: measure_bits(path, -1), "trimbits_down.txt")}
+def measure(path):
+    """Full-range shifts from code zero, code zero from VCM, and the single bits of each sign."""
+    by_code, vcm = levels_by_code(path)
+    need(by_code, (0, FULL, -FULL, 1, 2, 4, 8, 16, -1, -2, -4, -8, -16))
+    zero = by_code[0]
+    lsb_up, err_up = bits(by_code, 1)
+    lsb_down, err_down = bits(by_code, -1)
+    return {"up_mv": (by_code[FULL] - zero) * 1000, "down_mv": (zero - by_code[-FULL]) * 1000,
+            "zero_mv": (zero - vcm) * 1000,
+            "lsb_up_mv": lsb_up, "lsb_down_mv": lsb_down,
+            "bit_err_up_pct": err_up, "bit_err_down_pct": err_down}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in MODES:
-        print(f"trim: give one mode of {', '.join(MODES)}", file=sys.stderr)
+    if argv:
+        print("trim: takes no arguments", file=sys.stderr)
         return 2
-    measure, record = MODES[argv[0]]
-    return waveform.report("trim", measure, record)
+    return waveform.report("trim", measure, "trim.txt")
 
 
 if __name__ == "__main__":

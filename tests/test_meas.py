@@ -182,12 +182,11 @@ def test_thd_wrong_level_fails(tmp_path):
 # trim
 # ----------------------------------------------------------------------------
 
-RANGE = [(0, 40), (31, 24), (-31, 28)]
-UP = [(0, 40), (1, 14), (2, 14), (4, 16), (8, 18), (16, 20)]
-DOWN = [(0, 40), (-1, 14), (-2, 14), (-4, 16), (-8, 18), (-16, 20)]
+SCHEDULE = [(0, 40), (1, 14), (2, 14), (4, 16), (8, 18), (16, 20), (31, 22),
+            (-1, 24), (-2, 14), (-4, 16), (-8, 18), (-16, 20), (-31, 22)]
 
 
-def trim_record(path, shift_of, schedule, zero=0.6012):
+def trim_record(path, shift_of, schedule=SCHEDULE, zero=0.6012):
     """Windows of codes on the TRIM pins, with the output at zero + shift_of(code)."""
     periods = sum(length for _, length in schedule)
     time, clock = clock_record(periods, points=40)
@@ -208,30 +207,21 @@ def ideal(lsb=1.14e-3):
     return lambda code: code * lsb
 
 
-def test_trim_range_ideal(tmp_path):
-    figures = trim.measure_range(trim_record(tmp_path / "r.txt", ideal(), RANGE))
+def test_trim_ideal(tmp_path):
+    figures = trim.measure(trim_record(tmp_path / "r.txt", ideal()))
     assert figures["up_mv"] == pytest.approx(31 * 1.14, abs=1e-6)
     assert figures["down_mv"] == pytest.approx(31 * 1.14, abs=1e-6)
     assert figures["zero_mv"] == pytest.approx(1.2, abs=1e-6)
+    assert (figures["lsb_up_mv"], figures["lsb_down_mv"]) == pytest.approx((1.14, 1.14), abs=1e-6)
+    assert (figures["bit_err_up_pct"], figures["bit_err_down_pct"]) == pytest.approx((0.0, 0.0), abs=1e-6)
 
 
 def test_trim_range_unequal_both_ways(tmp_path):
-    up = trim.measure_range(trim_record(tmp_path / "a.txt", lambda c: c * (1.2e-3 if c > 0 else 1.0e-3), RANGE))
-    down = trim.measure_range(trim_record(tmp_path / "b.txt", lambda c: c * (1.0e-3 if c > 0 else 1.2e-3), RANGE))
+    up = trim.measure(trim_record(tmp_path / "a.txt", lambda c: c * (1.2e-3 if c > 0 else 1.0e-3)))
+    down = trim.measure(trim_record(tmp_path / "b.txt", lambda c: c * (1.0e-3 if c > 0 else 1.2e-3)))
     assert (up["up_mv"], up["down_mv"]) == pytest.approx((37.2, 31.0), abs=1e-6)
     assert (down["up_mv"], down["down_mv"]) == pytest.approx((31.0, 37.2), abs=1e-6)
-
-
-def test_trim_range_inverted_sign_reads_negative(tmp_path):
-    figures = trim.measure_range(trim_record(tmp_path / "r.txt", lambda code: -code * 1.14e-3, RANGE))
-    assert figures["up_mv"] < 0 and figures["down_mv"] < 0
-
-
-@pytest.mark.parametrize("sign, schedule", [(1, UP), (-1, DOWN)])
-def test_trim_bits_ideal(tmp_path, sign, schedule):
-    figures = trim.measure_bits(trim_record(tmp_path / "b.txt", ideal(), schedule), sign)
-    assert figures["lsb_mv"] == pytest.approx(1.14, abs=1e-6)
-    assert figures["bit_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert (up["lsb_up_mv"], up["lsb_down_mv"]) == pytest.approx((1.2, 1.0), abs=1e-6)
 
 
 def swapped(code):
@@ -243,50 +233,63 @@ def swapped(code):
 
 
 def test_trim_swapped_bits_pass_the_range_but_not_the_bits(tmp_path):
-    assert trim.measure_range(trim_record(tmp_path / "r.txt", swapped, RANGE))["up_mv"] == pytest.approx(31 * 1.14)
-    assert trim.measure_bits(trim_record(tmp_path / "b.txt", swapped, UP), 1)["bit_err_pct"] > 40
-    assert trim.measure_bits(trim_record(tmp_path / "c.txt", swapped, DOWN), -1)["bit_err_pct"] > 40
+    figures = trim.measure(trim_record(tmp_path / "r.txt", swapped))
+    assert figures["up_mv"] == pytest.approx(31 * 1.14)
+    assert figures["down_mv"] == pytest.approx(31 * 1.14)
+    assert figures["bit_err_up_pct"] > 40 and figures["bit_err_down_pct"] > 40
 
 
-def test_trim_dead_bit_is_caught(tmp_path):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_dead_bit_is_caught_in_its_sign(tmp_path, sign):
     def dead_b3(code):
-        return math.copysign(abs(code) & ~0b1000, code) * 1.14e-3 if code else 0.0
-    assert trim.measure_bits(trim_record(tmp_path / "b.txt", dead_b3, DOWN), -1)["bit_err_pct"] == pytest.approx(100.0, abs=1e-6)
+        dead = abs(code) & ~0b1000 if (code > 0) == (sign > 0) else abs(code)
+        return math.copysign(dead, code) * 1.14e-3 if code else 0.0
+    figures = trim.measure(trim_record(tmp_path / "b.txt", dead_b3))
+    caught, other = ("bit_err_up_pct", "bit_err_down_pct")[::sign]
+    assert figures[caught] == pytest.approx(100.0, abs=1e-6)
+    assert figures[other] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("bad", [4, 1])
 def test_trim_worst_bit_in_either_place(tmp_path, bad):
     def shift(code):
         return code * 1.14e-3 * (1.3 if code == bad else 1.0)
-    figures = trim.measure_bits(trim_record(tmp_path / "b.txt", shift, UP), 1)
+    figures = trim.measure(trim_record(tmp_path / "b.txt", shift))
     weights = [16, 8, 4, 2, 1]
     fitted = 1.14 * (sum(w * w for w in weights) + 0.3 * bad * bad) / sum(w * w for w in weights)
-    assert figures["lsb_mv"] == pytest.approx(fitted, rel=1e-6)
-    assert figures["bit_err_pct"] == pytest.approx((1.3 * 1.14 / fitted - 1) * 100, rel=1e-4)
+    assert figures["lsb_up_mv"] == pytest.approx(fitted, rel=1e-6)
+    assert figures["bit_err_up_pct"] == pytest.approx((1.3 * 1.14 / fitted - 1) * 100, rel=1e-4)
 
 
 def test_trim_wrong_way_bits_fail(tmp_path):
     with pytest.raises(waveform.MeasureError, match="wrong way"):
-        trim.measure_bits(trim_record(tmp_path / "b.txt", lambda code: -code * 1.14e-3, UP), 1)
+        trim.measure(trim_record(tmp_path / "b.txt", lambda code: -code * 1.14e-3))
 
 
 def test_trim_missing_window_fails(tmp_path):
     with pytest.raises(waveform.MeasureError, match="code -31"):
-        trim.measure_range(trim_record(tmp_path / "r.txt", ideal(), [(0, 25), (31, 20)]))
+        trim.measure(trim_record(tmp_path / "r.txt", ideal(), SCHEDULE[:-1]))
 
 
 def test_trim_unsettled_window_fails(tmp_path):
-    path = trim_record(tmp_path / "r.txt", ideal(), RANGE)
+    path = trim_record(tmp_path / "r.txt", ideal())
     table = np.loadtxt(path)
     table[:, 1] += 1e-3 * np.sin(table[:, 0] * 2e4)
     np.savetxt(path, table)
     with pytest.raises(waveform.MeasureError, match="settled"):
-        trim.measure_range(path)
+        trim.measure(path)
 
 
-def test_trim_mode_is_required(capsys):
-    assert trim.main([]) == 2
+def test_trim_takes_no_arguments(capsys):
     assert trim.main(["nokit"]) == 2
+
+
+def test_trim_decks_are_current():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import codes
+    for name, (title, wave, windows) in codes.DECKS.items():
+        assert (ROOT / "benches" / name).read_text() == codes.deck(title, wave, windows)
+    assert list(codes.DECKS) == ["trim.sp"] and codes.DECKS["trim.sp"][2] == SCHEDULE
 
 
 # ----------------------------------------------------------------------------
@@ -335,15 +338,6 @@ def test_noise_garbled_log_fails(text):
 def test_noise_unknown_capacitor_corner_fails():
     with pytest.raises(waveform.MeasureError, match="unknown"):
         noise.estimate(noise_log([0.0] * 6), 27.0, "nokit")
-
-
-def test_trim_decks_are_current():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import codes
-    for name, (title, wave, windows) in codes.DECKS.items():
-        assert (ROOT / "benches" / name).read_text() == codes.deck(title, wave, windows)
-    assert codes.DECKS["trim.sp"][2] == RANGE
-    assert codes.DECKS["trimbits_up.sp"][2] == UP and codes.DECKS["trimbits_down.sp"][2] == DOWN
 
 
 # ----------------------------------------------------------------------------
