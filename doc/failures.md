@@ -170,4 +170,12 @@ Cause: gear integration cost 7.1 to 7.8 s a clock period, and each corner ran th
 
 Fix: trapezoidal integration with reltol 1e-4 and trtol 20 (3.2 s a period at tt, 8 runs at once; entry 19's 'gear stays' is superseded), and one trim record a corner holding the range and the single bits of both signs in 258 periods. Hand runs at tt, slow and fast gave the same trim figures as gear to 0.02 mV and the same tones and THD figures to 0.001 dB; none stopped on 'timestep too small'. Trapezoidal at reltol 3e-4 ran twice as fast again but its held samples jittered by 0.05 mV, so code zero of the trim record never read as settled; it was dropped.
 
-Open: the power-up record still costs about 7 s a period at fast, three times the points of the same filter without the logic. The points crowd the clock edges. Removing the whole co-simulated logic brings the cost back to that of the filter; tying the logic's clock, replacing the buffers by resistors, or removing the output bridge or the co-simulation alone did not. The cause is not found yet.
+The power-up record still cost about 1000 s, 8.8 s a period, in the first run with these options: three times the time points of the same filter without the logic, crowded at the clock edges. Its log says why: ngspice lowers trtol to 1 for the whole circuit when it holds XSPICE devices. The power-up deck sets it back with xtrtol. Over 30 periods at fast, against a run at trtol 1 and reltol 2e-5 (288 s), the held output moved by 0.002 mV at trtol 1 (210 s), 0.03 mV at 7 (157 s), 0.04 mV at 14 (126 s) and 0.12 mV at 20 (104 s): trtol 20 leaves a standing offset, which the trim, tones and THD figures cancel as differences but an offset figure does not. The deck uses 14.
+
+## 22. CI printed zero CPU time
+
+The run after entry 21's first fix printed 0m0.000s of CPU time for `make check`, which took 2119 s of wall time (CI run).
+
+Cause: `times` ran inside a pipe, in a subshell that had no children of its own.
+
+Fix: `.ci/run` runs `make check` under bash's `time`, which counts every process waited for below it.
