@@ -18,12 +18,12 @@ cwdone  done  0  20f
 
 .control
 set num_threads=1
-* ngspice lowers trtol to 1 for the whole circuit when it holds XSPICE
-* devices, which triples the time points at the clock edges. The bridges
-* integrate nothing, so trtol is set back: 14 keeps the held output within
-* 0.04 mV of a run at trtol 1 and reltol 2e-5 over 30 periods at fast, where
-* 20 moved it by 0.12 mV.
-set xtrtol=14
+* ngspice sets trtol to 1 for the whole circuit when it holds XSPICE
+* devices, which triples the time points at the clock edges; setting it back
+* (xtrtol) made the co-simulation step back in time and stop. reltol 3e-4
+* instead of 1e-4 costs 12 % less here and keeps the held output within
+* 0.005 mV of a run at reltol 2e-5 over 30 periods at fast.
+option reltol=3e-4
 * Twelve digits, since the default eight cannot tell apart time steps of
 * under 10 ps after 1 ms.
 set numdgt=12

@@ -29,7 +29,9 @@ set num_threads=1
 * under 10 ps after 1 ms.
 set numdgt=12
 save v(vout) v(clk) v(src)
-tran 100n 1.2m
+* The step ceiling is 1 us, not the 100 ns print step: between the clock
+* edges the circuit holds still, and those steps were a quarter of the points.
+tran 100n 1.2m 0 1u
 wrdata tones.txt v(vout) v(clk) v(src)
 .endc
 .end
