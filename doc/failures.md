@@ -170,7 +170,9 @@ Cause: gear integration cost 7.1 to 7.8 s a clock period, and each corner ran th
 
 Fix: trapezoidal integration with reltol 1e-4 and trtol 20 (3.2 s a period at tt, 8 runs at once; entry 19's 'gear stays' is superseded), and one trim record a corner holding the range and the single bits of both signs in 258 periods. Hand runs at tt, slow and fast gave the same trim figures as gear to 0.02 mV and the same tones and THD figures to 0.001 dB; none stopped on 'timestep too small'. Trapezoidal at reltol 3e-4 ran twice as fast again but its held samples jittered by 0.05 mV, so code zero of the trim record never read as settled; it was dropped.
 
-The power-up record still cost about 1000 s, 8.8 s a period, in the first run with these options: three times the time points of the same filter without the logic, crowded at the clock edges. Its log says why: ngspice lowers trtol to 1 for the whole circuit when it holds XSPICE devices. The power-up deck sets it back with xtrtol. Over 30 periods at fast, against a run at trtol 1 and reltol 2e-5 (288 s), the held output moved by 0.002 mV at trtol 1 (210 s), 0.03 mV at 7 (157 s), 0.04 mV at 14 (126 s) and 0.12 mV at 20 (104 s): trtol 20 leaves a standing offset, which the trim, tones and THD figures cancel as differences but an offset figure does not. The deck uses 14.
+The power-up record still cost about 1000 s, 8.8 s a period, in the first run with these options (2119 s of wall time and about 221 CPU-minutes, summed from the start and end of each simulation since its own CPU count failed, entry 22): three times the time points of the same filter without the logic, crowded at the clock edges. Its log says why: ngspice sets trtol to 1 for the whole circuit when it holds XSPICE devices. Setting it back with xtrtol looked safe over 30 periods at fast, against a run at trtol 1 and reltol 2e-5 (288 s): the held output moved by 0.002 mV at trtol 1 (210 s), 0.03 mV at 7 (157 s), 0.04 mV at 14 (126 s) and 0.12 mV at 20 (104 s). But the whole records at trtol 14 failed once the logic ran (CI run): Icarus reported 'time reversal' at clock edges in six of eight records, and two stopped on 'timestep too small'; a longer output delay of the co-simulation (1 ns) still stopped two of four on 'timestep too small'. The co-simulation cannot step back when ngspice rejects a time step, which trtol 1 keeps rare.
+
+Fix: the power-up deck keeps trtol 1 and runs at reltol 3e-4 (184 s for the 30 periods, 0.005 mV from the reference; reltol 6e-4 and 1e-3 took fewer points but no less time). The filter records take a 1 us step ceiling instead of the 100 ns print step, since a quarter of their points were steps at that ceiling between clock edges (trim over 40 periods at tt: 9 % faster, held output within 0.006 mV after the start). KLU was 30 % slower than the default solver on the power-up deck.
 
 ## 22. CI printed zero CPU time
 
