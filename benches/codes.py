@@ -74,9 +74,7 @@ def deck(title, wave, windows):
               ".control", "set num_threads=1",
               "* Twelve digits, since the default eight cannot tell apart time steps of",
               "* under 10 ps after 1 ms.", "set numdgt=12", f"save {NODES}",
-              "* The step ceiling is 1 us, not the 100 ns print step: between the clock",
-              "* edges the circuit holds still, and those steps were a quarter of the points.",
-              f"tran 100n {round(time * 1e6 + 2)}u 0 1u", f"wrdata {wave} {NODES}", ".endc", ".end"]
+              f"tran 100n {round(time * 1e6 + 2)}u", f"wrdata {wave} {NODES}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

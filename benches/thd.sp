@@ -26,9 +26,7 @@ set num_threads=1
 * under 10 ps after 1 ms.
 set numdgt=12
 save v(vout) v(clk)
-* The step ceiling is 1 us, not the 100 ns print step: between the clock
-* edges the circuit holds still, and those steps were a quarter of the points.
-tran 100n 0.7m 0 1u
+tran 100n 0.7m
 wrdata thd.txt v(vout) v(clk)
 .endc
 .end
