@@ -29,7 +29,29 @@ The signal path and its blocks are shown below.
 
 ## 2. Results
 
-RESULTS
+Every figure below comes from the schematic: the blocks' SPICE netlists on the kit's transistor, MIM capacitor and resistor models, with no layout drawn or extracted yet. All come from one run, `bash .ci/run` on a clean clone of commit a6ca8ae on 2026-12-23 (8 cores), whose `signoff run` ended in SIGNOFF OPEN: every row that failed is on `signoff/pending`. Corners are tt (1.20 V, 27 C), slow (ss, worst-case resistors and capacitors, 1.08 V, -40 C) and fast (ff, best-case resistors and capacitors, 1.32 V, 125 C); 'worst' is the worst over the corners, or over the mismatch samples where so stated.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| gain_5k: gain at 5 kHz against 1 kHz, minus the design value | within +-0.5 dB | 0.0079 dB | slow | met on the schematic |
+| atten_30k: attenuation at 30 kHz | at least 15 dB | 17.17 dB | slow | met on the schematic |
+| thd_5k: THD at 5 kHz, 300 mVpp output | at most -50 dBc | -70.9 dBc | slow | met on the schematic |
+| pm_ota1, pm_ota2, pm_ota3: phase margin, integrating and hold loads | at least 60 deg | 82.3, 70.2, 70.7 deg | fast | met on the schematic (the row asks for extracted; not drawn yet) |
+| bias_startup: bias at 90 % after the supply, 1 us and 100 us ramps | at most 20 us | 1.77 us | slow | met on the schematic |
+| trim_up, trim_down: output shift at codes +31 and -31 | at least 25 mV | 35.01, 35.01 mV | slow | met on the schematic |
+| trim_bits_up, trim_bits_down (the project's own): single-bit error against a fitted LSB | at most 10 % | 0.54, 0.98 % | slow | met on the schematic |
+| power: supply power from VDD | at most 180 uW | 102.3 uW | tt | met on the schematic |
+| main_tt: whole circuit from a supply ramp with the logic co-simulated, offset after release, 5 mismatch samples | at most 5 mV | 1.81 mV | tt sample 4 | met on the schematic |
+| main_corners: the same record at each corner, no mismatch | at most 5 mV | 0.58 mV | fast | met on the schematic |
+| cal_cycles (stretch): clock cycles from reset release to done | at most 200 | 94 | every record | met on the schematic |
+| noise (stretch): output noise, an estimate from .noise and kT/C | at most 150 uVrms | 484 uVrms | fast | missed on the schematic; listed on `signoff/pending` |
+| residual, model_agree, logic_bench, logic_reset, flow rows | see the specification | | | not measured: the model, its benches and the logic flow are not built yet |
+
+The power-up records read an untrimmed offset of -3.92 to +1.35 mV over the five mismatch samples and ended at codes -1 to +2; the trim LSB is 1.129 to 1.144 mV over the corners.
+
+`doc/response.png` shows the node responses of the capacitors as built, from the design script (no simulation). `doc/calibration.png` shows the held output during power-up calibration at tt, mismatch sample 1, from the same CI run (schematic), made by `doc/plots.py`.
+
+Cost, from the same run with eight simulations at a time: a whole-filter record costs 3.7 to 3.8 s a clock period at tt (trim 258 periods in 946 s, tones 120 in 451 s, THD 70 in 266 s), and the power-up record with the co-simulated logic 6.5 s a period (113 periods in 729 s), since ngspice lowers trtol to 1 when XSPICE devices are present. `make check` took 1745 s of wall time and 10896 s user plus 40 s system CPU time, 182 CPU-minutes.
 
 ## 3. Use
 

@@ -172,7 +172,7 @@ Fix: trapezoidal integration with reltol 1e-4 and trtol 20 (3.2 s a period at tt
 
 The power-up record still cost about 1000 s, 8.8 s a period, in the first run with these options (2119 s of wall time and about 221 CPU-minutes, summed from the start and end of each simulation since its own CPU count failed, entry 22): three times the time points of the same filter without the logic, crowded at the clock edges. Its log says why: ngspice sets trtol to 1 for the whole circuit when it holds XSPICE devices. Setting it back with xtrtol looked safe over 30 periods at fast, against a run at trtol 1 and reltol 2e-5 (288 s): the held output moved by 0.002 mV at trtol 1 (210 s), 0.03 mV at 7 (157 s), 0.04 mV at 14 (126 s) and 0.12 mV at 20 (104 s). But the whole records at trtol 14 failed once the logic ran (CI run): Icarus reported 'time reversal' at clock edges in six of eight records, and two stopped on 'timestep too small'; a longer output delay of the co-simulation (1 ns) still stopped two of four on 'timestep too small'. The co-simulation cannot step back when ngspice rejects a time step, which trtol 1 keeps rare.
 
-Fix: the power-up deck keeps trtol 1 and runs at reltol 3e-4 (184 s for the 30 periods, 0.005 mV from the reference; reltol 6e-4 and 1e-3 took fewer points but no less time). Against run 1 the five mismatch records moved by 0.001 mV or less and took 760 to 800 s instead of about 1000 (CI run, killed early as below). A 1 us step ceiling for the filter records, in place of the 100 ns print step, was tried in the same run and dropped: it saved 9 % of the trim record, but THD at fast read -62.8 dBc against -70.9 to -88.5 before, and the trim record at fast stopped on 'the output at code -2 has not settled'. KLU was 30 % slower than the default solver on the power-up deck.
+Fix: the power-up deck keeps trtol 1 and runs at reltol 3e-4 (184 s for the 30 periods, 0.005 mV from the reference; reltol 6e-4 and 1e-3 took fewer points but no less time). Against that first run the five mismatch records moved by 0.001 mV or less and took 760 to 800 s instead of about 1000 (CI run, killed early as below). A 1 us step ceiling for the filter records, in place of the 100 ns print step, was tried in the same run and dropped: it saved 9 % of the trim record, but THD at fast read -62.8 dBc against -70.9 to -88.5 before, and the trim record at fast stopped on 'the output at code -2 has not settled'. KLU was 30 % slower than the default solver on the power-up deck.
 
 ## 22. CI printed zero CPU time
 
