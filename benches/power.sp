@@ -21,13 +21,20 @@ vstr    strobe_in  0  0
 
 .control
 set num_threads=1
-save i(vdd) v(vdd)
+save i(vdd) v(vdd) v(vout)
 tran 100n 302u
 
 * average over twenty whole periods after ten of settling
 meas tran idd_avg avg i(vdd) from=102u to=302u > /dev/null
 meas tran vdd_avg avg v(vdd) from=102u to=302u > /dev/null
 let p_uw = -idd_avg * vdd_avg * 1e6
-print p_uw
+* A dead or idle filter draws little: the power is withheld unless the output
+* carries the tone, 0.2 Vpp through the passband gain, at half of it or more.
+meas tran vout_pp pp v(vout) from=102u to=302u > /dev/null
+if vout_pp > 0.1
+  print p_uw
+else
+  echo "power: the output swings $&vout_pp V, not the 0.2 Vpp of a working filter"
+end
 .endc
 .end

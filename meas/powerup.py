@@ -14,6 +14,7 @@ import waveform  # noqa: E402
 SIGNALS = ("vout", "clk", "vcm", "rstn", "done", "strobe") + trim.PINS
 SETTLE = 10           # periods after done before the residual is read
 AVERAGE = 5           # samples averaged for the residual
+ALIVE_MV = 9.0        # half the 18 mV that the trial of B4 moves the output
 
 
 def first_after(times, start, what):
@@ -38,6 +39,15 @@ def measure(path):
         raise waveform.MeasureError("no held sample comes before the first strobe")
     at = before[-1:]
     untrimmed = float(waveform.sample(time, data["vout"], at)[0] - waveform.sample(time, data["vcm"], at)[0])
+
+    # A dead filter or trim array reads a small residual too: the output must
+    # follow the trial codes during calibration.
+    during = held[(held > first_strobe) & (held < done)]
+    trial = waveform.sample(time, data["vout"], during) - waveform.sample(time, data["vcm"], during)
+    moved = float(np.ptp(trial)) * 1000 if during.size else 0.0
+    if moved < ALIVE_MV:
+        raise waveform.MeasureError(f"the output moved {moved:.2f} mV during calibration, "
+                                    f"under the {ALIVE_MV} mV of a working filter")
 
     after = held[held > done]
     if after.size < SETTLE + AVERAGE:

@@ -151,6 +151,16 @@ def test_tones_swapped_gains_change_sign(tmp_path):
     assert figures["g5k_err_db"] == pytest.approx(20 * math.log10(0.99 / 0.97) - design_g5k, abs=1e-6)
 
 
+def test_tones_dead_filter_is_withheld(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="gain at 1 kHz"):
+        tones.measure(tones_record(tmp_path / "t.txt", (0.0, 0.0, 0.0)))
+
+
+def test_tones_low_passband_is_withheld(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="gain at 1 kHz"):
+        tones.measure(tones_record(tmp_path / "t.txt", (0.85, 0.84, 0.1)))
+
+
 def test_tones_short_record_fails(tmp_path):
     with pytest.raises(waveform.MeasureError, match="periods recorded"):
         tones.measure(tones_record(tmp_path / "t.txt", (1, 1, 0.1), periods=60))
@@ -347,8 +357,9 @@ def test_noise_unknown_capacitor_corner_fails():
 import powerup  # noqa: E402
 
 
-def powerup_record(path, untrimmed, residual, code, release_period=3, done_period=90, periods=110):
-    """Reset released in one period, one strobe before the first decision, done later."""
+def powerup_record(path, untrimmed, residual, code, release_period=3, done_period=90, periods=110, trial=0.0182):
+    """Reset released in one period, one strobe before the first decision, a trial
+    step of the output for ten periods after it, done later."""
     time, clock = clock_record(periods, points=40)
     start = TCLK + release_period * PERIOD + 1e-6
     rstn = np.where(time > start, VDD, 0.0)
@@ -358,6 +369,7 @@ def powerup_record(path, untrimmed, residual, code, release_period=3, done_perio
     done = np.where(time > finish, VDD, 0.0)
     vcm = np.full(time.size, 0.6)
     vout = np.where(time < finish, 0.6 + untrimmed, 0.6 + residual)
+    vout = vout + np.where((time > first + PERIOD) & (time < first + 11 * PERIOD), trial, 0.0)
     pins = []
     for bit in (5, 4, 3, 2, 1, 0):
         pins.append(np.where(time > finish, VDD * ((1 if code < 0 else 0) if bit == 5 else (abs(code) >> bit) & 1), 0.0))
@@ -377,6 +389,16 @@ def test_powerup_positive_code(tmp_path):
     assert figures["untrimmed_mv"] == pytest.approx(-20.1, abs=1e-6)
     assert figures["residual_mv"] == pytest.approx(0.4, abs=1e-6)
     assert figures["code"] == 18
+
+
+def test_powerup_dead_filter_is_withheld(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="moved 0.00 mV during calibration"):
+        powerup.measure(powerup_record(tmp_path / "p.txt", 0.0, 0.0, 0, trial=0.0))
+
+
+def test_powerup_small_trial_is_withheld(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="during calibration"):
+        powerup.measure(powerup_record(tmp_path / "p.txt", 0.001, 0.0, 1, trial=0.008))
 
 
 def test_powerup_without_done_fails(tmp_path):

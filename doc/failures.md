@@ -168,7 +168,7 @@ The first whole `make check` took 278 CPU-minutes (39 minutes on 8 cores), over 
 
 Cause: gear integration cost 7.1 to 7.8 s a clock period, and each corner ran three trim records (range, positive bits, negative bits), each with its own 40-period start: 336 periods a corner.
 
-Fix: trapezoidal integration with reltol 1e-4 and trtol 20 (3.2 s a period at tt, 8 runs at once; entry 19's 'gear stays' is superseded), and one trim record a corner holding the range and the single bits of both signs in 258 periods. Hand runs at tt, slow and fast gave the same trim figures as gear to 0.02 mV and the same tones and THD figures to 0.001 dB; none stopped on 'timestep too small'. Trapezoidal at reltol 3e-4 ran twice as fast again but its held samples jittered by 0.05 mV, so code zero of the trim record never read as settled; it was dropped.
+Fix: trapezoidal integration with reltol 1e-4 and trtol 20 (3.2 s a period at tt in hand runs, 8 runs at once; entry 19's 'gear stays' is superseded), and one trim record a corner holding the range and the single bits of both signs in 258 periods. Hand runs at tt, slow and fast gave the same trim figures as gear to 0.02 mV. A tones record at tt gave g5k 0.00702 dB and att30k 17.199 dB, its held samples 0.074 mV lower on average than with gear, an offset that the gain figures cancel; the THD record was not compared with gear. None stopped on 'timestep too small'. Trapezoidal at reltol 3e-4 ran twice as fast again but its held samples jittered by 0.05 mV, so code zero of the trim record never read as settled; it was dropped.
 
 The power-up record still cost about 1000 s, 8.8 s a period, in the first run with these options (2119 s of wall time and about 221 CPU-minutes, summed from the start and end of each simulation since its own CPU count failed, entry 22): three times the time points of the same filter without the logic, crowded at the clock edges. Its log says why: ngspice sets trtol to 1 for the whole circuit when it holds XSPICE devices. Setting it back with xtrtol looked safe over 30 periods at fast, against a run at trtol 1 and reltol 2e-5 (288 s): the held output moved by 0.002 mV at trtol 1 (210 s), 0.03 mV at 7 (157 s), 0.04 mV at 14 (126 s) and 0.12 mV at 20 (104 s). But the whole records at trtol 14 failed once the logic ran (CI run): Icarus reported 'time reversal' at clock edges in six of eight records, and two stopped on 'timestep too small'; a longer output delay of the co-simulation (1 ns) still stopped two of four on 'timestep too small'. The co-simulation cannot step back when ngspice rejects a time step, which trtol 1 keeps rare.
 
@@ -181,3 +181,11 @@ The run after entry 21's first fix printed 0m0.000s of CPU time for `make check`
 Cause: `times` ran inside a pipe, in a subshell that had no children of its own.
 
 Fix: `.ci/run` runs `make check` under bash's `time`, which counts every process waited for below it.
+
+## 23. Figures that a dead filter would pass
+
+Reading the benches again showed three figures that a dead or idle filter would meet: the power-up residual (an output stuck at VCM reads 0 mV), the attenuation at 30 kHz (a filter that passes nothing attenuates everything) and the supply power (a filter without bias draws little). No run failed this way; the benches simply could not tell.
+
+Cause: each bench judged its own figure and nothing else of the record.
+
+Fix: the power-up measurement withholds its figures unless the held output moved 9 mV or more during calibration, half of B4's trial step (19.7 to 20.5 mV in the eight records of the CI run on a6ca8ae); the tones measurement withholds both figures unless the gain at 1 kHz is within 1 dB of unity (-0.025 to -0.031 dB in that run); the power bench prints the power only when the output carries at least 0.1 Vpp of its 0.2 Vpp tone. The noise estimate, a stretch row, still has no such check.
