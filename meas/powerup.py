@@ -33,18 +33,22 @@ def measure(path):
     cycles = int(np.count_nonzero((rises > release) & (rises <= done)))
 
     held = waveform.end_of_phase1(time, data["clk"])
+
+    def offset(at):
+        """VOUT - VCM at the given instants."""
+        return waveform.sample(time, data["vout"], at) - waveform.sample(time, data["vcm"], at)
+
     first_strobe = first_after(waveform.clock_edges(time, data["strobe"], "rise", "the strobe"), release, "the first strobe")
     before = held[held < first_strobe]
     if before.size == 0:
         raise waveform.MeasureError("no held sample comes before the first strobe")
     at = before[-1:]
-    untrimmed = float(waveform.sample(time, data["vout"], at)[0] - waveform.sample(time, data["vcm"], at)[0])
+    untrimmed = float(offset(at)[0])
 
     # A dead filter or trim array reads a small residual too: the output must
     # follow the trial codes during calibration.
     during = held[(held > first_strobe) & (held < done)]
-    trial = waveform.sample(time, data["vout"], during) - waveform.sample(time, data["vcm"], during)
-    moved = float(np.ptp(trial)) * 1000 if during.size else 0.0
+    moved = float(np.ptp(offset(during))) * 1000 if during.size else 0.0
     if moved < ALIVE_MV:
         raise waveform.MeasureError(f"the output moved {moved:.2f} mV during calibration, "
                                     f"under the {ALIVE_MV} mV of a working filter")
@@ -53,7 +57,7 @@ def measure(path):
     if after.size < SETTLE + AVERAGE:
         raise waveform.MeasureError(f"{after.size} held samples after done, {SETTLE + AVERAGE} needed")
     at = after[SETTLE:SETTLE + AVERAGE]
-    residual = float(np.mean(waveform.sample(time, data["vout"], at) - waveform.sample(time, data["vcm"], at)))
+    residual = float(np.mean(offset(at)))
     code = int(trim.codes(data, after[-1:])[0])
     return {"residual_mv": abs(residual) * 1000, "cal_cycles": cycles,
             "untrimmed_mv": untrimmed * 1000, "code": code}
