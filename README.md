@@ -29,7 +29,7 @@ The signal path and its blocks are shown below.
 
 ## 2. Results
 
-Every figure below comes from the schematic: the blocks' SPICE netlists on the kit's transistor, MIM capacitor and resistor models, with no layout drawn or extracted yet. All come from one run, `bash .ci/run` on a clean clone of commit a6ca8ae on 2026-12-23 (8 cores), whose `signoff run` ended in SIGNOFF OPEN: every row that failed is on `signoff/pending`. Corners are tt (1.20 V, 27 C), slow (ss, worst-case resistors and capacitors, 1.08 V, -40 C) and fast (ff, best-case resistors and capacitors, 1.32 V, 125 C); 'worst' is the worst over the corners, or over the mismatch samples where so stated.
+Every figure below comes from the schematic: the blocks' SPICE netlists on the kit's transistor, MIM capacitor and resistor models, with no layout drawn or extracted yet. All come from one run, `bash .ci/run` on a clean clone of commit d382a2b on 2026-12-23 (8 cores), whose `signoff run` ended in SIGNOFF OPEN: every row that failed is on `signoff/pending`. Corners are tt (1.20 V, 27 C), slow (ss, worst-case resistors and capacitors, 1.08 V, -40 C) and fast (ff, best-case resistors and capacitors, 1.32 V, 125 C); 'worst' is the worst over the corners, or over the mismatch samples where so stated.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The power-up records read an untrimmed offset of -3.92 to +1.35 mV over the five
 
 `doc/response.png` shows the node responses of the capacitors as built, from the design script (no simulation). `doc/calibration.png` shows the held output during power-up calibration at tt, mismatch sample 1, from the same CI run (schematic), made by `doc/plots.py`.
 
-Cost, from the same run with eight simulations at a time: a whole-filter record costs 3.7 to 3.8 s a clock period at tt (trim 258 periods in 946 s, tones 120 in 451 s, THD 70 in 266 s), and the power-up record with the co-simulated logic 6.5 s a period (113 periods in 729 s), since ngspice lowers trtol to 1 when XSPICE devices are present. `make check` took 1745 s of wall time and 10896 s user plus 40 s system CPU time, 182 CPU-minutes.
+Cost, from the same run with eight simulations at a time: a whole-filter record costs 3.4 s a clock period at tt (trim 258 periods in 875 s, tones 120 in 410 s, THD 70 in 236 s), and the power-up record with the co-simulated logic 6.6 s a period (113 periods in 745 s), since ngspice lowers trtol to 1 when XSPICE devices are present. `make check` took 1696 s of wall time and 10433 s user plus 38 s system CPU time, 175 CPU-minutes. The run before it, on commit a6ca8ae, gave the same figures to the printed digits and took 182 CPU-minutes.
 
 ## 3. Use
 
