@@ -6,7 +6,7 @@
 module calsar_tb;
 
     localparam real PERIOD     = 10000.0;
-    localparam int  DONE_EDGE  = 94;
+    localparam int  DONE_EDGE  = 82;
     localparam int  DECISIONS  = 6;
     localparam int  HOLD_EDGES = 40;
 
@@ -88,16 +88,16 @@ module calsar_tb;
         endcase
     endfunction
 
-    // Rising edges after which the strobe rises: 32 settling cycles, then
-    // waits of 16, 13, 11, 9 and 7 cycles, each plus its decision cycle.
+    // Rising edges after which the strobe rises: 26 settling cycles, then
+    // waits of 14, 11, 11, 7 and 7 cycles, each plus its decision cycle.
     function automatic int expected_edge(input int index);
         case (index)
-            0:  return 32;
-            1:  return 49;
-            2:  return 63;
-            3:  return 75;
-            4:  return 85;
-            default: return 93;
+            0:  return 26;
+            1:  return 41;
+            2:  return 53;
+            3:  return 65;
+            4:  return 73;
+            default: return 81;
         endcase
     endfunction
 

@@ -357,58 +357,161 @@ def test_noise_unknown_capacitor_corner_fails():
 import powerup  # noqa: E402
 
 
-def powerup_record(path, untrimmed, residual, code, release_period=3, done_period=90, periods=110, trial=0.0182):
-    """Reset released in one period, one strobe before the first decision, a trial
-    step of the output for ten periods after it, done later."""
+LSB_MV = 1.14
+
+
+def sar_record(path, untrimmed_mv, stuck=False, wrong_sense=None, dead_bit=None, wrong_rule=None):
+    """An ideal filter under calsar's rule: reset released in period 3, decisions
+    at the rising edges of periods 8, 11, ... 23, done at the last.
+
+    The code moves the output by code x LSB in the phase 2 after it changes. The
+    faults: the code stuck at zero, one answer of the wrong sense, one bit that
+    moves nothing, one decision whose keep or drop breaks the rule.
+    """
+    periods, release = 40, 3
+    edges = [release + 5 + 3 * index for index in range(6)]
     time, clock = clock_record(periods, points=40)
-    start = TCLK + release_period * PERIOD + 1e-6
+    start = TCLK + release * PERIOD + 1e-6
     rstn = np.where(time > start, VDD, 0.0)
-    first = TCLK + (release_period + 33) * PERIOD + PERIOD / 2 + 1e-9
-    strobe = np.where((time > first) & (time < first + PERIOD / 2), VDD, 0.0)
-    finish = TCLK + done_period * PERIOD + 3e-9
+
+    def shift(code):
+        magnitude = abs(code) if dead_bit is None else abs(code) & ~(1 << dead_bit)
+        return math.copysign(magnitude, code) * LSB_MV
+
+    values = np.full(periods, untrimmed_mv)
+    strobe = np.zeros(time.size)
+    cmp = np.zeros(time.size)
+    codes = np.zeros(periods, dtype=int)
+    answers, code = [], 0
+    for index, edge in enumerate(edges):
+        seen = untrimmed_mv + shift(code)
+        answer = seen > 0
+        if index == wrong_sense:
+            answer = not answer
+        answers.append(answer)
+        rise = TCLK + (edge - 1) * PERIOD + PERIOD / 2 + 1e-9
+        fall = TCLK + edge * PERIOD + 1e-9
+        strobe[(time > rise) & (time < fall)] = VDD
+        cmp[time > rise] = VDD if answer else 0.0
+        rule = answers if index != wrong_rule else answers[:-1] + [not answers[-1]]
+        code = 0 if stuck else powerup.code_after(rule, trial=4 - index if index < 5 else None)
+        codes[edge:] = code
+        values[edge:] = untrimmed_mv + shift(code)
+    finish = TCLK + edges[-1] * PERIOD + 3e-9
     done = np.where(time > finish, VDD, 0.0)
     vcm = np.full(time.size, 0.6)
-    vout = np.where(time < finish, 0.6 + untrimmed, 0.6 + residual)
-    vout = vout + np.where((time > first + PERIOD) & (time < first + 11 * PERIOD), trial, 0.0)
-    pins = []
-    for bit in (5, 4, 3, 2, 1, 0):
-        pins.append(np.where(time > finish, VDD * ((1 if code < 0 else 0) if bit == 5 else (abs(code) >> bit) & 1), 0.0))
-    return write(path, time, [vout, clock, vcm, rstn, done, strobe] + pins)
+    vout = vcm + held(time, values / 1000)
+    period_of = np.clip(np.floor((time - TCLK) / PERIOD).astype(int), 0, periods - 1)
+    code_now = np.where(time > TCLK, codes[period_of], 0)
+    pins = [np.where(code_now < 0, VDD, 0.0)]
+    for bit in (4, 3, 2, 1, 0):
+        pins.append(np.where((np.abs(code_now) >> bit) & 1, VDD, 0.0))
+    return write(path, time, [vout, clock, vcm, rstn, done, strobe, cmp] + pins)
 
 
-def test_powerup_known(tmp_path):
-    figures = powerup.measure(powerup_record(tmp_path / "p.txt", 0.0123, -0.0007, -11))
-    assert figures["untrimmed_mv"] == pytest.approx(12.3, abs=1e-6)
-    assert figures["residual_mv"] == pytest.approx(0.7, abs=1e-6)
-    assert figures["code"] == -11
-    assert figures["cal_cycles"] == 90 - 3
+@pytest.mark.parametrize("untrimmed, code", [(12.3, -10), (-20.1, 17), (0.5, 0)])
+def test_powerup_known(tmp_path, untrimmed, code):
+    figures = powerup.measure(sar_record(tmp_path / "p.txt", untrimmed), lsb=LSB_MV)
+    assert figures["code"] == code
+    assert figures["untrimmed_mv"] == pytest.approx(untrimmed, abs=1e-6)
+    assert figures["residual_mv"] == pytest.approx(abs(untrimmed + code * LSB_MV), abs=1e-6)
+    assert figures["cal_cycles"] == 23 - 3
 
 
-def test_powerup_positive_code(tmp_path):
-    figures = powerup.measure(powerup_record(tmp_path / "p.txt", -0.0201, 0.0004, 18))
-    assert figures["untrimmed_mv"] == pytest.approx(-20.1, abs=1e-6)
-    assert figures["residual_mv"] == pytest.approx(0.4, abs=1e-6)
-    assert figures["code"] == 18
+def test_powerup_stuck_code_is_withheld(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="decision 1 was made at code 0"):
+        powerup.measure(sar_record(tmp_path / "p.txt", -3.9, stuck=True), lsb=LSB_MV)
 
 
-def test_powerup_dead_filter_is_withheld(tmp_path):
-    with pytest.raises(waveform.MeasureError, match="moved 0.00 mV during calibration"):
-        powerup.measure(powerup_record(tmp_path / "p.txt", 0.0, 0.0, 0, trial=0.0))
+def test_powerup_wrong_sense_is_withheld(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="decision 2 answered"):
+        powerup.measure(sar_record(tmp_path / "p.txt", 12.3, wrong_sense=2), lsb=LSB_MV)
 
 
-def test_powerup_small_trial_is_withheld(tmp_path):
-    with pytest.raises(waveform.MeasureError, match="during calibration"):
-        powerup.measure(powerup_record(tmp_path / "p.txt", 0.001, 0.0, 1, trial=0.008))
+def test_powerup_dead_bit_is_withheld(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="trial of B3 moved"):
+        powerup.measure(sar_record(tmp_path / "p.txt", 12.3, dead_bit=3), lsb=LSB_MV)
 
 
-def test_powerup_without_done_fails(tmp_path):
-    with pytest.raises(waveform.MeasureError, match="done swings only"):
-        powerup.measure(powerup_record(tmp_path / "p.txt", 0.01, 0.0, 3, done_period=200))
+@pytest.mark.parametrize("wrong", [1, 5])
+def test_powerup_broken_rule_is_withheld(tmp_path, wrong):
+    with pytest.raises(waveform.MeasureError, match="as the (earlier )?answers lead to"):
+        powerup.measure(sar_record(tmp_path / "p.txt", 12.3, wrong_rule=wrong), lsb=LSB_MV)
+
+
+def test_powerup_wrong_lsb_is_withheld(tmp_path):
+    with pytest.raises(waveform.MeasureError, match="trial of B4 moved"):
+        powerup.measure(sar_record(tmp_path / "p.txt", 12.3), lsb=2 * LSB_MV)
 
 
 def test_powerup_short_tail_fails(tmp_path):
+    path = sar_record(tmp_path / "p.txt", 12.3)
+    table = np.loadtxt(path)
+    np.savetxt(path, table[table[:, 0] < TCLK + 30 * PERIOD])
     with pytest.raises(waveform.MeasureError, match="after done"):
-        powerup.measure(powerup_record(tmp_path / "p.txt", 0.01, 0.0, 3, done_period=100))
+        powerup.measure(path, lsb=LSB_MV)
+
+
+# A decimated copy of the power-up record at tt, mismatch sample 1, made by
+# tests/cases/decimate_powerup.py (untrimmed -3.94 mV, final code +2).
+RECORDED = CASES / "powerup_tt_sample1.txt"
+RECORDED_LSB_MV = 1.1383
+
+
+def recorded(path, change=None):
+    data = waveform.read_wrdata(RECORDED, powerup.SIGNALS)
+    if change is not None:
+        change(data)
+    return write(path, data["time"], [data[name] for name in powerup.SIGNALS])
+
+
+def test_powerup_recorded_passes(tmp_path):
+    figures = powerup.measure(recorded(tmp_path / "p.txt"), lsb=RECORDED_LSB_MV)
+    assert figures["untrimmed_mv"] == pytest.approx(-3.944, abs=0.001)
+    assert figures["residual_mv"] == pytest.approx(1.613, abs=0.001)
+    assert figures["code"] == 2
+    assert figures["cal_cycles"] == 82
+
+
+def test_powerup_recorded_stuck_code_fails(tmp_path):
+    def stuck(data):
+        strobe = waveform.clock_edges(data["time"], data["strobe"], "rise")[0]
+        for pin in trim.PINS:
+            data[pin][:] = 0.0
+        data["vout"] = np.where(data["time"] > strobe, data["vcm"] - 3.944e-3, data["vout"])
+        data["cmp"][:] = 0.0
+    with pytest.raises(waveform.MeasureError, match="decision 1 was made at code 0"):
+        powerup.measure(recorded(tmp_path / "p.txt", stuck), lsb=RECORDED_LSB_MV)
+
+
+def test_powerup_recorded_wrong_sense_fails(tmp_path):
+    def flip_second_answer(data):
+        strobes = waveform.clock_edges(data["time"], data["strobe"], "rise")
+        window = (data["time"] > strobes[2]) & (data["time"] < strobes[3])
+        data["cmp"] = np.where(window, 1.2 - data["cmp"], data["cmp"])
+    with pytest.raises(waveform.MeasureError, match="decision 2 answered 0 on an offset of \\+5"):
+        powerup.measure(recorded(tmp_path / "p.txt", flip_second_answer), lsb=RECORDED_LSB_MV)
+
+
+def test_powerup_recorded_dead_bit_fails(tmp_path):
+    def dead_b3(data):
+        at = np.searchsorted(data["time"], data["time"] - 5e-6)
+        on = data["trim3"][np.clip(at, 0, None)] > 0.6
+        data["vout"] = np.where(on, data["vout"] - 8 * RECORDED_LSB_MV * 1e-3, data["vout"])
+        # the comparator then sees -3.95 mV at the trial of B3 and answers low
+        strobes = waveform.clock_edges(data["time"], data["strobe"], "rise")
+        window = (data["time"] > strobes[2]) & (data["time"] < strobes[3])
+        data["cmp"] = np.where(window, 0.0, data["cmp"])
+    with pytest.raises(waveform.MeasureError, match="trial of B3 moved the output -18"):
+        powerup.measure(recorded(tmp_path / "p.txt", dead_b3), lsb=RECORDED_LSB_MV)
+
+
+def test_powerup_lsb_needs_the_trim_reference(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VTRIM", raising=False)
+    with pytest.raises(waveform.MeasureError, match="SIGNOFF_VTRIM"):
+        powerup.lsb_mv()
+    monkeypatch.setenv("SIGNOFF_VTRIM", "0.9")
+    assert powerup.lsb_mv() == pytest.approx(1.14, abs=0.02)
 
 
 # ----------------------------------------------------------------------------
