@@ -54,26 +54,18 @@ cwire5_slow vcm_slow  0 20f
 .control
 set num_threads=1
 save vprobe_fast#branch vprobe_slow#branch vcmi_fast vcm_fast vcmi_slow vcm_slow
-tran 20n 120u 0 100n
+tran 20n 160u 0 100n
 
-* ---- settled levels over the last 5 us
-meas tran ib_fast  avg vprobe_fast#branch from=115u to=120u > /dev/null
-meas tran ib_slow  avg vprobe_slow#branch from=115u to=120u > /dev/null
-meas tran vcmi_end_fast avg vcmi_fast from=115u to=120u > /dev/null
-meas tran vcm_end_fast  avg vcm_fast  from=115u to=120u > /dev/null
-meas tran vcmi_end_slow avg vcmi_slow from=115u to=120u > /dev/null
-meas tran vcm_end_slow  avg vcm_slow  from=115u to=120u > /dev/null
-
-* ---- last rise through 90 %, counted from the end of each ramp
-let level_fast = 0.9 * ib_fast
-let level_slow = 0.9 * ib_slow
-meas tran cross_fast when vprobe_fast#branch=$&level_fast rise=last > /dev/null
-meas tran cross_slow when vprobe_slow#branch=$&level_slow rise=last > /dev/null
-let start_fast = max(cross_fast - 1u, 0)
-let start_slow = max(cross_slow - 100u, 0)
-let t_start_us = max(start_fast, start_slow) * 1e6
+* ---- settled levels over the last 5 us, 60 us or more after each ramp
+meas tran ib_fast  avg vprobe_fast#branch from=155u to=160u > /dev/null
+meas tran ib_slow  avg vprobe_slow#branch from=155u to=160u > /dev/null
+meas tran vcmi_end_fast avg vcmi_fast from=155u to=160u > /dev/null
+meas tran vcm_end_fast  avg vcm_fast  from=155u to=160u > /dev/null
+meas tran vcmi_end_slow avg vcmi_slow from=155u to=160u > /dev/null
+meas tran vcm_end_slow  avg vcm_slow  from=155u to=160u > /dev/null
 
 let ib_ua = ib_fast * 1e6
+let ib_slow_ua = ib_slow * 1e6
 let error_fast = vcmi_end_fast - vcm_end_fast / 2
 let error_slow = vcmi_end_slow - vcm_end_slow / 2
 if abs(error_fast) > abs(error_slow)
@@ -81,6 +73,52 @@ if abs(error_fast) > abs(error_slow)
 else
   let vcmi_err_mv = error_slow * 1000
 end
-print t_start_us ib_ua vcmi_err_mv
+print ib_ua ib_slow_ua vcmi_err_mv
+
+* ---- windows of a running bias
+* The typical settled current is that of this bench at tt (2.000 uA). A dead
+* or half-started bias reads leakage, and its start time would mean nothing.
+let ib_typical = 2.000e-6
+let alive = 1
+if ib_fast < 0.5 * ib_typical
+  echo startup: settled current of the 1 us ramp under half the typical, no start time
+  let alive = 0
+end
+if ib_fast > 2 * ib_typical
+  echo startup: settled current of the 1 us ramp over twice the typical, no start time
+  let alive = 0
+end
+if ib_slow < 0.5 * ib_typical
+  echo startup: settled current of the 100 us ramp under half the typical, no start time
+  let alive = 0
+end
+if ib_slow > 2 * ib_typical
+  echo startup: settled current of the 100 us ramp over twice the typical, no start time
+  let alive = 0
+end
+if abs(ib_fast - ib_slow) > 0.05 * abs(ib_fast)
+  echo startup: the two ramps settle more than 5 % apart, no start time
+  let alive = 0
+end
+if abs(error_fast) > 0.01
+  echo startup: VCMI of the 1 us ramp is more than 10 mV off VCM/2, no start time
+  let alive = 0
+end
+if abs(error_slow) > 0.01
+  echo startup: VCMI of the 100 us ramp is more than 10 mV off VCM/2, no start time
+  let alive = 0
+end
+
+* ---- last rise through 90 %, counted from the end of each ramp
+if alive > 0
+  let level_fast = 0.9 * ib_fast
+  let level_slow = 0.9 * ib_slow
+  meas tran cross_fast when vprobe_fast#branch=$&level_fast rise=last > /dev/null
+  meas tran cross_slow when vprobe_slow#branch=$&level_slow rise=last > /dev/null
+  let start_fast = max(cross_fast - 1u, 0)
+  let start_slow = max(cross_slow - 100u, 0)
+  let t_start_us = max(start_fast, start_slow) * 1e6
+  print t_start_us
+end
 .endc
 .end

@@ -2,10 +2,15 @@
 * bias.spice : constant-gm bias, start-up and VCMI buffer
 * ============================================================================
 .subckt bias IB1 IB2 IB3 VCM VCMI VDD VSS
+xcore   IB1 IB2 IB3 pgate VDD VSS        bias_core
+xbuf    VCM VCMI VCMI pgate VDD VSS      vcmi_buffer
+cw1     pgate   VSS 5f
+.ends bias
 
 * ============================================================================
 * Beta multiplier
 * ============================================================================
+.subckt bias_core IB1 IB2 IB3 pgate VDD VSS
 * The PMOS pair runs in weak inversion, so the current is UT ln(8) / R and
 * follows T / R. Every core and output device is a self-cascode (long bottom,
 * wide top with the same gate) because these halo-implanted devices have little
@@ -44,35 +49,7 @@ xmo2t   IB2    ngate  omid2  VSS sg13_lv_nmos w=64u  l=2u   ng=4
 xmo3b   omid3  ngate  VSS    VSS sg13_lv_nmos w=8u   l=16u  ng=4
 xmo3t   IB3    ngate  omid3  VSS sg13_lv_nmos w=64u  l=2u   ng=4
 
-* ============================================================================
-* VCMI reference and buffer
-* ============================================================================
-* A two-stage Miller buffer with a 10 pF output capacitor. Every switched
-* capacitor dumps its charge into VCMI, so the divider alone cannot hold it.
-
-* ---- divider on VCM, under 1 uA
-* cref keeps the divider's noise near kT/C and filters VCM.
-xrtop   VCM    vref   VSS    rhigh w=0.5u l=250u
-xrbot   vref   VSS    VSS    rhigh w=0.5u l=250u
-xcref   vref   VSS           cap_cmim w=52u l=52u
-
-* ---- first stage, PMOS pair at VCM/2, 1.2 uA
-xmtail  tail   pgate  VDD    VDD sg13_lv_pmos w=5u   l=0.5u ng=2
-xmina   out1   vref   tail   VDD sg13_lv_pmos w=40u  l=2u   ng=8
-xminb   diode  VCMI   tail   VDD sg13_lv_pmos w=40u  l=2u   ng=8
-xmload  diode  diode  VSS    VSS sg13_lv_nmos w=4u   l=4u
-xmmirr  out1   diode  VSS    VSS sg13_lv_nmos w=4u   l=4u
-
-* ---- second stage, 8.7 uA
-* rzero puts the Miller zero in the left half plane near the output pole.
-xmdrv   VCMI   out1   VSS    VSS sg13_lv_nmos w=16u  l=2u   ng=4
-xmsrc   VCMI   pgate  VDD    VDD sg13_lv_pmos w=35u  l=0.5u ng=14
-xrzero  VCMI   comp   VSS    rppd w=1u l=77u
-xcmill  comp   out1          cap_cmim w=40u l=40u
-xcdec   VCMI   VSS           cap_cmim w=80u l=80u
-
 * ---- wire loads
-cw1  pgate   VSS 5f
 cw2  ngate   VSS 5f
 cw3  pmid1   VSS 5f
 cw4  pmid2   VSS 5f
@@ -85,9 +62,42 @@ cw10 kickmid VSS 5f
 cw11 omid1   VSS 5f
 cw12 omid2   VSS 5f
 cw13 omid3   VSS 5f
+.ends bias_core
+
+* ============================================================================
+* VCMI reference and buffer
+* ============================================================================
+* A two-stage Miller buffer with a 10 pF output capacitor. Every switched
+* capacitor dumps its charge into VCMI, so the divider alone cannot hold it.
+* FB is the feedback input, tied to VCMI in the bias block; the stability
+* bench opens the loop there.
+.subckt vcmi_buffer VCM VCMI FB pgate VDD VSS
+
+* ---- divider on VCM, under 1 uA
+* cref keeps the divider's noise near kT/C and filters VCM.
+xrtop   VCM    vref   VSS    rhigh w=0.5u l=250u
+xrbot   vref   VSS    VSS    rhigh w=0.5u l=250u
+xcref   vref   VSS           cap_cmim w=52u l=52u
+
+* ---- first stage, PMOS pair at VCM/2, 1.2 uA
+xmtail  tail   pgate  VDD    VDD sg13_lv_pmos w=5u   l=0.5u ng=2
+xmina   out1   vref   tail   VDD sg13_lv_pmos w=40u  l=2u   ng=8
+xminb   diode  FB     tail   VDD sg13_lv_pmos w=40u  l=2u   ng=8
+xmload  diode  diode  VSS    VSS sg13_lv_nmos w=4u   l=4u
+xmmirr  out1   diode  VSS    VSS sg13_lv_nmos w=4u   l=4u
+
+* ---- second stage, 8.7 uA
+* rzero puts the Miller zero in the left half plane near the output pole.
+xmdrv   VCMI   out1   VSS    VSS sg13_lv_nmos w=16u  l=2u   ng=4
+xmsrc   VCMI   pgate  VDD    VDD sg13_lv_pmos w=35u  l=0.5u ng=14
+xrzero  VCMI   comp   VSS    rppd w=1u l=77u
+xcmill  comp   out1          cap_cmim w=40u l=40u
+xcdec   VCMI   VSS           cap_cmim w=80u l=80u
+
+* ---- wire loads
 cw14 vref    VSS 5f
 cw15 tail    VSS 5f
 cw16 out1    VSS 5f
 cw17 diode   VSS 5f
 cw18 comp    VSS 5f
-.ends bias
+.ends vcmi_buffer
