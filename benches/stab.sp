@@ -5,6 +5,7 @@
 * 1 Gohm the gate current of the switches and the pair (0.5 nA at fast) would
 * move OUT off VCM; 10 Mohm puts the zero near 4 kHz, far below crossover.
 .include loops.inc
+.include vcmi_loop.inc
 
 .control
 set num_threads=1
@@ -17,6 +18,8 @@ alter vz2i acmag=1
 alter vz2h acmag=1
 alter vz3i acmag=1
 alter vz3h acmag=1
+alter vqp1 acmag=1
+alter vqp2 acmag=1
 ac dec 50 1k 1g
 
 * current injection
@@ -32,6 +35,10 @@ alter vz3i acmag=0
 alter iz3i acmag=1
 alter vz3h acmag=0
 alter iz3h acmag=1
+alter vqp1 acmag=0
+alter iqp1 acmag=1
+alter vqp2 acmag=0
+alter iqp2 acmag=1
 ac dec 50 1k 1g
 
 * Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
@@ -107,6 +114,30 @@ let turns3h = floor(tph3h[0] / 360 + 0.5)
 let pm3h = 180 + ph3h - 360 * turns3h
 let fc3h_mhz = fc3h / 1e6
 print fc3h_mhz
+let tvp1 = -ac1.v(qp1) / ac1.v(vbp1)
+let iop1 = -ac2.i(vqp1)
+let tip1 = -iop1 / (iop1 + 1)
+let tp1 = (tvp1 * tip1 - 1) / (tvp1 + tip1 + 2)
+let tdbp1 = db(tp1)
+let tphp1 = cph(tp1) * 180 / pi
+meas ac fcp1 when tdbp1=0 fall=1 > /dev/null
+meas ac php1 find tphp1 at=fcp1 > /dev/null
+let turnsp1 = floor(tphp1[0] / 360 + 0.5)
+let pmp1 = 180 + php1 - 360 * turnsp1
+let fc_vcmi1_mhz = fcp1 / 1e6
+print fc_vcmi1_mhz
+let tvp2 = -ac1.v(qp2) / ac1.v(vbp2)
+let iop2 = -ac2.i(vqp2)
+let tip2 = -iop2 / (iop2 + 1)
+let tp2 = (tvp2 * tip2 - 1) / (tvp2 + tip2 + 2)
+let tdbp2 = db(tp2)
+let tphp2 = cph(tp2) * 180 / pi
+meas ac fcp2 when tdbp2=0 fall=1 > /dev/null
+meas ac php2 find tphp2 at=fcp2 > /dev/null
+let turnsp2 = floor(tphp2[0] / 360 + 0.5)
+let pmp2 = 180 + php2 - 360 * turnsp2
+let fc_vcmi2_mhz = fcp2 / 1e6
+print fc_vcmi2_mhz
 
 * output levels, which must sit within 50 mV of VCM before a margin is read
 let window = 0.05
@@ -167,6 +198,32 @@ if level_ok > 0
     let pm3_deg = pm3h
   end
   print pm3_deg
+end
+
+* VCMI, which must sit within 10 mV of VCM/2 in both phases
+let vcmi_ok = 1
+let vcmi1_v = op1.v(vbp1)
+print vcmi1_v
+if abs(vcmi1_v - op1.v(vcm) / 2) > 0.01
+  echo stab: VCMI on its phase-1 load is off VCM/2 by more than 10 mV, no margin printed
+  let vcmi_ok = 0
+end
+let vcmi2_v = op1.v(vbp2)
+print vcmi2_v
+if abs(vcmi2_v - op1.v(vcm) / 2) > 0.01
+  echo stab: VCMI on its phase-2 load is off VCM/2 by more than 10 mV, no margin printed
+  let vcmi_ok = 0
+end
+if vcmi_ok > 0
+  let pm_vcmi1_deg = pmp1
+  let pm_vcmi2_deg = pmp2
+  print pm_vcmi1_deg pm_vcmi2_deg
+  if pmp1 < pmp2
+    let pm_vcmi_deg = pmp1
+  else
+    let pm_vcmi_deg = pmp2
+  end
+  print pm_vcmi_deg
 end
 .endc
 .end

@@ -87,10 +87,12 @@ xmload  diode  diode  VSS    VSS sg13_lv_nmos w=4u   l=4u
 xmmirr  out1   diode  VSS    VSS sg13_lv_nmos w=4u   l=4u
 
 * ---- second stage, 8.7 uA
-* rzero puts the Miller zero in the left half plane near the output pole.
+* In phase 1 the top plates double the load, and the output pole falls to
+* near the 1 MHz crossover. A 42 kohm rzero puts the Miller zero in the left
+* half plane near 2 MHz, just above the crossover, to win the phase back.
 xmdrv   VCMI   out1   VSS    VSS sg13_lv_nmos w=16u  l=2u   ng=4
 xmsrc   VCMI   pgate  VDD    VDD sg13_lv_pmos w=35u  l=0.5u ng=14
-xrzero  VCMI   comp   VSS    rppd w=1u l=77u
+xrzero  VCMI   comp   VSS    rppd w=1u l=160u
 xcmill  comp   out1          cap_cmim w=40u l=40u
 xcdec   VCMI   VSS           cap_cmim w=80u l=80u
 
