@@ -1,4 +1,4 @@
-* corlap stab: loop gain of each OTA in its integrator, integrating and holding
+* corlap stab: loop gain of each OTA in its integrator, integrating and holding, and of the VCMI buffer
 .param vdd=1.2 vcm=0.6 vtrim=0.9
 * The output is broken at yK/oK by vzK (voltage) and izK (current injection);
 * 10 Mohm from OUT to the summing node and on to VSS sets OUT at 2 VCMI. At
@@ -145,37 +145,37 @@ let level_ok = 1
 let out1i_v = op1.v(y1i)
 print out1i_v
 if abs(out1i_v - op1.v(vcm)) > window
-  echo stab: OTA 1 output integrating is off VCM by more than 50 mV, no margin printed
+  echo stab: OTA 1 output integrating is off VCM by more than 50 mV and no margin is printed
   let level_ok = 0
 end
 let out1h_v = op1.v(y1h)
 print out1h_v
 if abs(out1h_v - op1.v(vcm)) > window
-  echo stab: OTA 1 output holding is off VCM by more than 50 mV, no margin printed
+  echo stab: OTA 1 output holding is off VCM by more than 50 mV and no margin is printed
   let level_ok = 0
 end
 let out2i_v = op1.v(y2i)
 print out2i_v
 if abs(out2i_v - op1.v(vcm)) > window
-  echo stab: OTA 2 output integrating is off VCM by more than 50 mV, no margin printed
+  echo stab: OTA 2 output integrating is off VCM by more than 50 mV and no margin is printed
   let level_ok = 0
 end
 let out2h_v = op1.v(y2h)
 print out2h_v
 if abs(out2h_v - op1.v(vcm)) > window
-  echo stab: OTA 2 output holding is off VCM by more than 50 mV, no margin printed
+  echo stab: OTA 2 output holding is off VCM by more than 50 mV and no margin is printed
   let level_ok = 0
 end
 let out3i_v = op1.v(y3i)
 print out3i_v
 if abs(out3i_v - op1.v(vcm)) > window
-  echo stab: OTA 3 output integrating is off VCM by more than 50 mV, no margin printed
+  echo stab: OTA 3 output integrating is off VCM by more than 50 mV and no margin is printed
   let level_ok = 0
 end
 let out3h_v = op1.v(y3h)
 print out3h_v
 if abs(out3h_v - op1.v(vcm)) > window
-  echo stab: OTA 3 output holding is off VCM by more than 50 mV, no margin printed
+  echo stab: OTA 3 output holding is off VCM by more than 50 mV and no margin is printed
   let level_ok = 0
 end
 
@@ -205,13 +205,13 @@ let vcmi_ok = 1
 let vcmi1_v = op1.v(vbp1)
 print vcmi1_v
 if abs(vcmi1_v - op1.v(vcm) / 2) > 0.01
-  echo stab: VCMI on its phase-1 load is off VCM/2 by more than 10 mV, no margin printed
+  echo stab: VCMI on its phase-1 load is off VCM/2 by more than 10 mV and no margin is printed
   let vcmi_ok = 0
 end
 let vcmi2_v = op1.v(vbp2)
 print vcmi2_v
 if abs(vcmi2_v - op1.v(vcm) / 2) > 0.01
-  echo stab: VCMI on its phase-2 load is off VCM/2 by more than 10 mV, no margin printed
+  echo stab: VCMI on its phase-2 load is off VCM/2 by more than 10 mV and no margin is printed
   let vcmi_ok = 0
 end
 if vcmi_ok > 0

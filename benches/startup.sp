@@ -81,31 +81,31 @@ print ib_ua ib_slow_ua vcmi_err_mv
 let ib_typical = 2.000e-6
 let alive = 1
 if ib_fast < 0.5 * ib_typical
-  echo startup: settled current of the 1 us ramp under half the typical, no start time
+  echo startup: the 1 us ramp settles under half the typical current and no start time is printed
   let alive = 0
 end
 if ib_fast > 2 * ib_typical
-  echo startup: settled current of the 1 us ramp over twice the typical, no start time
+  echo startup: the 1 us ramp settles over twice the typical current and no start time is printed
   let alive = 0
 end
 if ib_slow < 0.5 * ib_typical
-  echo startup: settled current of the 100 us ramp under half the typical, no start time
+  echo startup: the 100 us ramp settles under half the typical current and no start time is printed
   let alive = 0
 end
 if ib_slow > 2 * ib_typical
-  echo startup: settled current of the 100 us ramp over twice the typical, no start time
+  echo startup: the 100 us ramp settles over twice the typical current and no start time is printed
   let alive = 0
 end
 if abs(ib_fast - ib_slow) > 0.05 * abs(ib_fast)
-  echo startup: the two ramps settle more than 5 % apart, no start time
+  echo startup: the two ramps settle more than 5 % apart and no start time is printed
   let alive = 0
 end
 if abs(error_fast) > 0.01
-  echo startup: VCMI of the 1 us ramp is more than 10 mV off VCM/2, no start time
+  echo startup: VCMI after the 1 us ramp is more than 10 mV off VCM/2 and no start time is printed
   let alive = 0
 end
 if abs(error_slow) > 0.01
-  echo startup: VCMI of the 100 us ramp is more than 10 mV off VCM/2, no start time
+  echo startup: VCMI after the 100 us ramp is more than 10 mV off VCM/2 and no start time is printed
   let alive = 0
 end
 

@@ -117,3 +117,38 @@ The table lists every finding in the order of the review.
      - The trim bench's ``bit_err_up_pct`` and ``bit_err_down_pct``, each
        with its own row, trim_bits_up and trim_bits_down. The model's use
        of the weights comes with the model (not built yet).
+
+2. Findings on the first whole circuit
+--------------------------------------
+
+The first whole circuit was reviewed again once it met every row on the
+schematic. The table lists the findings of that review, numbered as in the
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The startup record ended 20 us after the 100 us ramp and averaged
+       its last 5 us, so a bias that never started read 0 us.
+     - bias_startup passes on a dead bias
+     - The record runs 60 us past each ramp, and no start time is printed
+       unless both settled currents lie within 0.5 to 2 times the typical
+       current, agree within 5 %, and VCMI lies within 10 mV of VCM/2.
+     - The startup bench, and the planted fault ``startup_cut``, which
+       fails bias_startup at tt and slow.
+   * - 13
+     - The VCMI buffer's margin came from no bench. On its phase-1 load it
+       had 56.1 deg at fast.
+     - An unshown feedback amplifier under every OTA and top plate
+     - The buffer is its own subcircuit with its feedback input as a port.
+       A 42 kohm nulling resistor puts the zero near 2 MHz, which gives
+       68.4 deg or more at every corner.
+     - The stab bench breaks the buffer's loop by Middlebrook's method on
+       its phase-1 and phase-2 loads; the project's row pm_vcmi.

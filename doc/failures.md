@@ -189,3 +189,19 @@ Reading the benches again showed three figures that a dead or idle filter would 
 Cause: each bench judged its own figure and nothing else of the record.
 
 Fix: the power-up measurement withholds its figures unless the held output moved 9 mV or more during calibration, half of B4's trial step (19.7 to 20.5 mV in the eight records of the CI run on a6ca8ae); the tones measurement withholds both figures unless the gain at 1 kHz is within 1 dB of unity (-0.025 to -0.031 dB in that run); the power bench prints the power only when the output carries at least 0.1 Vpp of its 0.2 Vpp tone. The noise estimate, a stretch row, still has no such check.
+
+## 24. Start-up time that a dead bias passed
+
+The startup record ended 20 us after the 100 us ramp and averaged its settled current over the last 5 us, so the slow ramp could never read more than 20 us, and a bias that never started read its own leakage, whose last 90 % crossing lay inside the ramp, as 0 us.
+
+Cause: a record sized for the 1 us ramp, and no check that the bias ran.
+
+Fix: the record runs to 160 us, 60 us past the slow ramp, and the start time is printed only when both settled currents lie within 0.5 to 2 times the typical 2.000 uA, the two ramps settle within 5 % of each other and VCMI lies within 10 mV of VCM/2 after both. The start times are 1.76 us at tt, 1.77 at slow and 1.57 at fast (`signoff sim signoff/corlap.toml startup`, 2026-12-23, schematic). The planted fault `startup_cut` (the upper kick device's drain on ngate) leaves no start time at tt (0.56 nA settled, VCMI 254 mV under VCM/2) or slow (17 and 26 pA, 245 mV under). At fast (125 C) the core started without its start-up path in 1.60 us, so the fault is caught at tt and slow only.
+
+## 25. VCMI buffer margin on its switched load
+
+With its loop broken by Middlebrook's method on the phase-1 load (its decoupling, the top plates of integrators 1 and 3 and the trim array through their switches, and the three OTA inputs), the VCMI buffer had 60.0 deg of margin at tt, 63.8 at slow and 56.1 at fast, under the 60 deg row. On the phase-2 load (integrator 2's top plates) it had 67.0, 70.1 and 63.0 (stab, signoff sim, 2026-12-23, schematic). The 71 to 77 deg of entry 9 came from no bench kept in the project.
+
+Cause: the second stage's 155 uS (tt) into about 20 pF in phase 1 puts the output pole near 1.2 MHz, next to the 0.87 to 1.0 MHz crossover, and the 20 kohm nulling resistor put the Miller zero near 5 MHz, too high to help.
+
+Fix: the nulling resistor alone was lengthened, which moves the zero down without changing the currents or the capacitors. The phase-1 margins at tt, slow and fast were 63.8, 67.7 and 59.7 deg at 26 kohm (100 um), 68.6, 72.7 and 64.2 at 34 kohm (130 um), 73.0, 77.4 and 68.4 at 42 kohm (160 um) and 78.4, 83.2 and 73.5 at 52 kohm (200 um) (hand runs of the stab bench's VCMI loops). 42 kohm was taken, which keeps the zero near 2 MHz, above the crossover. At fast the loop then has a single 0 dB crossing and 36 dB of gain margin, and a break at the feedback gate with voltage injection alone gives a margin within 0.6 deg of Middlebrook's. The charge-step test of bias_op at tt settles to 0.0013 mV (0.0016 before) with an 88.0 mV peak (84.7 before), and the power at tt is unchanged at 102.3 uW. The resistor adds noise above the crossover: VCMI's noise from 1 Hz to 100 MHz rose from 110.5 to 114.5 uVrms at tt, with the noise to 50 kHz unchanged at 27.0 uVrms.
