@@ -1,0 +1,49 @@
+* comp_offset : comparator offset alone, for the mismatch seeds
+* ============================================================================
+* comp_offset.sp : comparator offset by bisection
+* ============================================================================
+.param vdd=1.2 vcm=0.6 vtrim=0.9
+.param vpre=0 vdiff=0
+
+.include comp.inc
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(clk) v(q) v(qb)
+
+* ---- offset by bisection
+* The offset is INP minus INN at the trip point. One strobe a run and 12
+* halvings of +-20 mV find it to 10 uV, fine enough for a sigma of 0.6 mV.
+* Q high moves the upper bound down.
+let lo = -20e-3
+let hi = 20e-3
+let step = 0
+while step lt 12
+  let mid = (lo + hi)/2
+  alterparam vpre = $&mid
+  alterparam vdiff = $&mid
+  reset
+  tran 1n 1.5u
+  let last = length(time) - 1
+  if time[last] lt 1.49e-6
+    echo "error: a search run stopped early"
+    quit 1
+  end
+  if v(q)[last] gt v(qb)[last]
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let step = step + 1
+end
+let trip = (lo + hi)/2
+if abs(trip) gt 19.9e-3
+  echo "error: the trip point lies outside the search range"
+  quit 1
+end
+
+let offset_mv = trip*1e3
+print offset_mv
+.endc
+.end
