@@ -84,9 +84,15 @@ def check_spec(spec):
     for value in smallest:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise SpecError(f"[capacitors]: smallest_pf holds {value!r}, not a capacitance above zero")
+    rounding = _number(caps, "unit_rounding", "[capacitors]")
+    if not 0 < rounding < 0.1:
+        raise SpecError("[capacitors]: unit_rounding must lie between 0 and 0.1")
     error = _number(caps, "max_ratio_error", "[capacitors]")
     if not 0 < error < 0.1:
         raise SpecError("[capacitors]: max_ratio_error must lie between 0 and 0.1")
+    grid = _number(caps, "grid_um", "[capacitors]")
+    if not 0 < grid <= 0.1:
+        raise SpecError("[capacitors]: grid_um must lie above 0 and at most 0.1")
 
     side = _number(trim, "unit_side_um", "[trim]")
     reference = _number(trim, "reference_v", "[trim]")
@@ -101,7 +107,8 @@ def check_spec(spec):
                         f"{rules['mim_min_width_um']:g} um or area {rules['mim_min_area_um2']:g} um2")
 
     return {"order": int(order), "ripple_db": ripple, "band_edge_hz": edge, "clock_hz": clock,
-            "smallest_pf": [float(value) for value in smallest], "max_ratio_error": error,
+            "smallest_pf": [float(value) for value in smallest], "unit_rounding": rounding,
+            "max_ratio_error": error, "grid_um": grid,
             "trim_side_um": side, "trim_reference_v": reference, "trim_bits": int(bits), **rules}
 
 
@@ -260,41 +267,120 @@ def square_capacitance_ff(side_um, area_ff_um2, perimeter_ff_um):
     return area_ff_um2 * side_um ** 2 + 4 * perimeter_ff_um * side_um
 
 
+def cell_capacitance_ff(width_um, length_um, area_ff_um2, perimeter_ff_um):
+    return area_ff_um2 * width_um * length_um + 2 * perimeter_ff_um * (width_um + length_um)
+
+
+def on_grid(length_um, grid_um, up=False):
+    steps = length_um / grid_um
+    return (math.ceil(steps - 1e-9) if up else round(steps)) * grid_um
+
+
+@dataclass
+class Array:
+    units: int
+    cell: tuple = None     # (width, length) in um of the one trimmed cell, if any
+
+
 @dataclass
 class Integrator:
     name: str
     ratios: dict
     smallest_pf: float
-    units: dict = field(default_factory=dict)
+    arrays: dict = field(default_factory=dict)
     unit_ff: float = 0.0
     unit_side_um: float = 0.0
+    area_ff_um2: float = 1.5
+    perimeter_ff_um: float = 0.04
+
+    def capacitance_ff(self, role):
+        array = self.arrays[role]
+        cell = cell_capacitance_ff(*array.cell, self.area_ff_um2, self.perimeter_ff_um) if array.cell else 0.0
+        return array.units * self.unit_ff + cell
 
     def capacitance_pf(self, role):
-        return self.units[role] * self.unit_ff / 1000
+        return self.capacitance_ff(role) / 1000
+
+    def ratio_error(self, role):
+        """Built ratio of a branch to the integrating capacitor, against its target."""
+        return self.capacitance_ff(role) / self.capacitance_ff("int") / self.ratios[role] - 1
 
     @property
     def total_pf(self):
-        return sum(self.units.values()) * self.unit_ff / 1000
+        return sum(self.capacitance_pf(role) for role in self.arrays)
 
     @property
     def total_in_cmin(self):
         return sum(self.ratios.values()) / min(self.ratios.values())
 
 
-def size_integrator(name, ratios, smallest_pf, max_error, rules):
-    """Unit counts: the smallest count for the smallest capacitor whose rounding stays within max_error."""
+def unit_count(ratios, smallest_pf, rounding, rules):
+    """Fewest units in the smallest capacitor whose whole-unit rounding stays within rounding."""
     smallest_ratio = min(ratios.values())
-    relative = {role: ratio / smallest_ratio for role, ratio in ratios.items()}
+    relative = [ratio / smallest_ratio for ratio in ratios.values()]
     for count in range(1, 200):
-        units = {role: max(1, round(count * value)) for role, value in relative.items()}
-        error = max(abs(units[role] / (count * value) - 1) for role, value in relative.items())
-        unit_ff = smallest_pf * 1000 / count
-        side = unit_side_um(unit_ff, rules["mim_area_ff_um2"], rules["mim_perimeter_ff_um"])
+        side = unit_side_um(smallest_pf * 1000 / count, rules["mim_area_ff_um2"], rules["mim_perimeter_ff_um"])
         if side < rules["mim_min_width_um"] or side * side < rules["mim_min_area_um2"]:
             break
-        if error <= max_error:
-            return Integrator(name, ratios, smallest_pf, units, unit_ff, side)
-    raise SpecError(f"{name}: no unit count up to 200 keeps every ratio within {max_error:g}")
+        if max(abs(max(1, round(count * value)) / (count * value) - 1) for value in relative) <= rounding:
+            return count
+    raise SpecError(f"no unit count up to 200 keeps whole-unit rounding within {rounding:g}")
+
+
+def trimmed_cell(capacitance_ff, spec):
+    """Near-square cap_cmim of the given capacitance, sides on the grid."""
+    area, perimeter, grid = spec["mim_area_ff_um2"], spec["mim_perimeter_ff_um"], spec["grid_um"]
+    width = on_grid(unit_side_um(capacitance_ff, area, perimeter), grid)
+    length = on_grid((capacitance_ff - 2 * perimeter * width) / (area * width + 2 * perimeter), grid)
+    if min(width, length) < spec["mim_min_width_um"] or width * length < spec["mim_min_area_um2"]:
+        raise SpecError(f"a {width:g} x {length:g} um trimmed cell is below the kit's minimum MIM")
+    return width, length
+
+
+def size_array(target_ff, unit_ff, tolerance, spec):
+    """Whole units where they come within tolerance, else one unit traded for a trimmed cell."""
+    share = target_ff / unit_ff
+    whole = max(1, round(share))
+    if abs(whole / share - 1) <= tolerance or share < 1:
+        return Array(whole)
+    units = whole - 1
+    return Array(units, trimmed_cell(target_ff - units * unit_ff, spec))
+
+
+def size_integrator(name, ratios, smallest_pf, spec):
+    """Unit and arrays of one integrator.
+
+    The smallest capacitor is whole units and sets the scale. The integrating
+    capacitor follows from it, and every branch from the integrating capacitor
+    as built, so each ratio is held against the capacitor it is divided by.
+    """
+    count = unit_count(ratios, smallest_pf, spec["unit_rounding"], spec)
+    side = on_grid(unit_side_um(smallest_pf * 1000 / count, spec["mim_area_ff_um2"], spec["mim_perimeter_ff_um"]),
+                   spec["grid_um"], up=True)
+    unit_ff = square_capacitance_ff(side, spec["mim_area_ff_um2"], spec["mim_perimeter_ff_um"])
+    integ = Integrator(name, ratios, smallest_pf, {}, unit_ff, side, spec["mim_area_ff_um2"], spec["mim_perimeter_ff_um"])
+
+    # Whole units are kept only within a tenth of the bound, because a 0.5 dB
+    # response moves about 9 mdB of ripple for each 0.1 % on one ratio.
+    tolerance = spec["max_ratio_error"] / 10
+    smallest = min(ratios, key=ratios.get)
+    integrating_ff = count * unit_ff / ratios[smallest]
+    integ.arrays["int"] = size_array(integrating_ff, unit_ff, tolerance, spec)
+    for role, ratio in ratios.items():
+        if role == "int":
+            continue
+        if role == smallest:
+            integ.arrays[role] = Array(count)
+        else:
+            integ.arrays[role] = size_array(ratio * integ.capacitance_ff("int"), unit_ff, tolerance, spec)
+
+    worst = max((role for role in ratios if role != "int"), key=lambda role: abs(integ.ratio_error(role)))
+    if abs(integ.ratio_error(worst)) > spec["max_ratio_error"]:
+        raise SpecError(f"{name}: the {worst} branch is {integ.ratio_error(worst):+.2e} off its ratio, "
+                        f"beyond {spec['max_ratio_error']:g}")
+    if min(integ.capacitance_pf(role) for role in ratios) < smallest_pf * (1 - 1e-12):
+        raise SpecError(f"{name}: a capacitor is below the smallest {smallest_pf:g} pF")
+    return integ
 
 
 @dataclass
@@ -312,6 +398,9 @@ class Design:
     integrators: dict
     trim_unit_ff: float
     trim_lsb_mv: float
+    built_poles: np.ndarray
+    built_ripple_db: float
+    built_edge_hz: float
 
 
 def design(spec):
@@ -329,14 +418,17 @@ def design(spec):
     for a in gain_constants(f, nominal):
         m = node_peaks(a)
         ratios = branch_ratios(a, m)
-        integrators = {name: size_integrator(name, ratios[name], smallest, spec["max_ratio_error"], spec)
+        integrators = {name: size_integrator(name, ratios[name], smallest, spec)
                        for name, smallest in zip(INTEGRATORS, spec["smallest_pf"])}
         total = sum(integ.total_pf for integ in integrators.values())
         candidates.append((total, a, m, ratios, integrators))
     _, a, m, ratios, integrators = min(candidates, key=lambda candidate: candidate[0])
     unit = square_capacitance_ff(spec["trim_side_um"], spec["mim_area_ff_um2"], spec["mim_perimeter_ff_um"])
     lsb = unit * spec["trim_reference_v"] / (integrators["integ1"].capacitance_pf("vin") * 1000) * 1000
-    return Design(spec, elements, edge, s_poles, z_poles, f, nominal, a, m, ratios, integrators, unit, lsb)
+    caps = built_capacitors(integrators)
+    ripple, band_edge = passband(caps, spec["clock_hz"], spec["ripple_db"])
+    return Design(spec, elements, edge, s_poles, z_poles, f, nominal, a, m, ratios, integrators, unit, lsb,
+                  built_poles(caps), ripple, band_edge)
 
 
 # ----------------------------------------------------------------------------
@@ -394,11 +486,50 @@ def simulate(caps, vin, vos=(0.0, 0.0, 0.0)):
 def built_response(caps, frequency_hz, clock_hz):
     """V1, V2, V3 per unit VIN at the given frequencies, from the branch equations."""
     a_matrix, b_vector, _ = state_matrices(caps)
-    z = np.exp(2j * math.pi * np.atleast_1d(frequency_hz) / clock_hz)
-    out = np.zeros((3, z.size), dtype=complex)
-    for index, point in enumerate(z):
-        out[:, index] = np.linalg.solve(np.eye(3) - a_matrix / point, b_vector)
-    return out
+    z = np.exp(2j * math.pi * np.atleast_1d(np.asarray(frequency_hz, dtype=float)) / clock_hz)
+    systems = np.eye(3) - a_matrix[None, :, :] / z[:, None, None]
+    rhs = np.broadcast_to(b_vector.astype(complex)[:, None], (z.size, 3, 1))
+    return np.linalg.solve(systems, rhs)[:, :, 0].T
+
+
+def built_poles(caps):
+    a_matrix, _, _ = state_matrices(caps)
+    return np.sort_complex(np.linalg.eigvals(a_matrix))
+
+
+def passband(caps, clock_hz, ripple_db):
+    """Ripple and band edge of VOUT from the branch equations.
+
+    The ripple runs from the highest peak to the lowest valley ahead of the
+    roll-off, and the band edge is the highest frequency within ripple_db of
+    that peak.
+    """
+    def gain(frequency):
+        return 20 * np.log10(np.abs(built_response(caps, frequency, clock_hz)[2]))
+
+    grid = np.linspace(0.0, clock_hz / 2, 20001)
+    curve = gain(grid)
+
+    def refine(index, sign):
+        low, high = grid[max(index - 1, 0)], grid[min(index + 1, grid.size - 1)]
+        found = optimize.minimize_scalar(lambda f: -sign * gain([f])[0], bounds=(low, high),
+                                         method="bounded", options={"xatol": 1e-6})
+        return max(sign * curve[index], -found.fun) * sign
+
+    inner = np.arange(1, grid.size - 1)
+    peaks = [0] + list(inner[(curve[inner] > curve[inner - 1]) & (curve[inner] >= curve[inner + 1])])
+    valleys = list(inner[(curve[inner] < curve[inner - 1]) & (curve[inner] <= curve[inner + 1])])
+    if not valleys:
+        raise SpecError("the built response has no passband valley")
+    top = max(refine(index, 1) for index in peaks)
+    bottom = min(refine(index, -1) for index in valleys)
+
+    above = np.nonzero(curve >= top - ripple_db)[0]
+    last = int(above[-1])
+    if last == grid.size - 1:
+        raise SpecError("the built response stays within the ripple up to half the clock")
+    edge = optimize.brentq(lambda f: gain([f])[0] - (top - ripple_db), grid[last], grid[last + 1], xtol=1e-6)
+    return top - bottom, edge
 
 
 def offset_gains(caps):
@@ -462,10 +593,16 @@ def ota_noise_vrms(caps, integrating, holding):
 
 
 def tone_figures(caps, clock_hz):
-    """Design gain at 5 kHz relative to 1 kHz, and attenuation at 30 kHz, of the output samples."""
+    """Design gain at 5 kHz relative to 1 kHz, and attenuation at 30 kHz, of the output samples.
+
+    A tone at or above half the clock has no figure (None).
+    """
     response = np.abs(built_response(caps, [1e3, 5e3, 30e3], clock_hz)[2])
     dc = abs(built_response(caps, [0.0], clock_hz)[2][0])
-    return 20 * math.log10(response[1] / response[0]), -20 * math.log10(response[2] / dc)
+    below = [tone < clock_hz / 2 for tone in (1e3, 5e3, 30e3)]
+    g5k = 20 * math.log10(response[1] / response[0]) if below[0] and below[1] else None
+    att30k = -20 * math.log10(response[2] / dc) if below[2] else None
+    return g5k, att30k
 
 
 # ----------------------------------------------------------------------------
@@ -509,40 +646,61 @@ def caps_netlist(result, generator="design/leapfrog.py", source="design/filter.t
         side = f"{integ.unit_side_um:.3f}"
         lines.append(f"* {name}: unit {integ.unit_ff:.2f} fF, {side} um square")
         for branch, role in BRANCHES[name]:
-            count = integ.units[role]
+            array = integ.arrays[role]
             lines.append(f".subckt {branch} PLUS MINUS")
-            lines += [f"xu{index} PLUS MINUS cap_cmim w={side}u l={side}u" for index in range(1, count + 1)]
+            lines += [f"xu{index} PLUS MINUS cap_cmim w={side}u l={side}u" for index in range(1, array.units + 1)]
+            if array.cell:
+                lines.append(f"xt PLUS MINUS cap_cmim w={array.cell[0]:.3f}u l={array.cell[1]:.3f}u")
             lines += [f".ends {branch}", ""]
     return "\n".join(lines)
 
 
 def report(result):
+    spec = result.spec
     rows = [
         f"edge             {result.edge_rad:.1f} rad/s",
         "s poles          " + "  ".join(f"{p.real:.1f}{p.imag:+.1f}j" for p in result.s_poles),
-        "z poles          " + "  ".join(f"{p.real:.5f}{p.imag:+.5f}j" for p in result.z_poles),
         "f1 f2 f3         " + "  ".join(f"{x:.5f}" for x in result.f),
         "nominal b        " + "  ".join(f"{x:.5f}" for x in result.nominal),
         "a1 a2 a3         " + "  ".join(f"{x:.4f}" for x in result.a),
         "m1 m2 m3         " + "  ".join(f"{x:.4f}" for x in result.m),
+        "",
+        "capacitors       units  trimmed cell (um)       pF        ratio    error",
     ]
     caps = built_capacitors(result.integrators)
     for name in INTEGRATORS:
         integ = result.integrators[name]
-        parts = "  ".join(f"{branch} {integ.units[role]:3d} u {caps[branch]:.3f} pF"
-                          for branch, role in BRANCHES[name])
-        rows.append(f"{name:16s} {parts}  ({integ.total_in_cmin:.2f} Cmin)")
+        rows.append(f"{name}           unit {integ.unit_ff:.2f} fF, {integ.unit_side_um:.3f} um square, "
+                    f"{integ.total_in_cmin:.2f} Cmin")
+        for branch, role in BRANCHES[name]:
+            array = integ.arrays[role]
+            cell = f"{array.cell[0]:7.3f} x {array.cell[1]:7.3f}" if array.cell else " " * 17
+            ratio = integ.capacitance_ff(role) / integ.capacitance_ff("int")
+            error = f"{integ.ratio_error(role) * 100:+.4f} %" if role != "int" else ""
+            rows.append(f"  {branch:14s} {array.units:5d}  {cell}   {caps[branch]:9.4f}  {ratio:9.6f}  {error}")
     total = sum(integ.total_pf for integ in result.integrators.values())
     gains = offset_gains(caps)
-    g5k, att30k = tone_figures(caps, result.spec["clock_hz"])
+    g5k, att30k = tone_figures(caps, spec["clock_hz"])
+    edge_error = (result.built_edge_hz / spec["band_edge_hz"] - 1) * 100
     rows += [
         f"total            {total:.2f} pF",
+        "",
+        "                 target              built",
+    ]
+    for index, (target, built) in enumerate(zip(np.sort_complex(result.z_poles), result.built_poles), 1):
+        rows.append(f"z pole {index}         {target.real:.5f}{target.imag:+.5f}j   {built.real:.5f}{built.imag:+.5f}j")
+    rows += [
+        f"ripple (dB)      {spec['ripple_db']:<20.5f}{result.built_ripple_db:.5f}",
+        f"band edge (Hz)   {spec['band_edge_hz']:<20.1f}{result.built_edge_hz:.1f} ({edge_error:+.4f} %)",
+        "",
         "offset gains     " + "  ".join(f"{x:.3f}" for x in gains),
         f"trim unit        {result.trim_unit_ff:.3f} fF, LSB {result.trim_lsb_mv:.3f} mV, "
-        f"range {result.trim_lsb_mv * (2 ** result.spec['trim_bits'] - 1):.1f} mV",
-        f"g5k              {g5k:.4f} dB",
-        f"att30k           {att30k:.3f} dB",
+        f"range {result.trim_lsb_mv * (2 ** spec['trim_bits'] - 1):.1f} mV",
     ]
+    if g5k is not None:
+        rows.append(f"g5k              {g5k:.4f} dB")
+    if att30k is not None:
+        rows.append(f"att30k           {att30k:.3f} dB")
     return "\n".join(rows)
 
 

@@ -117,3 +117,17 @@ The table lists every finding in the order of the review.
      - The trim bench's ``bit_err_up_pct`` and ``bit_err_down_pct``, each
        with its own row, trim_bits_up and trim_bits_down. The model's use
        of the weights comes with the model (not built yet).
+   * - 17
+     - Whole units rounded against the smallest capacitor move a branch's
+       ratio to its integrating capacitor by up to 0.76 %: 0.106 dB of
+       ripple and a band edge 0.45 % high, and the printed poles were the
+       targets.
+     - Small error, hidden
+     - Each branch is sized against its integrating capacitor as built,
+       with one trimmed cell where whole units miss; any ratio more than
+       0.1 % off is refused; the built poles, ripple and band edge are
+       printed beside the targets.
+     - ``tests/test_design.py`` on the filter's specification and two
+       others (0.5 dB at 9 kHz; 0.25 dB at 4 kHz on a 48 kHz clock): built
+       ripple within 0.005 dB, band edge within 0.1 %, every ratio within
+       the bound. The tones bench.

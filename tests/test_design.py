@@ -204,7 +204,8 @@ def test_capacitors(result):
         assert caps[branch] == pytest.approx(value, rel=0.007)
     assert sum(caps.values()) == pytest.approx(22.4, abs=0.1)
     for name, smallest in zip(leapfrog.INTEGRATORS, (1.0, 2.0, 2.0)):
-        assert min(result.integrators[name].capacitance_pf(role) for role in result.ratios[name]) == pytest.approx(smallest)
+        built = min(result.integrators[name].capacitance_pf(role) for role in result.ratios[name])
+        assert smallest <= built <= smallest * 1.005
 
 
 def test_total_capacitance_in_cmin(result):
@@ -217,7 +218,116 @@ def test_trim_unit_meets_kit_minimum(result):
     assert side >= 1.14
     assert side * side >= 1.30
     assert result.trim_unit_ff == pytest.approx(2.15, abs=0.005)
-    assert result.trim_lsb_mv == pytest.approx(1.14, abs=0.005)
+    assert result.trim_lsb_mv == pytest.approx(1.135, abs=0.002)
+    assert result.trim_lsb_mv * (2 ** result.spec["trim_bits"] - 1) >= 25.0
+
+
+# ----------------------------------------------------------------------------
+# Rounding: ratios, ripple and band edge of the capacitors written
+# ----------------------------------------------------------------------------
+
+SPECS = ("design/filter.toml", "tests/cases/spec_half_db.toml", "tests/cases/spec_slow_clock.toml")
+
+# Whole units of the earlier script: 50.00, 181.82 and 222.22 fF
+WHOLE_UNITS = {"c1i": 34 * 0.05, "c1in": 34 * 0.05, "c1d": 20 * 0.05, "c12": 21 * 0.05,
+               "c2i": 23 * 2 / 11, "c21": 13 * 2 / 11, "c23": 2.0,
+               "c3i": 2.0, "c32": 16 * 2 / 9, "c3d": 13 * 2 / 9}
+
+
+@pytest.fixture(scope="module", params=SPECS)
+def any_result(request):
+    return leapfrog.design(leapfrog.read_spec(ROOT / request.param))
+
+
+def test_passband_of_exact_capacitors(result):
+    ripple, edge = leapfrog.passband(exact_capacitors(result), 1e5, 0.1)
+    assert ripple == pytest.approx(0.1, abs=1e-6)
+    assert edge == pytest.approx(11000.0, abs=0.01)
+
+
+def test_passband_of_whole_units():
+    ripple, edge = leapfrog.passband(WHOLE_UNITS, 1e5, 0.1)
+    assert ripple == pytest.approx(0.1062, abs=0.0005)
+    assert edge / 11000.0 - 1 == pytest.approx(0.0045, abs=0.0003)
+
+
+def test_every_ratio_within_the_bound(any_result):
+    bound = any_result.spec["max_ratio_error"]
+    assert bound <= 0.001
+    for name in leapfrog.INTEGRATORS:
+        integ = any_result.integrators[name]
+        for role in integ.ratios:
+            assert abs(integ.ratio_error(role)) <= bound
+
+
+def test_built_ripple_and_band_edge(any_result):
+    spec = any_result.spec
+    assert any_result.built_ripple_db == pytest.approx(spec["ripple_db"], abs=0.005)
+    assert any_result.built_edge_hz == pytest.approx(spec["band_edge_hz"], rel=0.001)
+
+
+def test_built_poles(any_result):
+    for pole in any_result.z_poles:
+        assert min(abs(any_result.built_poles - pole)) < 1e-4
+
+
+def test_built_poles_by_simulation(any_result):
+    caps = leapfrog.built_capacitors(any_result.integrators)
+    impulse = np.zeros(80)
+    impulse[0] = 1.0
+    response = charge_model(caps, impulse)[2]
+    rows = np.array([response[k:k + 3][::-1] for k in range(1, 60)])
+    coefficients, *_ = np.linalg.lstsq(rows, response[4:63], rcond=None)
+    poles = np.roots(np.concatenate(([1.0], -coefficients)))
+    for pole in any_result.built_poles:
+        assert min(abs(poles - pole)) < 1e-6
+
+
+def test_smallest_capacitors(any_result):
+    for name, smallest in zip(leapfrog.INTEGRATORS, any_result.spec["smallest_pf"]):
+        built = min(any_result.integrators[name].capacitance_pf(role) for role in any_result.ratios[name])
+        assert smallest <= built <= smallest * 1.005
+
+
+def test_cells_meet_kit_minimum_on_grid(any_result):
+    spec = any_result.spec
+    for integ in any_result.integrators.values():
+        sides = [integ.unit_side_um] + [side for array in integ.arrays.values() if array.cell for side in array.cell]
+        for side in sides:
+            assert side >= spec["mim_min_width_um"]
+            assert side / spec["grid_um"] == pytest.approx(round(side / spec["grid_um"]), abs=1e-6)
+        for array in integ.arrays.values():
+            if array.cell:
+                assert array.cell[0] * array.cell[1] >= spec["mim_min_area_um2"]
+                # one unit traded for a cell of half to one and a half units
+                share = leapfrog.cell_capacitance_ff(*array.cell, 1.5, 0.04) / integ.unit_ff
+                assert 0.5 - 1e-3 <= share <= 1.5 + 1e-3
+
+
+def test_total_capacitance_stays_small(result):
+    assert sum(integ.total_pf for integ in result.integrators.values()) <= 22.5
+
+
+def test_no_tone_at_or_above_half_the_clock(tmp_path, capsys):
+    spec = leapfrog.read_spec(CASES / "spec_slow_clock.toml")
+    g5k, att30k = leapfrog.tone_figures(leapfrog.built_capacitors(leapfrog.design(spec).integrators), spec["clock_hz"])
+    assert g5k is not None and att30k is None
+    assert leapfrog.main(["--spec", str(CASES / "spec_slow_clock.toml"), "--out", str(tmp_path / "caps.spice")]) == 0
+    printed = capsys.readouterr().out
+    assert "g5k" in printed and "att30k" not in printed
+
+
+def test_report_prints_built_figures(result, capsys, tmp_path):
+    assert leapfrog.main(["--out", str(tmp_path / "caps.spice")]) == 0
+    printed = capsys.readouterr().out
+    ripple = re.search(r"(?m)^ripple \(dB\)\s+(\S+)\s+(\S+)", printed)
+    edge = re.search(r"(?m)^band edge \(Hz\)\s+(\S+)\s+(\S+)", printed)
+    assert float(ripple[1]) == 0.1 and float(ripple[2]) == pytest.approx(result.built_ripple_db, abs=1e-5)
+    assert float(edge[1]) == 11000.0 and float(edge[2]) == pytest.approx(result.built_edge_hz, abs=0.05)
+    built = re.findall(r"(?m)^z pole \d\s+\S+\s+(\S+)j$", printed)
+    assert len(built) == 3
+    for text, pole in zip(built, result.built_poles):
+        assert complex(text + "j") == pytest.approx(pole, abs=1e-5)
 
 
 def test_trim_cell_uses_the_unit(result):
@@ -261,6 +371,7 @@ def test_read_caps_refuses_a_missing_branch(tmp_path):
     ("spec_order_five.toml", "order 5 is not built"),
     ("spec_trim_unit_small.toml", "below the kit's minimum MIM"),
     ("spec_not_toml.toml", "Expected"),
+    ("spec_ratio_bound_tight.toml", "off its ratio"),
 ])
 def test_garbled_spec_is_refused(case, message, tmp_path, capsys):
     out = tmp_path / "caps.spice"

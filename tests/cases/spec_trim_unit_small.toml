@@ -11,8 +11,10 @@ clock_hz     = 100000.0
 # Smallest capacitor of each integrator. Noise sets 2 pF in integrators 2
 # and 3; integrator 1 keeps 1 pF because the trim step scales with 1/Cin.
 [capacitors]
-smallest_pf = [1.0, 2.0, 2.0]
-max_ratio_error = 0.006   # unit rounding allowed on any branch
+smallest_pf     = [1.0, 2.0, 2.0]
+unit_rounding   = 0.006    # whole units against the smallest; sets the unit
+max_ratio_error = 0.001    # any branch against its integrating capacitor
+grid_um         = 0.005    # drawn sides on the manufacturing grid
 
 # Sign and five binary bits of square cap_cmim units, switched between the
 # trim reference and VSS.

@@ -189,3 +189,11 @@ Reading the benches again showed three figures that a dead or idle filter would 
 Cause: each bench judged its own figure and nothing else of the record.
 
 Fix: the power-up measurement withholds its figures unless the held output moved 9 mV or more during calibration, half of B4's trial step (19.7 to 20.5 mV in the eight records of the CI run on a6ca8ae); the tones measurement withholds both figures unless the gain at 1 kHz is within 1 dB of unity (-0.025 to -0.031 dB in that run); the power bench prints the power only when the output carries at least 0.1 Vpp of its 0.2 Vpp tone. The noise estimate, a stretch row, still has no such check.
+
+## 24. Capacitor rounding moved the response
+
+The design script rounded whole units against the smallest capacitor of each integrator, within 0.6 %, and printed the poles of the exact design. Read back through the branch equations, the capacitors it wrote gave 0.106 dB of ripple and a band edge 0.45 % high (11049.6 Hz) for the 0.1 dB specification, with c21/c2i 0.75 % off its ratio. The same rounding gave 0.517 dB of ripple for a 0.5 dB specification at a 9 kHz edge (design script on test specifications, no simulation).
+
+Cause: a ratio's error is set by the branch and the integrating capacitor it is divided by, and both were rounded on their own against a third capacitor.
+
+Fix: the smallest capacitor of each integrator stays whole units and sets the scale, the integrating capacitor follows from it and each branch from the integrating capacitor as built. An array whose whole units miss their ratio by more than 0.01 % trades one unit for a near-square cell of half to one and a half units, with sides on the 5 nm grid. The script refuses a design with any ratio more than 0.1 % off, and prints the poles, ripple and band edge of the capacitors it writes beside the targets: 0.09999 dB and 10999.9 Hz for this specification, every ratio within 0.005 %. The tones bench at tt then gave a gain error of 0.0068 dB at 5 kHz and 17.22 dB at 30 kHz (`signoff sim signoff/corlap.toml tones --corner tt`, 2026-12-23, schematic).
