@@ -152,3 +152,17 @@ review.
        68.4 deg or more at every corner.
      - The stab bench breaks the buffer's loop by Middlebrook's method on
        its phase-1 and phase-2 loads; the project's row pm_vcmi.
+   * - 17
+     - Whole units rounded against the smallest capacitor move a branch's
+       ratio to its integrating capacitor by up to 0.76 %: 0.106 dB of
+       ripple and a band edge 0.45 % high, and the printed poles were the
+       targets.
+     - Small error, hidden
+     - Each branch is sized against its integrating capacitor as built,
+       with one trimmed cell where whole units miss; any ratio more than
+       0.1 % off is refused; the built poles, ripple and band edge are
+       printed beside the targets.
+     - ``tests/test_design.py`` on the filter's specification and two
+       others (0.5 dB at 9 kHz; 0.25 dB at 4 kHz on a 48 kHz clock): built
+       ripple within 0.005 dB, band edge within 0.1 %, every ratio within
+       the bound. The tones bench.

@@ -205,3 +205,11 @@ With its loop broken by Middlebrook's method on the phase-1 load (its decoupling
 Cause: the second stage's 155 uS (tt) into about 20 pF in phase 1 puts the output pole near 1.2 MHz, next to the 0.87 to 1.0 MHz crossover, and the 20 kohm nulling resistor put the Miller zero near 5 MHz, too high to help.
 
 Fix: the nulling resistor alone was lengthened, which moves the zero down without changing the currents or the capacitors. The phase-1 margins at tt, slow and fast were 63.8, 67.7 and 59.7 deg at 26 kohm (100 um), 68.6, 72.7 and 64.2 at 34 kohm (130 um), 73.0, 77.4 and 68.4 at 42 kohm (160 um) and 78.4, 83.2 and 73.5 at 52 kohm (200 um) (hand runs of the stab bench's VCMI loops). 42 kohm was taken, which keeps the zero near 2 MHz, above the crossover. At fast the loop then has a single 0 dB crossing and 36 dB of gain margin, and a break at the feedback gate with voltage injection alone gives a margin within 0.6 deg of Middlebrook's. The charge-step test of bias_op at tt settles to 0.0013 mV (0.0016 before) with an 88.0 mV peak (84.7 before), and the power at tt is unchanged at 102.3 uW. The resistor adds noise above the crossover: VCMI's noise from 1 Hz to 100 MHz rose from 110.5 to 114.5 uVrms at tt, with the noise to 50 kHz unchanged at 27.0 uVrms.
+
+## 26. Capacitor rounding moved the response
+
+The design script rounded whole units against the smallest capacitor of each integrator, within 0.6 %, and printed the poles of the exact design. Read back through the branch equations, the capacitors it wrote gave 0.106 dB of ripple and a band edge 0.45 % high (11049.6 Hz) for the 0.1 dB specification, with c21/c2i 0.75 % off its ratio. The same rounding gave 0.517 dB of ripple for a 0.5 dB specification at a 9 kHz edge (design script on test specifications, no simulation).
+
+Cause: a ratio's error is set by the branch and the integrating capacitor it is divided by, and both were rounded on their own against a third capacitor.
+
+Fix: the smallest capacitor of each integrator stays whole units and sets the scale, the integrating capacitor follows from it and each branch from the integrating capacitor as built. An array whose whole units miss their ratio by more than 0.01 % trades one unit for a near-square cell of half to one and a half units, with sides on the 5 nm grid. The script refuses a design with any ratio more than 0.1 % off, and prints the poles, ripple and band edge of the capacitors it writes beside the targets: 0.09999 dB and 10999.9 Hz for this specification, every ratio within 0.005 %. The tones bench at tt then gave a gain error of 0.0068 dB at 5 kHz and 17.22 dB at 30 kHz (`signoff sim signoff/corlap.toml tones --corner tt`, 2026-12-23, schematic).
