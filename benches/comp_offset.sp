@@ -14,7 +14,10 @@ save v(inp) v(inn) v(clk) v(q) v(qb)
 * ---- offset by bisection
 * The offset is INP minus INN at the trip point. One strobe a run and 12
 * halvings of +-20 mV find it to 10 uV, fine enough for a sigma of 0.6 mV.
-* Q high moves the upper bound down.
+* Q high moves the upper bound down. The latch holds its decision, so each
+* run ends 0.2 us after the strobe. A 10 ns step ceiling instead of 1 ns
+* costs a third of the time, moves the offset by one 10 uV step, and got one
+* seed at tt past a 'timestep too small' at the strobe.
 let lo = -20e-3
 let hi = 20e-3
 let step = 0
@@ -23,9 +26,9 @@ while step lt 12
   alterparam vpre = $&mid
   alterparam vdiff = $&mid
   reset
-  tran 1n 1.5u
+  tran 1n 1.2u 0 10n
   let last = length(time) - 1
-  if time[last] lt 1.49e-6
+  if time[last] lt 1.19e-6
     echo "error: a search run stopped early"
     quit 1
   end
