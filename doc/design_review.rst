@@ -8,9 +8,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below gives the failing case they
 showed, its severity, the fix taken into the plan and what covers it now. A
-second review of the plan added the case on the trim bits. Where the covering
-test belongs to a part that is not built yet, the row names that part, and
-the item stands in ``signoff/pending``.
+second review of the plan added a case on the trim bits, listed as T1 below.
+Where the covering test belongs to a part that is not built yet, the row
+names that part, and the item stands in ``signoff/pending``.
 
 1. Findings
 -----------
@@ -106,7 +106,7 @@ The table lists every finding in the order of the review.
      - Risks CI time
      - A period count for each bench and a measured seconds-per-period.
      - The README records the seconds per period and CI's wall time.
-   * - 12
+   * - T1
      - Swapping the B3 and B2 controls, or a dead B3, leaves codes 0 and
        +-31 unchanged, so the range rows pass, while a 13.5 mV offset is
        left at 5.5 mV after calibration.
@@ -152,6 +152,36 @@ review.
        68.4 deg or more at every corner.
      - The stab bench breaks the buffer's loop by Middlebrook's method on
        its phase-1 and phase-2 loads; the project's row pm_vcmi.
+   * - 14
+     - The untrimmed offsets of the five seeds (-3.9 to +1.3 mV) and of the
+       corners lay inside the 5 mV limit, so main_tt and main_corners
+       passed with the code stuck at zero. A window on the final code alone
+       is 3.5 to 4.1 mV wide and passes the -3.9 mV seed too (finding 21).
+     - The main rows do not test the main function
+     - The power-up measurement reads the calibration's own trajectory: at
+       each of the six decisions the held VOUT - VCM before the strobe, the
+       comparator's answer (CMP) and the code on trial. No residual is
+       printed unless each trial moved VOUT by its weight within 20 %, each
+       answer has the sign of VOUT - VCM wherever that exceeds 2 mV, each
+       code follows calsar's rule from the answers before it, and the final
+       code is the one the answers lead to.
+     - ``tests/test_meas.py``: a decimated copy of the power-up record at
+       tt, mismatch sample 1, passes; the same with the code stuck at zero,
+       with one answer of the wrong sense and with a dead B3 fails; so do
+       synthetic records with a broken rule and a wrong LSB. The powerup
+       bench at every corner and mismatch sample.
+   * - 15
+     - The waits assumed a plain decay at the 0.70 pole, and a later note
+       gave the code step a 1.5 times overshoot.
+     - Costs residual margin or calibration time
+     - The waits come from the code steps of the trim record at the slow
+       corner, which show two periods late, overshoot by 8.4 % and ring
+       down to 0.8 % after 12 periods. Each wait leaves the steps made so
+       far, summed at their worst signs, within 0.1 LSB: 14, 11, 11, 7 and
+       7 cycles after 26 for the power-up transient, 82 cycles from reset
+       to done.
+     - The powerup bench (cal_cycles 82 at tt) and its trajectory check,
+       which reads each trial's step; ``tests/test_calsar.py``.
    * - 17
      - Whole units rounded against the smallest capacitor move a branch's
        ratio to its integrating capacitor by up to 0.76 %: 0.106 dB of

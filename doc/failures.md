@@ -213,3 +213,27 @@ The design script rounded whole units against the smallest capacitor of each int
 Cause: a ratio's error is set by the branch and the integrating capacitor it is divided by, and both were rounded on their own against a third capacitor.
 
 Fix: the smallest capacitor of each integrator stays whole units and sets the scale, the integrating capacitor follows from it and each branch from the integrating capacitor as built. An array whose whole units miss their ratio by more than 0.01 % trades one unit for a near-square cell of half to one and a half units, with sides on the 5 nm grid. The script refuses a design with any ratio more than 0.1 % off, and prints the poles, ripple and band edge of the capacitors it writes beside the targets: 0.09999 dB and 10999.9 Hz for this specification, every ratio within 0.005 %. The tones bench at tt then gave a gain error of 0.0068 dB at 5 kHz and 17.22 dB at 30 kHz (`signoff sim signoff/corlap.toml tones --corner tt`, 2026-12-23, schematic).
+
+## 27. Main rows that an idle calibration passed
+
+The untrimmed offsets of the five mismatch seeds (-3.9 to +1.3 mV) and of the three corners all lay inside the 5 mV limit, so main_tt and main_corners would have passed with the code stuck at zero. The check of entry 23 only asked that the output move during calibration.
+
+Cause: the figure was the output after release, which a calibration that does nothing leaves inside the limit.
+
+Fix: the power-up record saves CMP, and its measurement follows the six decisions (held offset, answer, code on trial). It prints no residual unless each step, answer, keep or drop and the final code agree with calsar's rule, within 20 % of each trial bit's weight and 2 mV of answer sense. The record at tt, mismatch sample 4, shows why the sense window is needed: at -0.72 mV the comparator answered high, its own offset, and the calibration ended at code +1 and 1.80 mV (powerup, tt, 2026-12-23).
+
+## 28. Calibration waits from an assumed ring
+
+calsar waited 32 cycles and then 16, 13, 11, 9 and 7, sized for a plain decay at the slowest pole. Entry 18 had described the code step as overshooting by about 1.5 times, which would have left 0.16 to 0.25 LSB at the decisions.
+
+Cause: neither figure had been read from a record. The code steps of the trim record at the slow corner (CI run on d382a2b) show two periods of delay, an 8.4 % overshoot, and a ring that falls to 0.8 % after 12 periods and 0.25 % after 16, the same at every corner to 0.5 %.
+
+Fix: each wait is the shortest that leaves the steps made so far, summed at their worst signs, within 0.1 LSB at its decision, which gives 14, 11, 11, 7 and 7 cycles. The power-up transient stays more than 0.1 LSB off its final value for 23 periods after reset at fast, so 26 cycles come first. Done follows reset by 82 cycles instead of 94, and the power-up record is 98 periods long instead of 113.
+
+## 29. Comparator offset over 30 seeds too dear, one seed stopped
+
+Thirty seeds of the comparator bench at tt cost 26 CPU-minutes, mostly its decision and kickback runs, and seed 20 stopped on 'timestep too small' at the strobe under the project's trapezoidal integration (comp, tt, 2026-12-23).
+
+Cause: the bench times the decision and the kickback with two 17 us records, which the offset does not need, and its 1 ns step ceiling forced 1500 points a run. Seed 20 passed under gear at 20 s a run.
+
+Fix: a bench of its own for the offset, sharing the circuit with the comparator bench: 12 halvings of +-20 mV to 10 uV, each run ending 0.2 us after the strobe, with a 10 ns step ceiling. Seed 20 then reads -1.147 mV against -1.138 mV under gear with the old runs, and the 30 seeds cost 3.1 CPU-minutes (sigma 0.576 mV).
