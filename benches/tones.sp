@@ -29,7 +29,7 @@ set num_threads=1
 * under 10 ps after 1 ms.
 set numdgt=12
 save v(vout) v(clk) v(src)
-tran 100n 1.2m
+tran 100n 0.71m
 wrdata tones.txt v(vout) v(clk) v(src)
 .endc
 .end

@@ -8,9 +8,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
 
-WINDOW = 40           # two periods of 5 kHz at the 100 kHz clock
-CYCLES = 2
-SETTLE = 15
+# One period of 5 kHz holds harmonics 2 to 9 in bins of their own. The
+# start-up transient reads near -83 dBc at fast after 35 periods and is gone
+# after 40.
+WINDOW = 20           # one period of 5 kHz at the 100 kHz clock
+CYCLES = 1
+SETTLE = 40
 SWING_MVPP = 300.0    # the output level the row is stated at
 SWING_TOLERANCE = 0.05
 

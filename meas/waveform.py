@@ -97,6 +97,27 @@ def tone(samples, cycles):
     return 2 * np.fft.rfft(samples)[int(cycles)] / n
 
 
+def tones_fit(samples, frequencies):
+    """Complex amplitudes of tones at known frequencies (cycles a sample), by least squares.
+
+    The fit also takes a constant, so no whole period of the lowest tone is needed.
+    """
+    samples = np.asarray(samples, dtype=float)
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if samples.size < 2 * frequencies.size + 1:
+        raise MeasureError(f"{samples.size} samples cannot fit {frequencies.size} tones")
+    if np.any(frequencies <= 0) or np.any(frequencies >= 0.5):
+        raise MeasureError("a tone lies at zero or at or above half the sample rate")
+    n = np.arange(samples.size)
+    phase = 2 * math.pi * np.outer(n, frequencies)
+    basis = np.column_stack([np.ones(samples.size), np.cos(phase), np.sin(phase)])
+    if np.linalg.cond(basis) > 20:
+        raise MeasureError("the tones cannot be told apart in this many samples")
+    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    count = frequencies.size
+    return solution[1:1 + count] - 1j * solution[1 + count:]
+
+
 def thd_db(samples, cycles, harmonics=range(2, 10)):
     """Harmonic distortion of a coherent tone, folding harmonics above Nyquist."""
     samples = np.asarray(samples, dtype=float)

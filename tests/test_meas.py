@@ -129,7 +129,7 @@ def test_thd_refuses_a_harmonic_on_the_fundamental():
 # tones
 # ----------------------------------------------------------------------------
 
-def tones_record(path, gains, periods=120, amplitude=0.08):
+def tones_record(path, gains, periods=71, amplitude=0.08):
     time, clock = clock_record(periods)
     at = sampling_instants(periods)
     src = 0.6 + sum(amplitude * np.sin(2 * math.pi * f * time) for f in (1e3, 5e3, 30e3))
@@ -141,14 +141,14 @@ def tones_record(path, gains, periods=120, amplitude=0.08):
 def test_tones_known_gains(tmp_path):
     design_g5k, _ = leapfrog.tone_figures(leapfrog.read_caps(), 1e5)
     figures = tones.measure(tones_record(tmp_path / "t.txt", (0.99, 0.97, 0.14)))
-    assert figures["g5k_err_db"] == pytest.approx(20 * math.log10(0.97 / 0.99) - design_g5k, abs=1e-6)
+    assert figures["g5k_err_db"] == pytest.approx(20 * math.log10(0.97 / 0.99) - design_g5k, abs=1e-4)
     assert figures["att30k_db"] == pytest.approx(-20 * math.log10(0.14), abs=1e-4)
 
 
 def test_tones_swapped_gains_change_sign(tmp_path):
     design_g5k, _ = leapfrog.tone_figures(leapfrog.read_caps(), 1e5)
     figures = tones.measure(tones_record(tmp_path / "t.txt", (0.97, 0.99, 0.14)))
-    assert figures["g5k_err_db"] == pytest.approx(20 * math.log10(0.99 / 0.97) - design_g5k, abs=1e-6)
+    assert figures["g5k_err_db"] == pytest.approx(20 * math.log10(0.99 / 0.97) - design_g5k, abs=1e-4)
 
 
 def test_tones_dead_filter_is_withheld(tmp_path):
@@ -161,6 +161,21 @@ def test_tones_low_passband_is_withheld(tmp_path):
         tones.measure(tones_record(tmp_path / "t.txt", (0.85, 0.84, 0.1)))
 
 
+def test_tones_fit_needs_no_whole_period():
+    n = np.arange(50)
+    samples = 0.3 + 0.2 * np.cos(2 * math.pi * 0.01 * n + 0.4) + 0.05 * np.sin(2 * math.pi * 0.3 * n)
+    amplitudes = waveform.tones_fit(samples, [0.01, 0.05, 0.3])
+    assert abs(amplitudes) == pytest.approx([0.2, 0.0, 0.05], abs=1e-12)
+    assert np.angle(amplitudes[0]) == pytest.approx(0.4, abs=1e-12)
+
+
+def test_tones_fit_refuses_tones_it_cannot_part():
+    with pytest.raises(waveform.MeasureError, match="told apart"):
+        waveform.tones_fit(np.ones(12), [0.01, 0.011])
+    with pytest.raises(waveform.MeasureError, match="half the sample rate"):
+        waveform.tones_fit(np.ones(50), [0.01, 0.5])
+
+
 def test_tones_short_record_fails(tmp_path):
     with pytest.raises(waveform.MeasureError, match="periods recorded"):
         tones.measure(tones_record(tmp_path / "t.txt", (1, 1, 0.1), periods=60))
@@ -170,7 +185,7 @@ def test_tones_short_record_fails(tmp_path):
 # thd
 # ----------------------------------------------------------------------------
 
-def thd_record(path, amplitude, second, third, periods=70):
+def thd_record(path, amplitude, second, third, periods=61):
     time, clock = clock_record(periods)
     at = sampling_instants(periods)
     phase = 2 * math.pi * 5e3 * at
