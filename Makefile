@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup design rtl filter check test signoff clean
+.PHONY: all setup design rtl filter check test signoff crossings clean
 
 # ---- main job: design, then the whole filter at the typical corner
 all: design rtl filter
@@ -42,6 +42,23 @@ signoff: design rtl
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# ---- block benches at the crossings of the ranges, outside CI
+# The locked corners run beside the crossings, since the block budgets are
+# read against typical. The tables of doc/crossings.md are rewritten from the
+# log, and the target fails when the simulation command did.
+CROSSING_BENCHES := ota_op bias_op clkgen tg_ron comp stab startup power
+CROSSING_CORNERS := fast_low,slow_bcs,fast_wcs,tt,slow,fast
+CROSSING_SIM     := $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+
+crossings: design
+	@mkdir -p build
+	@echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')" > build/crossings.log
+	@echo "commit: $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet HEAD -- 2>/dev/null || echo ' with uncommitted changes')" >> build/crossings.log
+	@echo "command: $(CROSSING_SIM)" >> build/crossings.log
+	@{ $(CROSSING_SIM); echo "exit: $$?"; } 2>&1 | tee -a build/crossings.log
+	$(PYTHON) crossings/tables.py build/crossings.log doc/crossings.md
+	@grep -qx "exit: 0" build/crossings.log
 
 clean:
 	rm -rf build
