@@ -57,7 +57,7 @@ crossings: design
 	@echo "commit: $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet HEAD -- 2>/dev/null || echo ' with uncommitted changes')" >> build/crossings.log
 	@echo "command: $(CROSSING_SIM)" >> build/crossings.log
 	@{ $(CROSSING_SIM); echo "exit: $$?"; } 2>&1 | tee -a build/crossings.log
-	$(PYTHON) crossings/tables.py build/crossings.log doc/crossings.md
+	$(PYTHON) crossings/tables.py build/crossings.log build/crossings/spec/values.csv doc/crossings.md
 	@grep -qx "exit: 0" build/crossings.log
 
 clean:
