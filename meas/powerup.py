@@ -17,7 +17,7 @@ import waveform  # noqa: E402
 SIGNALS = ("vout", "clk", "vcm", "rstn", "done", "strobe", "cmp") + trim.PINS
 DECISIONS = 6         # the sign, then B4 to B0
 SETTLE = 8            # periods after done before the residual is read
-AVERAGE = 4           # samples averaged for the residual
+AVERAGE = 2           # samples averaged for the residual
 STEP_TOLERANCE = 0.2  # of a trial bit's weight
 SENSE_MV = 2.0        # offsets smaller than this may go either way
 CMP_LEAD = 10e-9      # cmp is read this long before the edge that samples it

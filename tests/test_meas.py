@@ -483,7 +483,7 @@ def recorded(path, change=None):
 def test_powerup_recorded_passes(tmp_path):
     figures = powerup.measure(recorded(tmp_path / "p.txt"), lsb=RECORDED_LSB_MV)
     assert figures["untrimmed_mv"] == pytest.approx(-3.944, abs=0.001)
-    assert figures["residual_mv"] == pytest.approx(1.613, abs=0.001)
+    assert figures["residual_mv"] == pytest.approx(1.600, abs=0.001)
     assert figures["code"] == 2
     assert figures["cal_cycles"] == 82
 
