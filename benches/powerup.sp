@@ -19,16 +19,16 @@ cwdone  done  0  20f
 .control
 set num_threads=1
 * ngspice sets trtol to 1 for the whole circuit when it holds XSPICE
-* devices, which triples the time points at the clock edges; setting it back
-* (xtrtol) made the co-simulation step back in time and stop. reltol 3e-4
-* instead of 1e-4 costs 12 % less here and keeps the held output within
-* 0.005 mV of a run at reltol 2e-5 over 30 periods at fast.
+* devices, which doubles the time points at the clock edges. xtrtol sets it
+* back to 7, which the co-simulation takes since calsar keeps whole
+* nanoseconds. reltol 3e-4 instead of 1e-4 costs 12 % less.
 option reltol=3e-4
+set xtrtol=7
 * Twelve digits, since the default eight cannot tell apart time steps of
 * under 10 ps after 1 ms.
 set numdgt=12
 save v(vout) v(clk) v(vcm) v(rstn) v(done) v(strobe) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 100n 0.95m
+tran 100n 1.08m
 wrdata powerup.txt v(vout) v(clk) v(vcm) v(rstn) v(done) v(strobe) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

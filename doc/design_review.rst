@@ -174,14 +174,15 @@ review.
      - The waits assumed a plain decay at the 0.70 pole, and a later note
        gave the code step a 1.5 times overshoot.
      - Costs residual margin or calibration time
-     - The waits come from the code steps of the trim record at the slow
-       corner, which show two periods late, overshoot by 8.4 % and ring
-       down to 0.8 % after 12 periods. Each wait leaves the steps made so
-       far, summed at their worst signs, within 0.1 LSB: 14, 11, 11, 7 and
-       7 cycles after 26 for the power-up transient, 82 cycles from reset
-       to done.
-     - The powerup bench (cal_cycles 82 at tt) and its trajectory check,
-       which reads each trial's step; ``tests/test_calsar.py``.
+     - The waits come from the B4 steps of the power-up records at tt and
+       slow, which overshoot by 12 % and ring down to 1.3 % after 11
+       periods. Each wait leaves the steps made so far, summed at their
+       worst signs, within 0.05 LSB: 16, 14, 12, 11 and 10 cycles after 26
+       for the power-up transient, 95 cycles from reset to done. Waits first
+       sized from the trim record's gentler step failed the trajectory
+       check at tt.
+     - The powerup bench (cal_cycles) and its trajectory check, which
+       reads each trial's step; ``tests/test_calsar.py``.
    * - 17
      - Whole units rounded against the smallest capacitor move a branch's
        ratio to its integrating capacitor by up to 0.76 %: 0.106 dB of

@@ -1,7 +1,10 @@
 // ============================================================================
 // calsar.sv : offset calibration SAR sequencer
 // ============================================================================
-`timescale 1ns / 1ps
+// A whole-nanosecond precision lets the co-simulation accept a step that
+// ngspice takes back by up to 1 ns. At 1 ps, a 1.7 ps take-back after a
+// rejected step stopped one power-up record with a time reversal.
+`timescale 1ns / 1ns
 
 module calsar (
     input  logic       clk,
@@ -14,19 +17,19 @@ module calsar (
 );
 
     // ---- settling waits, in cycles
-    // Sized from the code steps of the trim record at the slow corner, where a
-    // step shows two periods late, overshoots by 8.4 % and rings down to 0.8 %
-    // after 12 periods and 0.25 % after 16. Each wait leaves the steps made so
-    // far, summed at their worst signs, within 0.1 LSB at its decision (0.08,
-    // 0.07, 0.04, 0.08 and 0.05 LSB). SETTLE covers the power-up transient,
-    // which stays 0.1 LSB off its final value for 23 periods after reset at
-    // the fast corner.
+    // Sized from the B4 steps of the power-up records at tt and slow, which
+    // overshoot by 12 % five periods after the code changes and ring down to
+    // 1.3 % after 11. Each wait leaves the steps made so far, summed at their
+    // worst signs, within 0.05 LSB at its decision (0.040, 0.039, 0.038,
+    // 0.027 and 0.033 LSB), so two successive decisions agree within 0.1 LSB.
+    // SETTLE covers the power-up transient, which stays 0.1 LSB off its final
+    // value for 23 periods after reset at the fast corner.
     localparam logic [5:0] SETTLE = 6'd26;
-    localparam logic [5:0] WAIT4  = 6'd14;
-    localparam logic [5:0] WAIT3  = 6'd11;
-    localparam logic [5:0] WAIT2  = 6'd11;
-    localparam logic [5:0] WAIT1  = 6'd7;
-    localparam logic [5:0] WAIT0  = 6'd7;
+    localparam logic [5:0] WAIT4  = 6'd16;
+    localparam logic [5:0] WAIT3  = 6'd14;
+    localparam logic [5:0] WAIT2  = 6'd12;
+    localparam logic [5:0] WAIT1  = 6'd11;
+    localparam logic [5:0] WAIT0  = 6'd10;
 
     logic [5:0] count;
     logic [2:0] bit_index;

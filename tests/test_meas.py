@@ -468,9 +468,9 @@ def test_powerup_short_tail_fails(tmp_path):
 
 
 # A decimated copy of the power-up record at tt, mismatch sample 1, made by
-# tests/cases/decimate_powerup.py (untrimmed -3.94 mV, final code +2).
+# tests/cases/decimate_powerup.py (untrimmed -3.93 mV, final code +2).
 RECORDED = CASES / "powerup_tt_sample1.txt"
-RECORDED_LSB_MV = 1.1383
+RECORDED_LSB_MV = 1.1347
 
 
 def recorded(path, change=None):
@@ -482,10 +482,10 @@ def recorded(path, change=None):
 
 def test_powerup_recorded_passes(tmp_path):
     figures = powerup.measure(recorded(tmp_path / "p.txt"), lsb=RECORDED_LSB_MV)
-    assert figures["untrimmed_mv"] == pytest.approx(-3.944, abs=0.001)
-    assert figures["residual_mv"] == pytest.approx(1.600, abs=0.001)
+    assert figures["untrimmed_mv"] == pytest.approx(-3.928, abs=0.001)
+    assert figures["residual_mv"] == pytest.approx(1.653, abs=0.001)
     assert figures["code"] == 2
-    assert figures["cal_cycles"] == 82
+    assert figures["cal_cycles"] == 95
 
 
 def test_powerup_recorded_stuck_code_fails(tmp_path):
@@ -493,7 +493,7 @@ def test_powerup_recorded_stuck_code_fails(tmp_path):
         strobe = waveform.clock_edges(data["time"], data["strobe"], "rise")[0]
         for pin in trim.PINS:
             data[pin][:] = 0.0
-        data["vout"] = np.where(data["time"] > strobe, data["vcm"] - 3.944e-3, data["vout"])
+        data["vout"] = np.where(data["time"] > strobe, data["vcm"] - 3.928e-3, data["vout"])
         data["cmp"][:] = 0.0
     with pytest.raises(waveform.MeasureError, match="decision 1 was made at code 0"):
         powerup.measure(recorded(tmp_path / "p.txt", stuck), lsb=RECORDED_LSB_MV)
@@ -513,11 +513,11 @@ def test_powerup_recorded_dead_bit_fails(tmp_path):
         at = np.searchsorted(data["time"], data["time"] - 5e-6)
         on = data["trim3"][np.clip(at, 0, None)] > 0.6
         data["vout"] = np.where(on, data["vout"] - 8 * RECORDED_LSB_MV * 1e-3, data["vout"])
-        # the comparator then sees -3.95 mV at the trial of B3 and answers low
+        # the comparator then sees -4.06 mV at the trial of B3 and answers low
         strobes = waveform.clock_edges(data["time"], data["strobe"], "rise")
         window = (data["time"] > strobes[2]) & (data["time"] < strobes[3])
         data["cmp"] = np.where(window, 0.0, data["cmp"])
-    with pytest.raises(waveform.MeasureError, match="trial of B3 moved the output -18"):
+    with pytest.raises(waveform.MeasureError, match="trial of B3 moved the output -1[78]"):
         powerup.measure(recorded(tmp_path / "p.txt", dead_b3), lsb=RECORDED_LSB_MV)
 
 

@@ -226,9 +226,9 @@ Fix: the power-up record saves CMP, and its measurement follows the six decision
 
 calsar waited 32 cycles and then 16, 13, 11, 9 and 7, sized for a plain decay at the slowest pole. Entry 18 had described the code step as overshooting by about 1.5 times, which would have left 0.16 to 0.25 LSB at the decisions.
 
-Cause: neither figure had been read from a record. The code steps of the trim record at the slow corner (CI run on d382a2b) show two periods of delay, an 8.4 % overshoot, and a ring that falls to 0.8 % after 12 periods and 0.25 % after 16, the same at every corner to 0.5 %.
+Cause: neither figure had been read from a record. The code steps of the trim record at the slow corner (CI run on d382a2b) show two periods of delay, an 8.4 % overshoot and a ring that falls to 0.8 % after 12 periods. Waits sized from that response (14, 11, 11, 7 and 7 cycles) then failed the power-up check at tt, mismatch sample 4: the trial of B0 moved the output 0.86 mV instead of 1.13 mV (powerup, tt, 2026-12-23). In the power-up record the code changes at the start of phase 1, not in its middle as in the trim record, and an upward step shows one period earlier and overshoots by 12 %. The B1 and B0 decisions each kept about 0.1 LSB of ring, and their difference, which the check reads, was 0.24 LSB off.
 
-Fix: each wait is the shortest that leaves the steps made so far, summed at their worst signs, within 0.1 LSB at its decision, which gives 14, 11, 11, 7 and 7 cycles. The power-up transient stays more than 0.1 LSB off its final value for 23 periods after reset at fast, so 26 cycles come first. Done follows reset by 82 cycles instead of 94, and the power-up record is 98 periods long instead of 113.
+Fix: the waits come from the B4 steps of the power-up records at tt (six records) and slow (mismatch sample 2), the worst of them at each period. Each wait is the shortest that leaves the steps made so far, summed at their worst signs, within 0.05 LSB at its decision, so two successive decisions agree within 0.1 LSB: 16, 14, 12, 11 and 10 cycles. The power-up transient stays more than 0.1 LSB off its final value for 23 periods after reset at fast, so 26 cycles come first. Done follows reset by 95 cycles, and the power-up record is 108 periods long.
 
 ## 29. Comparator offset over 30 seeds too dear, one seed stopped
 
@@ -237,3 +237,11 @@ Thirty seeds of the comparator bench at tt cost 26 CPU-minutes, mostly its decis
 Cause: the bench times the decision and the kickback with two 17 us records, which the offset does not need, and its 1 ns step ceiling forced 1500 points a run. Seed 20 passed under gear at 20 s a run.
 
 Fix: a bench of its own for the offset, sharing the circuit with the comparator bench: 12 halvings of +-20 mV to 10 uV, each run ending 0.2 us after the strobe, with a 10 ns step ceiling. Seed 20 then reads -1.147 mV against -1.138 mV under gear with the old runs, and the 30 seeds cost 3.1 CPU-minutes (sigma 0.576 mV).
+
+## 30. Co-simulation stopped on a step taken back
+
+The power-up record at slow, mismatch sample 2, run outside CI, printed 'time reversal' from the Icarus shim at four decisions, which voids the run (powerup, slow, 2026-12-23).
+
+Cause: after a rejected step, ngspice took time back by 1.7 ps, more than the 1 ps precision of calsar's timescale, and the shim refuses to go back more than one tick. Entry 21's trial of xtrtol failed the same way, since a larger trtol rejects more steps.
+
+Fix: calsar keeps whole nanoseconds (timescale 1ns / 1ns), so a take-back under 1 ns passes. Hand runs of the same record gave no reversal at trtol 1 (626 s) and none with xtrtol 7 (419 s), with the same answers and final code, and held offsets within 0.04 mV of each other. The power-up deck now sets xtrtol 7.
