@@ -197,3 +197,57 @@ review.
        others (0.5 dB at 9 kHz; 0.25 dB at 4 kHz on a 48 kHz clock): built
        ripple within 0.005 dB, band edge within 0.1 %, every ratio within
        the bound. The tones bench.
+   * - 23
+     - The residual over mismatch comes with the model, after the core is
+       drawn, and the only lever on the LSB lies inside the drawn cell.
+     - A redraw
+     - The budget is closed from measured figures before drawing (section
+       3 below): 3.7 mV against the 5 mV limit, so the LSB stays.
+     - The budget below; the powerup bench over five seeds at tt (1.90 mV
+       worst); calmodel later.
+
+3. Residual budget
+------------------
+
+The residual after calibration is the comparator's decision error plus at
+most one LSB on the side of the untrimmed offset, plus what the ring of the
+last steps and the comparator's kickback leave. The comparator's offset and
+the output noise at the decisions are independent, so they add as root sum
+of squares. The table gives each term from the figure named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Term
+     - mV
+     - Source
+   * - Comparator offset, 3 sigma
+     - 1.73
+     - 0.576 mV sigma over 30 seeds at tt (comp_offset, 2026-12-23,
+       schematic)
+   * - Output noise at a decision, 3 sigma
+     - 1.62
+     - 540 uVrms at fast, the noise bench's estimate (2026-12-23,
+       schematic)
+   * - Both, root sum of squares
+     - 2.37
+     -
+   * - One LSB
+     - 1.14
+     - 1.135 mV from the design script; the trim bench fits 1.129 to 1.144
+       mV
+   * - Ring left at the last decision
+     - 0.06
+     - 0.05 LSB, from the waits of calsar
+   * - Kickback
+     - 0.11
+     - comp bench, every corner
+   * - Total
+     - 3.68
+     - 1.32 mV under the 5 mV limit
+
+Added linearly, the same terms give 4.65 mV. The five seeds of the power-up
+record at tt, which carry no noise, ended at 0.17 to 1.90 mV (powerup,
+2026-12-23, schematic), and four seeds at slow at 0.18 to 1.28 mV. The first
+integrator's input capacitor, and with it the LSB, stays as designed.

@@ -244,4 +244,4 @@ The power-up record at slow, mismatch sample 2, run outside CI, printed 'time re
 
 Cause: after a rejected step, ngspice took time back by 1.7 ps, more than the 1 ps precision of calsar's timescale, and the shim refuses to go back more than one tick. Entry 21's trial of xtrtol failed the same way, since a larger trtol rejects more steps.
 
-Fix: calsar keeps whole nanoseconds (timescale 1ns / 1ns), so a take-back under 1 ns passes. Hand runs of the same record gave no reversal at trtol 1 (626 s) and none with xtrtol 7 (419 s), with the same answers and final code, and held offsets within 0.04 mV of each other. The power-up deck now sets xtrtol 7.
+Fix: calsar keeps whole nanoseconds (timescale 1ns / 1ns), so a take-back under 1 ns passes. A hand run of the same record then gave no reversal at trtol 1 (626 s). With xtrtol 7 it ran in 419 s, with the same answers and final code and held offsets within 0.04 mV, but the same setting then stopped the record at tt on 'timestep too small' at node vcm, 90 ns after a rising clock edge. Hand runs of that record stopped the same way with xtrtol 2, and with gear at xtrtol 20; gear at xtrtol 7 finished but took 641 s, no faster than trtol 1. The power-up deck stays at trtol 1.
