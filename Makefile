@@ -6,10 +6,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup design rtl filter check test signoff clean
+.PHONY: all setup design rtl layout filter check test signoff clean
 
 # ---- main job: design, then the whole filter at the typical corner
-all: design rtl filter
+all: design rtl layout filter
 
 # ---- Python packages the project imports, from PyPI
 setup: build/setup.stamp
@@ -26,6 +26,10 @@ cells/caps.spice: design/leapfrog.py design/filter.toml
 
 include rtl/calsar.mk
 
+# ---- drawn core: GDS under build/layout, pictures under doc
+layout: design
+	$(PYTHON) layout/core.py
+
 rtl: build/calsar.vvp
 
 filter: design rtl
@@ -37,7 +41,7 @@ check: test signoff
 test: design rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: design rtl
+signoff: design rtl layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \

@@ -28,9 +28,4 @@ xm6   OUT   FIRST VSS  VSS  sg13_lv_nmos w=8u  l=3u ng=2 ; VGS keeps xm4 saturat
 xrz   FIRST ZERO  VSS       rppd w=0.5u l=38u
 xcc   ZERO  OUT             cap_cmim w=38.2u l=38.2u ; 2.2 pF, 1.1 MHz crossover at slow
 
-* wire loads
-cw1   TAIL  VSS 5f
-cw2   MIR   VSS 5f
-cw3   FIRST VSS 5f
-cw4   ZERO  VSS 5f
 .ends ota

@@ -1,0 +1,575 @@
+# ============================================================================
+# core.py : drawn OTA and first-integrator switched-capacitor network
+# ============================================================================
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+# These repeat cells/ota.spice and the switches of cells/integ1_sc.spice; LVS
+# holds the two together. Terminals are drain, gate, source, body.
+OTA_DEVICES = {
+    "xmb":  ("pmos", "IB IB VDD VDD",         2.0,  2.0, 1),
+    "xm5":  ("pmos", "TAIL IB VDD VDD",       6.0,  2.0, 3),
+    "xm7":  ("pmos", "OUT IB VDD VDD",        16.0, 2.0, 8),
+    "xm1":  ("pmos", "MIR INN TAIL TAIL",     10.0, 2.0, 2),
+    "xm2":  ("pmos", "FIRST INP TAIL TAIL",   10.0, 2.0, 2),
+    "xm3":  ("nmos", "MIR MIR VSS VSS",       4.0,  8.0, 1),
+    "xm4":  ("nmos", "FIRST MIR VSS VSS",     4.0,  8.0, 1),
+    "xm6":  ("nmos", "OUT FIRST VSS VSS",     8.0,  3.0, 2),
+}
+OTA_RZ = ("FIRST", "ZERO", 0.5, 38.0)          # rppd w, l
+OTA_CC = ("ZERO", "OUT", 38.2, 38.2)           # cap_cmim top, bottom, w, l
+
+SC_DEVICES = {
+    "xtop1": ("nmos", "TOP P1 VCMI VSS",       2.0, 0.13, 1),
+    "xtop2": ("nmos", "TOP P2 SUM VSS",        2.0, 0.13, 1),
+    "xcalp": ("pmos", "CALB CAL VDD VDD",      1.0, 0.13, 1),
+    "xcaln": ("nmos", "CALB CAL VSS VSS",      0.5, 0.13, 1),
+}
+SC_GATES = {                                   # tg A B EN ENB, 8u halves
+    "xbin2":  "BIN VINS P2D P2DB",
+    "xb122":  "B12 V2 P2D P2DB",
+    "xbd2":   "BD OUT P2D P2DB",
+    "xbin1":  "BIN VCM P1D P1DB",
+    "xb121":  "B12 VCM P1D P1DB",
+    "xbd1":   "BD VCM P1D P1DB",
+    "xpass":  "VIN VINS CALB CAL",
+    "xshort": "VINS VCM CAL CALB",
+}
+TG_WIDTH = 8.0
+SC_CAPS = {"c1i": ("SUM", "OUT"), "c1in": ("TOP", "BIN"),
+           "c12": ("TOP", "B12"), "c1d": ("TOP", "BD")}
+
+PORTS = {
+    "ota": "INP INN OUT IB VDD VSS",
+    "integ1_sc": "VIN V2 OUT SUM CAL VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
+}
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126}
+VIA = {1: (19, 0.19), 2: (29, 0.19), 3: (49, 0.19), 4: (66, 0.19), 5: (125, 0.42)}
+PAD = {2: 0.4, 3: 0.4, 4: 0.4, 5: 0.62, 6: 1.64}
+CONT, POLY, NWELL = 6, 5, 31
+GRID = 0.005
+PITCH = 0.8                                    # track and spine pitch
+WIRE = 0.3                                     # track and spine width
+DROP = 0.2                                     # Metal2 drop width
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ----------------------------------------------------------------------------
+# Kit PCells, drawn one at a time in KLayout
+# ----------------------------------------------------------------------------
+def kit_cells(requests, path):
+    """Runs under $PYTHON_EXE, which has the klayout module."""
+    import pya
+    kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+    sys.path[0:0] = [kit, kit + "/pycell4klayout-api/source/python"]
+    import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    output = pya.Layout()
+    output.dbu = 0.001
+    for name, pcell, params in requests:
+        variant = layout.create_cell(pcell, "SG13_dev", params)
+        if variant is None:
+            raise SystemExit(f"core.py: the kit has no PCell {pcell}")
+        output.create_cell(name).copy_tree(variant)
+    output.write(path)
+
+
+def device_name(kind, params):
+    text = "_".join(f"{key}{params[key]}" for key in sorted(params))
+    return kind + "_" + re.sub(r"[^A-Za-z0-9]", "p", text)
+
+
+def load_kit_cells(requests, gdstk):
+    python = os.environ.get("PYTHON_EXE")
+    if not python or not os.environ.get("PDK_ROOT"):
+        raise SystemExit("core.py: PYTHON_EXE and PDK_ROOT must be set")
+    with tempfile.TemporaryDirectory() as folder:
+        spec = os.path.join(folder, "devices.json")
+        gds = os.path.join(folder, "devices.gds")
+        with open(spec, "w") as handle:
+            json.dump(requests, handle)
+        subprocess.run([python, os.path.abspath(__file__), "--kit", spec, gds], check=True)
+        library = gdstk.read_gds(gds)
+    return {cell.name: cell for cell in library.cells}
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+class Sheet:
+    """One cell: shapes, device pins, channel tracks and net spines."""
+
+    def __init__(self, gdstk, name, kit):
+        self.gdstk = gdstk
+        self.cell = gdstk.Cell(name)
+        self.kit = kit
+        self.pins = []                         # (channel, net, x, y, level)
+        self.tracks = {}                       # channel -> [y of track 0, step]
+        self.stubs = []                        # (net, y, x) M3 tracks built elsewhere
+
+    def rect(self, layer, x0, y0, x1, y1, datatype=0):
+        box = self.gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                   (snap(max(x0, x1)), snap(max(y0, y1))),
+                                   layer=layer, datatype=datatype)
+        self.cell.add(box)
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def stack(self, x, y, low, high):
+        """Vias from metal `low` up to metal `high`, with landing pads."""
+        for level in range(low, high):
+            layer, size = VIA[level]
+            self.square(layer, x, y, size)
+        for level in range(low, high + 1):
+            if level in PAD and (low < level < high or level >= 5):
+                self.square(METAL[level], x, y, PAD[level])
+
+    def place(self, name, x, y, rotation=0):
+        self.cell.add(self.gdstk.Reference(self.kit[name], (snap(x), snap(y)), rotation=rotation))
+
+    def label(self, net, x, y, level=4):
+        self.rect(METAL[level], x - WIRE / 2, y - 0.5, x + WIRE / 2, y + 0.5, datatype=2)
+        self.cell.add(self.gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level], texttype=25))
+
+
+def shapes(cell, layer):
+    found = set()
+    for polygon in cell.get_polygons(layer=layer, datatype=0):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.add((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(found)
+
+
+# ----------------------------------------------------------------------------
+# MOS devices
+# ----------------------------------------------------------------------------
+# Source and drain strips are reached below the device, gates above it, each on
+# its own Metal2 drop into the channel of the row.
+def mos(sheet, kind, nets, width, length, fingers, x, y, below, above):
+    params = {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}
+    name = device_name(kind, params)
+    sheet.place(name, x, y)
+    drain, gate, source, _ = nets.split()
+    finger = width / fingers
+    strips = shapes(sheet.kit[name], METAL[1])
+    strips = sorted({(s[0], s[2]) for s in strips if s[3] - s[1] > finger / 2})
+    for index, (x0, x1) in enumerate(strips):
+        middle = x + (x0 + x1) / 2
+        sheet.rect(METAL[1], middle - 0.105, y - 0.45, middle + 0.105, y + 0.1)
+        sheet.pins.append((below, (source, drain)[index % 2], middle, y - 0.3, 1))
+    gates = [s for s in shapes(sheet.kit[name], POLY) if s[3] > finger]
+    for x0, _, x1, _ in sorted({(g[0], 0, g[2], 0) for g in gates}):
+        middle = x + (x0 + x1) / 2
+        top = y + finger
+        sheet.rect(POLY, middle - 0.15, top + 0.1, middle + 0.15, top + 0.5)
+        sheet.rect(POLY, x + x0, top, x + x1, top + 0.3)
+        sheet.square(CONT, middle, top + 0.34, 0.16)
+        sheet.rect(METAL[1], middle - 0.15, top + 0.2, middle + 0.15, top + 0.5)
+        sheet.pins.append((above, gate, middle, top + 0.35, 1))
+    return x + strips[-1][1] + 0.1
+
+
+def tap(sheet, kind, net, height, x, y, channel):
+    params = {"w": "1u" if kind == "ntap1" else "0.78u", "l": f"{height:g}u"}
+    name = device_name(kind, params)
+    sheet.place(name, x, y)
+    width = 1.0 if kind == "ntap1" else 0.78
+    sheet.pins.append((channel, net, x + width / 2, y + 0.3, 1))
+    return x + width
+
+
+# ----------------------------------------------------------------------------
+# Rows of devices
+# ----------------------------------------------------------------------------
+def row_height(items):
+    return max(item[3] / item[5] for item in items if item[0] == "mos")
+
+
+def row_nets(items):
+    below, above = [], []
+    for item in items:
+        if item[0] == "mos":
+            drain, gate, source, _ = item[2].split()
+            below += [drain, source]
+            above += [gate]
+        else:
+            below += [item[2]]
+    return sorted(set(below)), sorted(set(above))
+
+
+def row_requests(items):
+    height = row_height(items)
+    found = []
+    for item in items:
+        if item[0] == "mos":
+            params = {"w": f"{item[3]:g}u", "l": f"{item[4]:g}u", "ng": item[5]}
+            found.append((device_name(item[1], params), item[1], params))
+        else:
+            params = {"w": "1u" if item[1] == "ntap1" else "0.78u", "l": f"{height:g}u"}
+            found.append((device_name(item[1], params), item[1], params))
+    return found
+
+
+def rows(sheet, plan, y):
+    """Stacks rows upwards from y; returns the top of the last channel."""
+    for number, (well, items) in enumerate(plan):
+        below, above = row_nets(items)
+        height = row_height(items)
+        y += 1.2 + PITCH * (len(below) - 1) + 0.3
+        channel(sheet, (number, "below"), y - 1.2, -PITCH)
+        channel(sheet, (number, "above"), y + height + 1.3, PITCH)
+        x = 0.0
+        for item in items:
+            if item[0] == "mos":
+                x = mos(sheet, item[1], item[2], item[3], item[4], item[5], x, y,
+                        (number, "below"), (number, "above")) + 1.0
+            else:
+                x = tap(sheet, item[1], item[2], height, x, y, (number, "below")) + 1.0
+        if well:
+            sheet.rect(NWELL, -0.6, y - 0.6, x - 0.4, y + height + 0.6)
+        y += height + 1.3 + PITCH * (len(above) - 1) + 1.0
+    return y
+
+
+def fingers(name, table):
+    kind, nets, width, length, count = table[name]
+    return ("mos", kind, nets, width / count, length, 1)
+
+
+# ----------------------------------------------------------------------------
+# Channels and spines
+# ----------------------------------------------------------------------------
+def channel(sheet, key, y_first, step):
+    sheet.tracks[key] = (y_first, step)
+
+
+def wire(sheet, order, ports, x_start):
+    """Each channel has one Metal3 track a net; a Metal4 spine a net joins them."""
+    x_spines = {net: x_start + PITCH * index for index, net in enumerate(order)}
+    nets_in = {}
+    for key, net, _, _, _ in sheet.pins:
+        nets_in.setdefault(key, set()).add(net)
+    nets_in = {key: sorted(nets, key=order.index) for key, nets in nets_in.items()}
+
+    spans = {}
+    for key, net, x, y, level in sheet.pins:
+        y_first, step = sheet.tracks[key]
+        track = y_first + step * nets_in[key].index(net)
+        if level != 2:
+            sheet.stack(x, y, min(level, 2), max(level, 2))
+        sheet.rect(METAL[2], x - DROP / 2, min(y, track) - 0.145, x + DROP / 2, max(y, track) + 0.145)
+        sheet.square(VIA[2][0], x, track, VIA[2][1])
+        spans.setdefault((net, track), []).append(x)
+    for net, track, x in sheet.stubs:
+        spans.setdefault((net, track), []).append(x)
+
+    reach = {}
+    for (net, track), xs in spans.items():
+        x_spine = x_spines[net]
+        sheet.rect(METAL[3], min(xs + [x_spine]) - 0.15, track - WIRE / 2,
+                   max(xs + [x_spine]) + 0.15, track + WIRE / 2)
+        sheet.square(VIA[3][0], x_spine, track, VIA[3][1])
+        low, high = reach.get(net, (track, track))
+        reach[net] = (min(low, track), max(high, track))
+    middle = sum(sum(span) for span in reach.values()) / (2 * len(reach))
+    for net, x_spine in x_spines.items():
+        low, high = reach.get(net, (middle, middle))
+        sheet.rect(METAL[4], x_spine - WIRE / 2, low - 0.6, x_spine + WIRE / 2, high + 0.6)
+        if net in ports:
+            sheet.label(net, x_spine, high)
+
+
+# ----------------------------------------------------------------------------
+# OTA
+# ----------------------------------------------------------------------------
+# The input pair is split into single fingers, placed A B B A in a well of its
+# own tied to TAIL; the mirror halves sit side by side in one orientation.
+def ota_plan():
+    pair = OTA_DEVICES["xm1"][4]
+    halves_1 = [fingers("xm1", OTA_DEVICES)] * pair
+    halves_2 = [fingers("xm2", OTA_DEVICES)] * pair
+    centroid = halves_1[:pair // 2] + halves_2 + halves_1[pair // 2:]
+    return [
+        (False, [("tap", "ptap1", "VSS"), ("mos",) + OTA_DEVICES["xm3"], ("mos",) + OTA_DEVICES["xm4"],
+                 ("mos",) + OTA_DEVICES["xm6"], ("tap", "ptap1", "VSS")]),
+        (True, [("tap", "ntap1", "TAIL")] + centroid + [("tap", "ntap1", "TAIL")]),
+        (True, [("tap", "ntap1", "VDD"), ("mos",) + OTA_DEVICES["xmb"], ("mos",) + OTA_DEVICES["xm5"],
+                ("mos",) + OTA_DEVICES["xm7"], ("tap", "ntap1", "VDD")]),
+    ]
+
+
+def ota_requests():
+    found = [request for _, items in ota_plan() for request in row_requests(items)]
+    found.append(rppd_request())
+    found.append(cmim_request(OTA_CC[2], OTA_CC[3]))
+    return found
+
+
+def rppd_request():
+    params = {"w": f"{OTA_RZ[2]:g}u", "l": f"{OTA_RZ[3]:g}u"}
+    return (device_name("rppd", params), "rppd", params)
+
+
+def cmim_request(width, length):
+    params = {"w": f"{width:g}u", "l": f"{length:g}u"}
+    return (device_name("cmim", params), "cmim", params)
+
+
+def draw_ota(sheet):
+    y = rows(sheet, ota_plan(), 0.0)
+
+    # nulling resistor, turned to lie along the rows
+    first, zero, _, length = OTA_RZ
+    y += 2.5
+    sheet.place(rppd_request()[0], length + 0.43, y, rotation=1.5707963267948966)
+    channel(sheet, "rz", y - 1.5, -PITCH)
+    sheet.pins.append(("rz", first, 0.15, y + 0.25, 1))
+    sheet.pins.append(("rz", zero, length + 0.71, y + 0.25, 1))
+    y += 0.5 + 4.0
+
+    # Miller capacitor, top plate on ZERO
+    top, bottom, width, length = OTA_CC
+    y += 2.0 + 3.2
+    sheet.place(cmim_request(width, length)[0], 0.0, y)
+    channel(sheet, "cc", y - 5.0, -PITCH)
+    sheet.rect(METAL[5], 1.5, y - 1.6, 3.5, y - 0.6)
+    sheet.pins.append(("cc", bottom, 2.5, y - 1.1, 5))
+    sheet.rect(METAL[6], 6.0, y - 3.2, 7.64, y + 1.0)
+    sheet.pins.append(("cc", top, 6.82, y - 2.4, 6))
+    return max(width + 0.6, length + 0.43)
+
+
+# ----------------------------------------------------------------------------
+# First integrator's switched-capacitor network
+# ----------------------------------------------------------------------------
+def read_caps():
+    """Unit sizes of each capacitor, from the generated cells/caps.spice."""
+    units, name = {}, None
+    with open(os.path.join(ROOT, "cells", "caps.spice")) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:1] == [".subckt"]:
+                name = words[1]
+                units[name] = []
+            elif name and words and words[0].startswith("x"):
+                size = dict(word.split("=") for word in words[4:])
+                units[name].append((float(size["w"].rstrip("u")), float(size["l"].rstrip("u"))))
+    missing = [name for name in SC_CAPS if not units.get(name)]
+    if missing:
+        raise SystemExit(f"core.py: cells/caps.spice has no {' '.join(missing)}")
+    return {name: units[name] for name in SC_CAPS}
+
+
+def sc_plan():
+    nmos, pmos = [("tap", "ptap1", "VSS")], [("tap", "ntap1", "VDD")]
+    for name in ("xtop1", "xtop2", "xcaln"):
+        nmos.append(("mos",) + SC_DEVICES[name])
+    pmos.append(("mos",) + SC_DEVICES["xcalp"])
+    for name, nets in SC_GATES.items():
+        a, b, enable, enable_bar = nets.split()
+        nmos.append(("mos", "nmos", f"{a} {enable} {b} VSS", TG_WIDTH, 0.13, 1))
+        pmos.append(("mos", "pmos", f"{a} {enable_bar} {b} VDD", TG_WIDTH, 0.13, 1))
+    return [(False, nmos + [("tap", "ptap1", "VSS")]), (True, pmos + [("tap", "ntap1", "VDD")])]
+
+
+ARRAY_ROWS = 9                                 # rows inside the dummy ring
+UNIT_PITCH = 7.6
+ARRAY_TRACK = 1.1                              # bottom-plate track pitch under a row
+OUT_OFFSET = 2.0                               # c1i's Metal4 column beside the top-plate drop
+
+
+def array_plan(caps):
+    """Slots of a common-centroid array: (row, column) -> (capacitor, w, l)."""
+    sum_units = [("c1i", size) for size in caps["c1i"]]
+    top_caps = [name for name in SC_CAPS if name != "c1i"]
+    sum_columns = -(-len(sum_units) // ARRAY_ROWS)
+    top_columns = -(-sum(len(caps[name]) for name in top_caps) // ARRAY_ROWS)
+    columns = sum_columns + top_columns
+    if columns % 2 == 0:
+        top_columns += 1
+        columns += 1
+    half = columns // 2
+    picks = [round((k + 1) * half / (sum_columns // 2 + 1)) - 1 for k in range(sum_columns // 2)]
+    sum_set = set(picks) | {columns - 1 - c for c in picks}
+    if sum_columns % 2:
+        sum_set.add(half)
+
+    def mirror(slot):
+        return (ARRAY_ROWS - 1 - slot[0], columns - 1 - slot[1])
+
+    def pairs(cols):
+        slots = [(r, c) for r in range(ARRAY_ROWS) for c in range(columns) if c in cols]
+        seen, found, centre = set(), [], None
+        for slot in slots:
+            if slot in seen:
+                continue
+            seen |= {slot, mirror(slot)}
+            if slot == mirror(slot):
+                centre = slot
+            else:
+                found.append((slot, mirror(slot)))
+        return found, centre
+
+    def deal(groups, found, centre):
+        """Deals pairs in turn to the group furthest behind its share."""
+        slots = {}
+        queue = {name: list(units) for name, units in groups.items()}
+        if centre is not None:
+            odd = [name for name in queue if len(queue[name]) % 2]
+            name = odd[0] if odd else "dummy"
+            slots[centre] = (name, queue[name].pop() if odd else None)
+        total = {name: max(len(units) // 2, 1) for name, units in queue.items()}
+        for pair in found:
+            live = [name for name in queue if queue[name]]
+            name = min(live, key=lambda n: (len(queue[n]) // 2) / total[n] * -1) if live else None
+            for slot in pair:
+                slots[slot] = (name, queue[name].pop(0)) if name and queue[name] else ("dummy", None)
+        return slots
+
+    slots = {}
+    found, centre = pairs(sum_set)
+    slots.update(deal({"c1i": caps["c1i"]}, found, centre))
+    found, centre = pairs(set(range(columns)) - sum_set)
+    slots.update(deal({name: caps[name] for name in top_caps}, found, centre))
+    placed = {name: sum(1 for value in slots.values() if value[0] == name) for name in SC_CAPS}
+    for name in SC_CAPS:
+        if placed[name] != len(caps[name]):
+            raise SystemExit(f"core.py: {name} has {len(caps[name])} units and {placed[name]} were placed")
+    return slots, columns, sum_set
+
+
+def draw_array(sheet, caps, y0):
+    slots, columns, sum_set = array_plan(caps)
+    unit = caps["c1i"][0]
+    column_net = ["VSS"] + ["SUM" if c in sum_set else "TOP" for c in range(columns)] + ["VSS"]
+    grid_rows, grid_columns = ARRAY_ROWS + 2, columns + 2
+    y_base = y0 + 5.0
+    top = y_base + grid_rows * UNIT_PITCH
+
+    for row in range(grid_rows):
+        y_centre = y_base + (row + 0.5) * UNIT_PITCH
+        cells = []
+        for column in range(grid_columns):
+            inner = (row - 1, column - 1)
+            name, size = slots.get(inner, ("dummy", None))
+            bottom = SC_CAPS[name][1] if name in SC_CAPS else column_net[column]
+            cells.append((column, name, size or unit, bottom))
+        nets = sorted({cell[3] for cell in cells if cell[1] != "c1i"})
+        for column, name, (width, length), bottom in cells:
+            x_centre = (column + 0.5) * UNIT_PITCH
+            sheet.place(cmim_request(width, length)[0], x_centre - width / 2, y_centre - length / 2)
+            if name == "c1i":
+                sheet.stack(x_centre + OUT_OFFSET, y_centre, 4, 5)
+                continue
+            track = y_centre + ARRAY_TRACK * (nets.index(bottom) - (len(nets) - 1) / 2)
+            sheet.stack(x_centre, track, 3, 5)
+            sheet.stubs.append((bottom, track, x_centre))
+
+    # top-plate straps, one net a column, down to Metal2 beyond the array
+    channel(sheet, "array_below", y0 + 1.0, -PITCH)
+    channel(sheet, "array_above", top + 3.5, PITCH)
+    for column in range(grid_columns):
+        x_centre = (column + 0.5) * UNIT_PITCH
+        net = column_net[column]
+        if net == "SUM":
+            sheet.rect(METAL[6], x_centre - 0.82, y_base + 1.0, x_centre + 0.82, top + 2.0)
+            sheet.pins.append(("array_above", net, x_centre, top + 1.6, 6))
+            x_out = x_centre + OUT_OFFSET
+            sheet.rect(METAL[4], x_out - WIRE / 2, y_base + UNIT_PITCH, x_out + WIRE / 2, top + 1.8)
+            sheet.pins.append(("array_above", "OUT", x_out, top + 1.6, 4))
+        else:
+            sheet.rect(METAL[6], x_centre - 0.82, y_base - 2.0, x_centre + 0.82, top - 1.0)
+            sheet.pins.append(("array_below", net, x_centre, y_base - 1.6, 6))
+    return grid_columns * UNIT_PITCH
+
+
+def sc_requests(caps):
+    found = [request for _, items in sc_plan() for request in row_requests(items)]
+    sizes = {size for units in caps.values() for size in units}
+    found += [cmim_request(*size) for size in sorted(sizes)]
+    return found
+
+
+def draw_sc(sheet, caps):
+    y = rows(sheet, sc_plan(), 0.0)
+    return draw_array(sheet, caps, y + 1.5)
+
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+SPINES = {
+    "ota": "ZERO OUT FIRST MIR TAIL INP INN IB VDD VSS",
+    "integ1_sc": "SUM VSS OUT TOP BIN B12 BD VINS VCM V2 VIN CALB CAL VCMI "
+                 "P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
+}
+PICTURE = [(31, "#d8d8a0"), (1, "#40a040"), (5, "#d04040"), (8, "#4060d0"), (10, "#a060c0"),
+           (30, "#40b0b0"), (50, "#c08040"), (67, "#909090"), (36, "#f0c0c0"), (126, "#e0a020")]
+
+
+def picture(cell, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    figure, axes = plt.subplots(figsize=(5, 5), dpi=120)
+    for layer, colour in PICTURE:
+        polygons = [p.points for p in cell.get_polygons(layer=layer, datatype=0)]
+        axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=0.45))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axes.set_xlim(x0 - 2, x1 + 2)
+    axes.set_ylim(y0 - 2, y1 + 2)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"{cell.name} (layout/core.py)")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    import gdstk
+
+    caps = read_caps()
+    requests = {request[0]: request for request in ota_requests() + sc_requests(caps)}
+    kit = load_kit_cells(list(requests.values()), gdstk)
+
+    os.makedirs(os.path.join(ROOT, "build", "layout"), exist_ok=True)
+    for name, draw in (("ota", draw_ota), ("integ1_sc", lambda s: draw_sc(s, caps))):
+        sheet = Sheet(gdstk, name, kit)
+        draw(sheet)
+        order = SPINES[name].split()
+        wire(sheet, order, PORTS[name].split(), -2.0 - PITCH * len(order))
+        library = gdstk.Library(name)
+        library.add(sheet.cell, *sheet.cell.dependencies(True))
+        library.write_gds(os.path.join(ROOT, "build", "layout", f"{name}.gds"))
+        picture(sheet.cell, os.path.join(ROOT, "doc", f"layout_{name}.png"))
+        print(f"core.py: wrote build/layout/{name}.gds and doc/layout_{name}.png")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "--kit":
+        with open(sys.argv[2]) as handle:
+            kit_cells(json.load(handle), sys.argv[3])
+    else:
+        main()
