@@ -213,3 +213,11 @@ The design script rounded whole units against the smallest capacitor of each int
 Cause: a ratio's error is set by the branch and the integrating capacitor it is divided by, and both were rounded on their own against a third capacitor.
 
 Fix: the smallest capacitor of each integrator stays whole units and sets the scale, the integrating capacitor follows from it and each branch from the integrating capacitor as built. An array whose whole units miss their ratio by more than 0.01 % trades one unit for a near-square cell of half to one and a half units, with sides on the 5 nm grid. The script refuses a design with any ratio more than 0.1 % off, and prints the poles, ripple and band edge of the capacitors it writes beside the targets: 0.09999 dB and 10999.9 Hz for this specification, every ratio within 0.005 %. The tones bench at tt then gave a gain error of 0.0068 dB at 5 kHz and 17.22 dB at 30 kHz (`signoff sim signoff/corlap.toml tones --corner tt`, 2026-12-23, schematic).
+
+## 27. Stab lost its operating point at slow with the extracted OTA
+
+Once `ota` and `integ1_sc` were simulated from their extraction, the stab bench at slow printed no margin: every OTA output sat 0.17 to 0.45 V off VCM (0.155 V for OTA 1 integrating, against 0.54 V), because the operating point failed gmin and source stepping and fell back to a transient one, which had not settled through the 10 Mohm DC-setting resistors. The same bench at tt and fast converged, and the core configuration's smaller deck converged at every corner.
+
+Cause: Magic gives the body of the nulling resistor (rppd) a node of its own, reached only by the parasitic capacitors of the wires within its 8 um side halo (76 aF to IB, 29 aF to VDD, 7 aF to OUT). At DC that node floats.
+
+Fix: both configurations pass `rshunt=1e12` to ngspice, 1 Tohm from every node to ground. The operating point then converges at slow, and the OTA outputs sit within 1.5 mV of VCM (`signoff sim signoff/corlap.toml stab --corner slow`, 2026-12-23, OTA and first-integrator network extracted).
