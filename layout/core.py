@@ -2,6 +2,7 @@
 # core.py : drawn OTA and first-integrator switched-capacitor network
 # ============================================================================
 import json
+import math
 import os
 import re
 import subprocess
@@ -250,7 +251,7 @@ def rows(sheet, plan, y):
     return y
 
 
-def fingers(name, table):
+def single_fingers(name, table):
     kind, nets, width, length, count = table[name]
     return ("mos", kind, nets, width / count, length, 1)
 
@@ -305,8 +306,8 @@ def wire(sheet, order, ports, x_start):
 # own tied to TAIL; the mirror halves sit side by side in one orientation.
 def ota_plan():
     pair = OTA_DEVICES["xm1"][4]
-    halves_1 = [fingers("xm1", OTA_DEVICES)] * pair
-    halves_2 = [fingers("xm2", OTA_DEVICES)] * pair
+    halves_1 = [single_fingers("xm1", OTA_DEVICES)] * pair
+    halves_2 = [single_fingers("xm2", OTA_DEVICES)] * pair
     centroid = halves_1[:pair // 2] + halves_2 + halves_1[pair // 2:]
     return [
         (False, [("tap", "ptap1", "VSS"), ("mos",) + OTA_DEVICES["xm3"], ("mos",) + OTA_DEVICES["xm4"],
@@ -338,24 +339,23 @@ def draw_ota(sheet):
     y = rows(sheet, ota_plan(), 0.0)
 
     # nulling resistor, turned to lie along the rows
+    # The PCell's contact heads lie 0.13 to 0.43 um beyond each end of the body.
     first, zero, _, length = OTA_RZ
     y += 2.5
-    sheet.place(rppd_request()[0], length + 0.43, y, rotation=1.5707963267948966)
+    sheet.place(rppd_request()[0], length + 0.43, y, rotation=math.pi / 2)
     channel(sheet, "rz", y - 1.5, -PITCH)
     sheet.pins.append(("rz", first, 0.15, y + 0.25, 1))
     sheet.pins.append(("rz", zero, length + 0.71, y + 0.25, 1))
-    y += 0.5 + 4.0
 
     # Miller capacitor, top plate on ZERO
     top, bottom, width, length = OTA_CC
-    y += 2.0 + 3.2
+    y += 9.7
     sheet.place(cmim_request(width, length)[0], 0.0, y)
     channel(sheet, "cc", y - 5.0, -PITCH)
     sheet.rect(METAL[5], 1.5, y - 1.6, 3.5, y - 0.6)
     sheet.pins.append(("cc", bottom, 2.5, y - 1.1, 5))
     sheet.rect(METAL[6], 6.0, y - 3.2, 7.64, y + 1.0)
     sheet.pins.append(("cc", top, 6.82, y - 2.4, 6))
-    return max(width + 0.6, length + 0.43)
 
 
 # ----------------------------------------------------------------------------
@@ -398,10 +398,14 @@ OUT_OFFSET = 2.0                               # c1i's Metal4 column beside the 
 
 
 def array_plan(caps):
-    """Slots of a common-centroid array: (row, column) -> (capacitor, w, l)."""
-    sum_units = [("c1i", size) for size in caps["c1i"]]
+    """Slots of a common-centroid array: (row, column) -> (capacitor, (w, l)).
+
+    Columns carry one top plate each, SUM or TOP, placed in mirrored pairs.
+    Units are dealt in pairs of slots mirrored through the centre, from the
+    centre outwards, so that spare slots join the ring of dummies.
+    """
     top_caps = [name for name in SC_CAPS if name != "c1i"]
-    sum_columns = -(-len(sum_units) // ARRAY_ROWS)
+    sum_columns = -(-len(caps["c1i"]) // ARRAY_ROWS)
     top_columns = -(-sum(len(caps[name]) for name in top_caps) // ARRAY_ROWS)
     columns = sum_columns + top_columns
     if columns % 2 == 0:
@@ -427,6 +431,7 @@ def array_plan(caps):
                 centre = slot
             else:
                 found.append((slot, mirror(slot)))
+        found.sort(key=lambda pair: (abs(2 * pair[0][0] + 1 - ARRAY_ROWS), abs(2 * pair[0][1] + 1 - columns)))
         return found, centre
 
     def deal(groups, found, centre):
@@ -440,7 +445,7 @@ def array_plan(caps):
         total = {name: max(len(units) // 2, 1) for name, units in queue.items()}
         for pair in found:
             live = [name for name in queue if queue[name]]
-            name = min(live, key=lambda n: (len(queue[n]) // 2) / total[n] * -1) if live else None
+            name = max(live, key=lambda n: len(queue[n]) / total[n]) if live else None
             for slot in pair:
                 slots[slot] = (name, queue[name].pop(0)) if name and queue[name] else ("dummy", None)
         return slots
@@ -499,7 +504,6 @@ def draw_array(sheet, caps, y0):
         else:
             sheet.rect(METAL[6], x_centre - 0.82, y_base - 2.0, x_centre + 0.82, top - 1.0)
             sheet.pins.append(("array_below", net, x_centre, y_base - 1.6, 6))
-    return grid_columns * UNIT_PITCH
 
 
 def sc_requests(caps):
@@ -511,7 +515,7 @@ def sc_requests(caps):
 
 def draw_sc(sheet, caps):
     y = rows(sheet, sc_plan(), 0.0)
-    return draw_array(sheet, caps, y + 1.5)
+    draw_array(sheet, caps, y + 1.5)
 
 
 # ----------------------------------------------------------------------------
