@@ -19,6 +19,9 @@ vcm    vcm   0  {vcm} ac 0
 vcmi   vcmi  0  {vcm/2}
 vtrim  vtrim 0  {vtrim}
 
+* starting point of the operating point, as in the filter's stab bench
+.nodeset v(y1i)={vcm} v(y1h)={vcm} v(s1i)={vcm/2} v(s1h)={vcm/2}
+
 * bias, one block for each phase
 xbias1 ib1i ib2i ib3i vcm vcmib1 vdd 0 bias
 xbias2 ib1h ib2h ib3h vcm vcmib2 vdd 0 bias

@@ -16,6 +16,14 @@ vcm    vcm   0  {vcm} ac 0
 vcmi   vcmi  0  {vcm/2}
 vtrim  vtrim 0  {vtrim}
 
+* starting point of the operating point
+* The extracted OTA holds a node that only 1 Pohm ties down at DC (the body
+* of its nulling resistor), and at slow the operating point then failed its
+* gmin and source stepping. A nodeset of each output on VCM and each summing
+* node on VCMI lets it converge to the same solution.
+.nodeset v(y1i)={vcm} v(y1h)={vcm} v(y2i)={vcm} v(y2h)={vcm} v(y3i)={vcm} v(y3h)={vcm}
+.nodeset v(s1i)={vcm/2} v(s1h)={vcm/2} v(s2i)={vcm/2} v(s2h)={vcm/2} v(s3i)={vcm/2} v(s3h)={vcm/2}
+
 * bias, one block for each phase
 xbias1 ib1i ib2i ib3i vcm vcmib1 vdd 0 bias
 xbias2 ib1h ib2h ib3h vcm vcmib2 vdd 0 bias

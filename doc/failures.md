@@ -218,6 +218,6 @@ Fix: the smallest capacitor of each integrator stays whole units and sets the sc
 
 Once `ota` and `integ1_sc` were simulated from their extraction, the stab bench at slow printed no margin: every OTA output sat 0.17 to 0.45 V off VCM (0.155 V for OTA 1 integrating, against 0.54 V), because the operating point failed gmin and source stepping and fell back to a transient one, which had not settled through the 10 Mohm DC-setting resistors. The same bench at tt and fast converged, and the core configuration's smaller deck converged at every corner.
 
-Cause: Magic gives the body of the nulling resistor (rppd) a node of its own, reached only by the parasitic capacitors of the wires within its 8 um side halo (76 aF to IB, 29 aF to VDD, 7 aF to OUT). At DC that node floats.
+Cause: Magic gives the body of the nulling resistor (rppd) a node of its own, reached only by parasitic capacitors, which the sign-off ties to ground through 1 Pohm. With that node the operating point at slow converged or failed depending on small changes of the layout. A tie of 1 Tohm on that node alone made it converge; 1 Tohm from every node (ngspice's rshunt) did for one version of the capacitor array and not for the next.
 
-Fix: both configurations pass `rshunt=1e12` to ngspice, 1 Tohm from every node to ground. The operating point then converges at slow, and the OTA outputs sit within 1.5 mV of VCM (`signoff sim signoff/corlap.toml stab --corner slow`, 2026-12-23, OTA and first-integrator network extracted).
+Fix: the stab decks give the operating point a starting point, each OTA output on VCM and each summing node on VCMI (`.nodeset` in the loops they share). The operating point then converges at every corner to the solution of the hand run with the 1 Tohm tie (OTA 1's output 0.5409 V at slow), and the margins at slow are 91.5, 85.3 and 84.6 deg for OTAs 1 to 3 (`signoff sim signoff/corlap.toml stab --corner slow`, 2026-12-24, OTA and first-integrator network extracted).
