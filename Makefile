@@ -6,10 +6,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup design rtl filter check test signoff crossings clean
+.PHONY: all setup design rtl layout filter check test signoff crossings clean
 
 # ---- main job: design, then the whole filter at the typical corner
-all: design rtl filter
+all: design rtl layout filter
 
 # ---- Python packages the project imports, from PyPI
 setup: build/setup.stamp
@@ -26,6 +26,10 @@ cells/caps.spice: design/leapfrog.py design/filter.toml
 
 include rtl/calsar.mk
 
+# ---- drawn core: GDS under build/layout, pictures under doc
+layout: design
+	$(PYTHON) layout/core.py
+
 rtl: build/calsar.vvp
 
 filter: design rtl
@@ -37,7 +41,7 @@ check: test signoff
 test: design rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: design rtl
+signoff: design rtl layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \
@@ -51,7 +55,7 @@ CROSSING_BENCHES := ota_op bias_op clkgen tg_ron comp stab startup power
 CROSSING_CORNERS := fast_low,slow_bcs,fast_wcs,tt,slow,fast
 CROSSING_SIM     := $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
 
-crossings: design
+crossings: design layout
 	@mkdir -p build
 	@echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')" > build/crossings.log
 	@echo "commit: $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet HEAD -- 2>/dev/null || echo ' with uncommitted changes')" >> build/crossings.log

@@ -245,3 +245,11 @@ The power-up record at slow, mismatch sample 2, run outside CI, printed 'time re
 Cause: after a rejected step, ngspice took time back by 1.7 ps, more than the 1 ps precision of calsar's timescale, and the shim refuses to go back more than one tick. Entry 21's trial of xtrtol failed the same way, since a larger trtol rejects more steps.
 
 Fix: calsar keeps whole nanoseconds (timescale 1ns / 1ns), so a take-back under 1 ns passes. A hand run of the same record then gave no reversal at trtol 1 (626 s). With xtrtol 7 it ran in 419 s, with the same answers and final code and held offsets within 0.04 mV, but the same setting then stopped the record at tt on 'timestep too small' at node vcm, 90 ns after a rising clock edge. Hand runs of that record stopped the same way with xtrtol 2, and with gear at xtrtol 20; gear at xtrtol 7 finished but took 641 s, no faster than trtol 1. The power-up deck stays at trtol 1.
+
+## 31. Stab lost its operating point at slow with the extracted OTA
+
+Once `ota` and `integ1_sc` were simulated from their extraction, the stab bench at slow printed no margin: every OTA output sat 0.17 to 0.45 V off VCM (0.155 V for OTA 1 integrating, against 0.54 V), because the operating point failed gmin and source stepping and fell back to a transient one, which had not settled through the 10 Mohm DC-setting resistors. The same bench at tt and fast converged, and the core configuration's smaller deck converged at every corner.
+
+Cause: Magic gives the body of the nulling resistor (rppd) a node of its own, reached only by parasitic capacitors, which the sign-off ties to ground through 1 Pohm. With that node the operating point at slow converged or failed depending on small changes of the layout. A tie of 1 Tohm on that node alone made it converge; 1 Tohm from every node (ngspice's rshunt) did for one version of the capacitor array and not for the next.
+
+Fix: the stab decks give the operating point a starting point, each OTA output on VCM and each summing node on VCMI (`.nodeset` in the loops they share). The operating point then converges at every corner to the solution of the hand run with the 1 Tohm tie (OTA 1's output 0.5409 V at slow), and the margins at slow are 91.5, 85.3 and 84.6 deg for OTAs 1 to 3 (`signoff sim signoff/corlap.toml stab --corner slow`, 2026-12-24, OTA and first-integrator network extracted).
