@@ -177,8 +177,8 @@ review.
      - The waits come from the B4 steps of the power-up records at tt and
        slow, which overshoot by 12 % and ring down to 1.3 % after 11
        periods. Each wait leaves the steps made so far, summed at their
-       worst signs, within 0.05 LSB: 16, 14, 12, 11 and 10 cycles after 26
-       for the power-up transient, 95 cycles from reset to done. Waits first
+       worst signs, within 0.1 LSB: 14, 12, 11, 10 and 6 cycles after 26
+       for the power-up transient, 85 cycles from reset to done. Waits first
        sized from the trim record's gentler step failed the trajectory
        check at tt.
      - The powerup bench (cal_cycles) and its trajectory check, which
@@ -197,6 +197,19 @@ review.
        others (0.5 dB at 9 kHz; 0.25 dB at 4 kHz on a 48 kHz clock): built
        ripple within 0.005 dB, band edge within 0.1 %, every ratio within
        the bound. The tones bench.
+   * - 20
+     - With only the drawn cells listed, the core configuration's stab deck
+       lacked bias, trim, tg and the next stage, and a deck of OTA 1 and
+       its switches alone would read a high margin; a fault on the wire
+       between the two cells lies in no GDS.
+     - Breaks the core's sign-off
+     - ``integ1_sc`` has its own file; the core's stab deck carries its own
+       copies of the unlisted blocks and OTA 1's whole phase-2 load
+       (integrator 2's V1 branch and the trim array); the missing via sits
+       inside ``integ1_sc``, between its OUT metal and the integrating
+       capacitor.
+     - ``signoff/core.toml``: pm_ota1 on the extracted cells at every
+       corner, and the fault missing_via, which fails its LVS.
    * - 23
      - The residual over mismatch comes with the model, after the core is
        drawn, and the only lever on the LSB lies inside the drawn cell.
@@ -238,16 +251,16 @@ of squares. The table gives each term from the figure named.
      - 1.135 mV from the design script; the trim bench fits 1.129 to 1.144
        mV
    * - Ring left at the last decision
-     - 0.06
-     - 0.05 LSB, from the waits of calsar
+     - 0.10
+     - 0.084 LSB, from the waits of calsar
    * - Kickback
      - 0.11
      - comp bench, every corner
    * - Total
-     - 3.68
-     - 1.32 mV under the 5 mV limit
+     - 3.72
+     - 1.28 mV under the 5 mV limit
 
-Added linearly, the same terms give 4.65 mV. The five seeds of the power-up
+Added linearly, the same terms give 4.69 mV. The five seeds of the power-up
 record at tt, which carry no noise, ended at 0.17 to 1.90 mV (powerup,
 2026-12-23, schematic), and four seeds at slow at 0.18 to 1.28 mV. The first
 integrator's input capacitor, and with it the LSB, stays as designed.

@@ -6,7 +6,7 @@
 module calsar_tb;
 
     localparam real PERIOD     = 10000.0;
-    localparam int  DONE_EDGE  = 95;
+    localparam int  DONE_EDGE  = 85;
     localparam int  DECISIONS  = 6;
     localparam int  HOLD_EDGES = 40;
 
@@ -89,15 +89,15 @@ module calsar_tb;
     endfunction
 
     // Rising edges after which the strobe rises: 26 settling cycles, then
-    // waits of 16, 14, 12, 11 and 10 cycles, each plus its decision cycle.
+    // waits of 14, 12, 11, 10 and 6 cycles, each plus its decision cycle.
     function automatic int expected_edge(input int index);
         case (index)
             0:  return 26;
-            1:  return 43;
-            2:  return 58;
-            3:  return 71;
-            4:  return 83;
-            default: return 94;
+            1:  return 41;
+            2:  return 54;
+            3:  return 66;
+            4:  return 77;
+            default: return 84;
         endcase
     endfunction
 

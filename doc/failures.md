@@ -228,7 +228,7 @@ calsar waited 32 cycles and then 16, 13, 11, 9 and 7, sized for a plain decay at
 
 Cause: neither figure had been read from a record. The code steps of the trim record at the slow corner (CI run on d382a2b) show two periods of delay, an 8.4 % overshoot and a ring that falls to 0.8 % after 12 periods. Waits sized from that response (14, 11, 11, 7 and 7 cycles) then failed the power-up check at tt, mismatch sample 4: the trial of B0 moved the output 0.86 mV instead of 1.13 mV (powerup, tt, 2026-12-23). In the power-up record the code changes at the start of phase 1, not in its middle as in the trim record, and an upward step shows one period earlier and overshoots by 12 %. The B1 and B0 decisions each kept about 0.1 LSB of ring, and their difference, which the check reads, was 0.24 LSB off.
 
-Fix: the waits come from the B4 steps of the power-up records at tt (six records) and slow (mismatch sample 2), the worst of them at each period. Each wait is the shortest that leaves the steps made so far, summed at their worst signs, within 0.05 LSB at its decision, so two successive decisions agree within 0.1 LSB: 16, 14, 12, 11 and 10 cycles. The power-up transient stays more than 0.1 LSB off its final value for 23 periods after reset at fast, so 26 cycles come first. Done follows reset by 95 cycles, and the power-up record is 108 periods long.
+Fix: the waits come from the B4 steps of the power-up records at tt (six records) and slow (mismatch sample 2), the worst of them at each period. Each wait is the shortest that leaves the steps made so far, summed at their worst signs, within 0.1 LSB at its decision: 14, 12, 11, 10 and 6 cycles. The trial of B0 is then read within 0.15 LSB, inside the check's 20 %. Waits to 0.05 LSB (16, 14, 12, 11 and 10) passed at tt, slow and fast too but cost ten periods in each of the eight power-up records. The power-up transient stays more than 0.1 LSB off its final value for 23 periods after reset at fast, so 26 cycles come first. Done follows reset by 85 cycles, and the power-up record is 98 periods long.
 
 ## 29. Comparator offset over 30 seeds too dear, one seed stopped
 
