@@ -28,8 +28,8 @@ cbias2 vcmib2 0 20f
 xota1i  vcmi s1i o1i ib1i vdd 0 ota
 vz1i    y1i o1i dc 0 ac 0
 iz1i    0 y1i dc 0 ac 0
-rf1i    y1i s1i 10meg
-rg1i    s1i 0 10meg
+rf1i    y1i s1i 10meg noisy=0
+rg1i    s1i 0 10meg noisy=0
 cw1i    y1i 0 20f
 rin1i   in1i vcm 1k
 xsc1i   in1i vcm y1i s1i lo vcmi vcm lo hi lo hi hi lo hi lo vdd 0 integ1_sc
@@ -42,8 +42,8 @@ xnext1i y1i vcm vcm vcmi vcmi vcm lo hi lo hi hi lo hi lo vdd 0 integ2_sc
 xota1h  vcmi s1h o1h ib1h vdd 0 ota
 vz1h    y1h o1h dc 0 ac 0
 iz1h    0 y1h dc 0 ac 0
-rf1h    y1h s1h 10meg
-rg1h    s1h 0 10meg
+rf1h    y1h s1h 10meg noisy=0
+rg1h    s1h 0 10meg noisy=0
 cw1h    y1h 0 20f
 rin1h   in1h vcm 1k
 xsc1h   in1h vcm y1h s1h lo vcmi vcm hi lo hi lo lo hi lo hi vdd 0 integ1_sc
@@ -56,8 +56,8 @@ xnext1h y1h vcm vcm vcmi vcmi vcm hi lo hi lo lo hi lo hi vdd 0 integ2_sc
 xota2i  vcmi s2i o2i ib2i vdd 0 ota
 vz2i    y2i o2i dc 0 ac 0
 iz2i    0 y2i dc 0 ac 0
-rf2i    y2i s2i 10meg
-rg2i    s2i 0 10meg
+rf2i    y2i s2i 10meg noisy=0
+rg2i    s2i 0 10meg noisy=0
 cw2i    y2i 0 20f
 xsc2i   vcm vcm y2i s2i vcmi vcm hi lo hi lo lo hi lo hi vdd 0 integ2_sc
 xld12i  vcm y2i vcm vcmi lo vcmi vcm hi lo hi lo lo hi lo hi vdd 0 integ1_sc
@@ -69,8 +69,8 @@ xld32i  y2i vcm vcmi vcmi vcm hi lo hi lo lo hi lo hi vdd 0 integ3_sc
 xota2h  vcmi s2h o2h ib2h vdd 0 ota
 vz2h    y2h o2h dc 0 ac 0
 iz2h    0 y2h dc 0 ac 0
-rf2h    y2h s2h 10meg
-rg2h    s2h 0 10meg
+rf2h    y2h s2h 10meg noisy=0
+rg2h    s2h 0 10meg noisy=0
 cw2h    y2h 0 20f
 xsc2h   vcm vcm y2h s2h vcmi vcm lo hi lo hi hi lo hi lo vdd 0 integ2_sc
 xld12h  vcm y2h vcm vcmi lo vcmi vcm lo hi lo hi hi lo hi lo vdd 0 integ1_sc
@@ -82,8 +82,8 @@ xld32h  y2h vcm vcmi vcmi vcm lo hi lo hi hi lo hi lo vdd 0 integ3_sc
 xota3i  vcmi s3i o3i ib3i vdd 0 ota
 vz3i    y3i o3i dc 0 ac 0
 iz3i    0 y3i dc 0 ac 0
-rf3i    y3i s3i 10meg
-rg3i    s3i 0 10meg
+rf3i    y3i s3i 10meg noisy=0
+rg3i    s3i 0 10meg noisy=0
 cw3i    y3i 0 20f
 xsc3i   vcm y3i s3i vcmi vcm lo hi lo hi hi lo hi lo vdd 0 integ3_sc
 xnext3i vcm y3i vcm vcmi vcmi vcm lo hi lo hi hi lo hi lo vdd 0 integ2_sc
@@ -98,8 +98,8 @@ cqb3i   qb3i 0 5f
 xota3h  vcmi s3h o3h ib3h vdd 0 ota
 vz3h    y3h o3h dc 0 ac 0
 iz3h    0 y3h dc 0 ac 0
-rf3h    y3h s3h 10meg
-rg3h    s3h 0 10meg
+rf3h    y3h s3h 10meg noisy=0
+rg3h    s3h 0 10meg noisy=0
 cw3h    y3h 0 20f
 xsc3h   vcm y3h s3h vcmi vcm hi lo hi lo lo hi lo hi vdd 0 integ3_sc
 xnext3h vcm y3h vcm vcmi vcmi vcm hi lo hi lo lo hi lo hi vdd 0 integ2_sc

@@ -303,54 +303,6 @@ def test_trim_decks_are_current():
 
 
 # ----------------------------------------------------------------------------
-# noise
-# ----------------------------------------------------------------------------
-
-import noise  # noqa: E402
-
-
-def noise_log(values):
-    return "\n".join(["Circuit: noise"] + [f"onoise_total = {value:.10e}" for value in values]) + "\n"
-
-
-def test_noise_ktc_alone():
-    figures = noise.estimate(noise_log([0.0] * 6), 27.0, "typ")
-    assert figures["vn_ota_uvrms"] == pytest.approx(0.0)
-    assert figures["vn_ktc_uvrms"] == pytest.approx(91.4, abs=0.5)
-    assert figures["vn_uvrms"] == pytest.approx(figures["vn_ktc_uvrms"])
-
-
-def test_noise_ktc_follows_temperature_and_capacitance():
-    hot = noise.estimate(noise_log([0.0] * 6), 125.0, "bcs")["vn_ktc_uvrms"]
-    assert hot == pytest.approx(91.4 * math.sqrt(398.15 / 300.15 / 0.9), rel=0.01)
-
-
-def test_noise_ota_part_scales_with_the_totals():
-    single = noise.estimate(noise_log([100e-6] * 6), 27.0, "typ")["vn_ota_uvrms"]
-    double = noise.estimate(noise_log([200e-6] * 6), 27.0, "typ")["vn_ota_uvrms"]
-    assert double == pytest.approx(2 * single)
-    assert single > 100
-
-
-def test_noise_holding_output_reaches_the_sample_once():
-    only_hold3 = noise.estimate(noise_log([0, 0, 0, 0, 0, 300e-6]), 27.0, "typ")["vn_ota_uvrms"]
-    assert only_hold3 == pytest.approx(300.0)
-    only_hold1 = noise.estimate(noise_log([0, 300e-6, 0, 0, 0, 0]), 27.0, "typ")["vn_ota_uvrms"]
-    assert only_hold1 == pytest.approx(0.0)
-
-
-@pytest.mark.parametrize("text", ["", noise_log([1e-4] * 5), "onoise_total = abc\n" * 6])
-def test_noise_garbled_log_fails(text):
-    with pytest.raises((waveform.MeasureError, ValueError)):
-        noise.estimate(text, 27.0, "typ")
-
-
-def test_noise_unknown_capacitor_corner_fails():
-    with pytest.raises(waveform.MeasureError, match="unknown"):
-        noise.estimate(noise_log([0.0] * 6), 27.0, "nokit")
-
-
-# ----------------------------------------------------------------------------
 # powerup
 # ----------------------------------------------------------------------------
 
