@@ -22,7 +22,7 @@ TRIM_PF = 31 * 2.15e-3
 
 # ---- signs of life
 LEVEL_WINDOW_V = 0.05     # OTA outputs about VCM, VCMI about VCM/2
-OTA_FLOOR_V = 30e-6       # least OTA noise of a live loop, rms
+OTA_FLOOR_V = 40e-6       # least OTA noise of a live loop, rms
 DIVIDER_FLOOR_V = 5e-6    # least rhigh noise at VCMI, rms
 SUM_TOLERANCE = 0.01      # parts against the total
 

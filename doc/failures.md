@@ -189,3 +189,21 @@ Reading the benches again showed three figures that a dead or idle filter would 
 Cause: each bench judged its own figure and nothing else of the record.
 
 Fix: the power-up measurement withholds its figures unless the held output moved 9 mV or more during calibration, half of B4's trial step (19.7 to 20.5 mV in the eight records of the CI run on a6ca8ae); the tones measurement withholds both figures unless the gain at 1 kHz is within 1 dB of unity (-0.025 to -0.031 dB in that run); the power bench prints the power only when the output carries at least 0.1 Vpp of its 0.2 Vpp tone. The noise estimate, a stretch row, still has no such check.
+
+## 24. Noise estimate carried bench noise and missed VCMI
+
+The first noise estimate read 419, 463 and 484 uVrms at tt, slow and fast against the stretch row's 150 uVrms, with the OTAs at 409 uVrms of it at tt. It could not guide the design.
+
+Cause: each held loop's .noise total counted the bench's 10 Mohm DC-setting resistors and the switches' thermal noise, which the kT/C part counts again, and the bench held VCMI ideal, so VCMI's own noise was missing. Listing the noise by source showed a further trap: the kit's compiled MOS models print a total for each device that is not the sum of that device's sources (up to twice it), while the sources add to the run's total to ten digits.
+
+Fix: the bench resistors carry `noisy=0`, and the noise deck writes every source of each run to a file of the run folder. The OTA part sums the sources of the OTA's own devices, flicker and thermal apart. VCMI is a part of its own: the loops' two bias blocks each carry the top plates that hang on VCMI at the end of one phase, and their VCMI noise reaches VOUT through the branch equations as two uncorrelated samples a period. The estimate is withheld unless every OTA output sits within 50 mV of VCM, both VCMI copies within 50 mV of VCM/2, every loop's OTA noise is above 40 uVrms (a loop with an unbiased OTA read 26 uVrms) and the rhigh divider makes noise at VCMI. Two extra bias blocks for VCMI broke the operating point at slow (every gmin and source step failed), so the loops' own bias blocks carry the VCMI loads.
+
+The clean estimate, on the schematic, from `signoff sim signoff/corlap.toml noise --corner tt|slow|fast` on 23 December 2026, is listed below in uVrms.
+
+| corner | kT/C | VCMI | OTA thermal | OTA flicker | total |
+|---|---|---|---|---|---|
+| tt | 91.4 | 280.3 | 325.4 | 108.1 | 452.2 |
+| slow | 76.8 | 237.6 | 378.4 | 94.6 | 463.1 |
+| fast | 111.0 | 340.5 | 383.2 | 127.5 | 539.8 |
+
+VCMI is 96 uVrms at VCMI at tt, not the 32 uVrms of its divider on 4 pF alone: the divider gives 31 uVrms and the buffer's pair, loads and bias the rest, 64 uVrms of the 96 lying between 100 kHz and 10 MHz. The bias block's own noise on the OTAs' bias lines (40 to 130 uVrms at the loop outputs at tt) lies outside every part.
