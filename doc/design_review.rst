@@ -121,14 +121,14 @@ The table lists every finding in the order of the review.
      - The noise estimate was three times the stretch row (419 to 484
        uVrms against 150) and counted the bench's 10 Mohm resistors and the
        switches' thermal noise, which kT/C counts again.
-     - Misses a stretch row; the figure cannot guide the design
-     - The bench resistors are noiseless; the OTA part sums the OTA
+     - Misses a stretch row, and the figure cannot guide the design
+     - The bench resistors are noiseless, and the OTA part sums the OTA
        devices' own sources, thermal and flicker apart. Cc, the tail
        current, the pair, the nulling resistor and a bias line filter were
        then sized for noise in three recorded attempts.
      - The noise bench at every corner, printing ``vn_ktc_uvrms``,
        ``vn_vcmi_uvrms``, ``vn_ota_thermal_uvrms`` and
-       ``vn_ota_flicker_uvrms``; ``tests/test_noise.py``. The row is still
+       ``vn_ota_flicker_uvrms``, and ``tests/test_noise.py``. The row is still
        missed and stands in ``signoff/pending``.
    * - 19
      - The noise script read the capacitor corner with a typical default,
@@ -137,19 +137,19 @@ The table lists every finding in the order of the review.
      - The script fails without SIGNOFF_CAP or SIGNOFF_TEMP.
      - ``tests/test_noise.py`` runs the script with each of them unset.
    * - 22
-     - After the OTA was slowed for noise, half of Cc still passes pm_ota3
+     - After the OTA was slowed for noise, a halved Cc still meets pm_ota3
        at every corner (63.5 to 77.0 degrees), so the planted fault is no
        longer caught.
      - Breaks a planted fault
      - The slip is drawn at a quarter of Cc's area.
      - The planted fault on pm_ota3 (50.5 degrees at tt, 43.6 at fast).
    * - 24
-     - VCMI's noise was missing from the estimate; the ideal VCMI of the
-       noise bench hid it.
+     - VCMI's noise was missing from the estimate, hidden by the ideal
+       VCMI of the noise bench.
      - A stretch row misread as met
      - VCMI is a part of its own, from .noise of the loops' bias blocks
        with the top plates of each phase on VCMI, sampled at the end of
-       both phases and taken to VOUT through the branch equations; the
+       both phases and taken to VOUT through the branch equations. The
        estimate is withheld when the rhigh divider makes no noise.
-     - The noise bench's ``vn_vcmi_uvrms`` at every corner;
+     - The noise bench's ``vn_vcmi_uvrms`` at every corner, and
        ``tests/test_noise.py``.

@@ -207,3 +207,67 @@ The clean estimate, on the schematic, from `signoff sim signoff/corlap.toml nois
 | fast | 111.0 | 340.5 | 383.2 | 127.5 | 539.8 |
 
 VCMI is 96 uVrms at VCMI at tt, not the 32 uVrms of its divider on 4 pF alone: the divider gives 31 uVrms and the buffer's pair, loads and bias the rest, 64 uVrms of the 96 lying between 100 kHz and 10 MHz. The bias block's own noise on the OTAs' bias lines (40 to 130 uVrms at the loop outputs at tt) lies outside every part.
+
+## 25. Noise attempt 1: Miller capacitor tripled
+
+The clean estimate of entry 24 missed the noise stretch row by three times. The first attempt tripled the OTA's Miller capacitor from 2.2 to 6.6 pF (66.3 um square, and 66.2 um in the tt runs of the stab and noise benches) and changed nothing else. The estimate fell by only 33 to 44 uVrms, as listed below.
+
+Cause: the input pair's share fell as 1/sqrt(Cc), but the mirror's diode (multiplied by 8 into the second stage), the nulling resistor and the second stage, which Cc does not divide, then made half of each loop's OTA noise. VCMI stayed at 280 uVrms at tt.
+
+Fix: none kept. The next attempt went after those sources. The figures below are from `signoff sim signoff/corlap.toml BENCH --corner C` on 23 December 2026, on the schematic.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| noise vn_uvrms (kT/C, VCMI, OTA thermal, OTA flicker) | 419.1 (91.4, 280.3, 278.9, 104.6) | 444.2 (76.8, 237.6, 355.9, 91.6) | 496.1 (111.0, 340.5, 320.2, 124.1) |
+| stab pm_ota1, pm_ota2, pm_ota3 (deg) | 98.4, 100.4, 96.2 | 100.8, 102.9, 99.5 | 96.1, 98.2, 92.8 |
+| stab integrating crossover of OTA 1 (MHz) | 0.47 | 0.40 | 0.55 |
+| tones gain_5k error (dB), atten_30k (dB) | 0.0125, 17.11 | 0.0148, 17.07 | |
+| trim up, down (mV), bit errors up, down (%) | | 35.01, 35.01, 0.41, 0.95 | |
+
+THD at slow and power at tt were not run for this attempt, since Cc moves no supply current.
+
+## 26. Noise attempt 2: Cc doubled, pair doubled, bias line filtered
+
+The second attempt took Cc to 4.4 pF (54.1 um square), doubled the input pair to 20/2 um (ng=4) against flicker noise, and put 5 pF from the OTA's bias line to VDD, which rolls the mirror's diode noise off above about 0.6 MHz. The diode's share fell from 56 to 13 uVrms and the flicker part from 108 to 74 uVrms at tt, but the wider pair raised the crossover to 0.89 MHz at tt and the estimate still read 410 to 479 uVrms.
+
+Cause: the nulling resistor and the second stage reach the output in proportion to the pair's gm over Cc, which the wider pair had raised.
+
+Fix: none kept alone. The third attempt lowered the tail current. The figures, from the same command on 23 and 24 December 2026 in a copy of the tree, on the schematic, are listed below.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| noise vn_uvrms (kT/C, VCMI, OTA thermal, OTA flicker) | 410.6 (91.4, 280.4, 275.9, 74.1) | 443.5 (76.8, 237.7, 360.6, 65.6) | 478.6 (111.0, 340.5, 305.6, 86.2) |
+| stab pm_ota1, pm_ota2, pm_ota3 (deg) | 96.6, 96.1, 90.8 | 100.7, 102.3, 96.7 | 92.9, 89.2, 85.5 |
+| tones gain_5k error (dB), atten_30k (dB) | 0.0087, 17.16 | 0.0098, 17.13 | |
+| thd_5k (dBc) | | -70.68 | |
+| power (uW) | 102.39 | | |
+| trim up, down (mV), bit errors up, down (%) | | 35.03, 35.02, 0.38, 0.48 | |
+
+## 27. Noise attempt 3: tail current cut, nulling resistor shortened
+
+The third attempt kept attempt 2's Cc, pair and bias line filter, cut the tail mirror from 1 : 3 to 1 : 2 (4 uA at tt) and shortened the nulling resistor from 38 to 25 um, about twice 1/gm6. The crossover fell to 0.55 MHz integrating at slow and the estimate to 399, 427 and 469 uVrms, the best of the three and still 2.7 to 3.1 times the row. The OTA sources that Cc does not divide (the nulling resistor, the second stage and its current source) and VCMI's buffer remain the largest parts. The kT/C part alone is 77 to 111 uVrms.
+
+Cause: at this Cc each loop's OTA noise is 97 to 162 uVrms at tt, shared about equally by the pair and the second stage. A further halving of the OTA part would take several times the Cc and more supply current, and VCMI alone (238 to 341 uVrms) is above the row at every corner.
+
+Fix: kept as the design. The row stays a missed stretch row in `signoff/pending` with these figures. Halving Cc no longer fails pm_ota3 (63.5 to 77.0 degrees), so the planted Miller fault now draws Cc at a quarter of its area. The figures, from `signoff sim signoff/corlap.toml BENCH --corner C` on 24 December 2026, on the schematic, are listed below. The Miller fault's line is the stab bench on a copy of the tree with the fault's patch applied.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| noise vn_uvrms (kT/C, VCMI, OTA thermal, OTA flicker) | 398.6 (91.4, 280.4, 257.7, 73.7) | 427.3 (76.8, 237.7, 340.5, 65.0) | 468.6 (111.0, 340.5, 289.7, 85.7) |
+| stab pm_ota1, pm_ota2, pm_ota3 (deg) | 88.0, 82.6, 82.6 | 90.9, 86.5, 86.8 | 85.3, 77.4, 78.6 |
+| stab integrating crossover of OTA 1 (MHz) | 0.65 | 0.55 | 0.76 |
+| stab with the Miller fault, pm_ota3 (deg) | 50.5 | 63.5 | 43.6 |
+| tones gain_5k error (dB), atten_30k (dB) | 0.0101, 17.13 | 0.0117, 17.10 | |
+| thd_5k (dBc) | | -70.79 | |
+| power (uW) | 95.23 | | |
+| trim up, down (mV), bit errors up, down (%) | | 35.03, 35.03, 0.39, 0.95 | |
+
+VCMI's part was also tried in copies of the tree with a larger bias block, with this OTA, on 24 December 2026. The results are listed below in uVrms of VCMI's part (estimate total in parentheses), with the bias_op bench's VCMI step residual (step_settle_mv), which was 0.0016, 0.0035 and 0.0002 mV at tt, slow and fast as built.
+
+| change in the bias block | tt | slow | fast | step residual tt, slow (mV) |
+|---|---|---|---|---|
+| divider capacitor 4 to 16 pF, buffer Miller capacitor 2.4 to 9.6 pF | 211.2 (353.3) | 182.1 (399.0) | 252.8 (409.3) | 0.27, 2.98 |
+| the same and decoupling 9.6 to 19 pF | 191.7 (342.0) | | 228.7 (394.8) | 0.27, not run |
+| divider capacitor 4 to 16 pF and decoupling 9.6 to 19 pF | 253.3 (380.0) | | | 0.25, 2.82 |
+
+The larger step residual comes with the 16 pF divider capacitor in both variants, and VCMI then sits 2.3 to 2.5 mV low at slow, which suggests that the divider's 5 to 7 us time constant is still settling in that bench, but this was not checked further. None of these changes is taken, since the bias block is outside this work and the row would still be missed.
