@@ -270,4 +270,4 @@ VCMI's part was also tried in copies of the tree with a larger bias block, with 
 | the same and decoupling 9.6 to 19 pF | 191.7 (342.0) | | 228.7 (394.8) | 0.27, not run |
 | divider capacitor 4 to 16 pF and decoupling 9.6 to 19 pF | 253.3 (380.0) | | | 0.25, 2.82 |
 
-The larger step residual comes with the 16 pF divider capacitor in both variants, and VCMI then sits 2.3 to 2.5 mV low at slow, which suggests that the divider's 5 to 7 us time constant is still settling in that bench, but this was not checked further. None of these changes is taken, since the bias block is outside this work and the row would still be missed.
+The larger step residual comes with the 16 pF divider capacitor in both variants, and VCMI then sits 2.3 to 2.5 mV low at slow, which suggests that the divider's 5 to 7 us time constant is still settling in that bench, but this was not checked further. None of these changes is made in the bias block here. Each stands as a proposal, and with any of them the row would still be missed.
