@@ -183,6 +183,20 @@ review.
        check at tt.
      - The powerup bench (cal_cycles) and its trajectory check, which
        reads each trial's step; ``tests/test_calsar.py``.
+   * - 16
+     - The noise estimate was three times the stretch row (419 to 484
+       uVrms against 150) and counted the bench's 10 Mohm resistors and the
+       switches' thermal noise, which kT/C counts again.
+     - Misses a stretch row, and the figure cannot guide the design
+     - The bench resistors are noiseless, and the OTA part sums the OTA
+       devices' own sources, thermal and flicker apart. Three recorded
+       attempts on Cc, the tail current, the pair, the nulling resistor and
+       a bias line filter brought the estimate down by 12 % at best, while
+       VCMI's part alone stays above 150 uVrms; the OTA was kept as drawn.
+     - The noise bench at every corner, printing ``vn_ktc_uvrms``,
+       ``vn_vcmi_uvrms``, ``vn_ota_thermal_uvrms`` and
+       ``vn_ota_flicker_uvrms``, and ``tests/test_noise.py``. The row is still
+       missed and stands in ``signoff/pending``.
    * - 17
      - Whole units rounded against the smallest capacitor move a branch's
        ratio to its integrating capacitor by up to 0.76 %: 0.106 dB of
@@ -197,6 +211,12 @@ review.
        others (0.5 dB at 9 kHz; 0.25 dB at 4 kHz on a 48 kHz clock): built
        ripple within 0.005 dB, band edge within 0.1 %, every ratio within
        the bound. The tones bench.
+   * - 19
+     - The noise script read the capacitor corner with a typical default,
+       so a missing variable would silently read typical capacitors.
+     - A check that can't run would pass
+     - The script fails without SIGNOFF_CAP or SIGNOFF_TEMP.
+     - ``tests/test_noise.py`` runs the script with each of them unset.
    * - 20
      - With only the drawn cells listed, the core configuration's stab deck
        lacked bias, trim, tg and the next stage, and a deck of OTA 1 and
@@ -210,6 +230,15 @@ review.
        capacitor.
      - ``signoff/core.toml``: pm_ota1 on the extracted cells at every
        corner, and the fault missing_via, which fails its LVS.
+   * - 22
+     - An OTA slowed for noise would leave a halved Cc above 60 degrees:
+       the third noise attempt (4.4 pF) gave 63.5 to 77.0 degrees with it.
+     - Breaks a planted fault
+     - That OTA was not adopted. With the drawn OTA (2.2 pF) the halved Cc
+       still fails, and had the third attempt been kept the slip would
+       have become a quarter of Cc (50.5 degrees at tt, 43.6 at fast).
+     - The planted fault miller_half on pm_ota3, which also redraws the
+       layout: 49.3 degrees at fast and 56.5 at tt, extracted.
    * - 23
      - The residual over mismatch comes with the model, after the core is
        drawn, and the only lever on the LSB lies inside the drawn cell.
@@ -218,6 +247,16 @@ review.
        3 below): 3.7 mV against the 5 mV limit, so the LSB stays.
      - The budget below; the powerup bench over five seeds at tt (1.90 mV
        worst); calmodel later.
+   * - 24
+     - VCMI's noise was missing from the estimate, hidden by the ideal
+       VCMI of the noise bench.
+     - A stretch row misread as met
+     - VCMI is a part of its own, from .noise of the loops' bias blocks
+       with the top plates of each phase on VCMI, sampled at the end of
+       both phases and taken to VOUT through the branch equations. The
+       estimate is withheld when the rhigh divider makes no noise.
+     - The noise bench's ``vn_vcmi_uvrms`` at every corner, and
+       ``tests/test_noise.py``.
 
 3. Residual budget
 ------------------

@@ -253,3 +253,85 @@ Once `ota` and `integ1_sc` were simulated from their extraction, the stab bench 
 Cause: Magic gives the body of the nulling resistor (rppd) a node of its own, reached only by parasitic capacitors, which the sign-off ties to ground through 1 Pohm. With that node the operating point at slow converged or failed depending on small changes of the layout. A tie of 1 Tohm on that node alone made it converge; 1 Tohm from every node (ngspice's rshunt) did for one version of the capacitor array and not for the next.
 
 Fix: the stab decks give the operating point a starting point, each OTA output on VCM and each summing node on VCMI (`.nodeset` in the loops they share). The operating point then converges at every corner to the solution of the hand run with the 1 Tohm tie (OTA 1's output 0.5409 V at slow), and the margins at slow are 91.5, 85.3 and 84.6 deg for OTAs 1 to 3 (`signoff sim signoff/corlap.toml stab --corner slow`, 2026-12-24, OTA and first-integrator network extracted).
+
+## 32. Noise estimate carried bench noise and missed VCMI
+
+The first noise estimate read 419, 463 and 484 uVrms at tt, slow and fast against the stretch row's 150 uVrms, with the OTAs at 409 uVrms of it at tt. It could not guide the design.
+
+Cause: each held loop's .noise total counted the bench's 10 Mohm DC-setting resistors and the switches' thermal noise, which the kT/C part counts again, and the bench held VCMI ideal, so VCMI's own noise was missing. Listing the noise by source showed a further trap: the kit's compiled MOS models print a total for each device that is not the sum of that device's sources (up to twice it), while the sources add to the run's total to ten digits.
+
+Fix: the bench resistors carry `noisy=0`, and the noise deck writes every source of each run to a file of the run folder. The OTA part sums the sources of the OTA's own devices, flicker and thermal apart. VCMI is a part of its own: the loops' two bias blocks each carry the top plates that hang on VCMI at the end of one phase, and their VCMI noise reaches VOUT through the branch equations as two uncorrelated samples a period. The estimate is withheld unless every OTA output sits within 50 mV of VCM, both VCMI copies within 50 mV of VCM/2, every loop's OTA noise is above 40 uVrms (a loop with an unbiased OTA read 26 uVrms) and the rhigh divider makes noise at VCMI. Two extra bias blocks for VCMI broke the operating point at slow (every gmin and source step failed), so the loops' own bias blocks carry the VCMI loads.
+
+The clean estimate, on the schematic, from `signoff sim signoff/corlap.toml noise --corner tt|slow|fast` on 23 December 2026, is listed below in uVrms.
+
+| corner | kT/C | VCMI | OTA thermal | OTA flicker | total |
+|---|---|---|---|---|---|
+| tt | 91.4 | 280.3 | 325.4 | 108.1 | 452.2 |
+| slow | 76.8 | 237.6 | 378.4 | 94.6 | 463.1 |
+| fast | 111.0 | 340.5 | 383.2 | 127.5 | 539.8 |
+
+VCMI is 96 uVrms at VCMI at tt, not the 32 uVrms of its divider on 4 pF alone: the divider gives 31 uVrms and the buffer's pair, loads and bias the rest, 64 uVrms of the 96 lying between 100 kHz and 10 MHz. The bias block's own noise on the OTAs' bias lines (40 to 130 uVrms at the loop outputs at tt) lies outside every part.
+
+## 33. Noise attempt 1: Miller capacitor tripled
+
+The clean estimate of entry 32 missed the noise stretch row by three times. The first attempt tripled the OTA's Miller capacitor from 2.2 to 6.6 pF (66.3 um square, and 66.2 um in the tt runs of the stab and noise benches) and changed nothing else. The estimate fell by only 33 to 44 uVrms, as listed below.
+
+Cause: the input pair's share fell as 1/sqrt(Cc), but the mirror's diode (multiplied by 8 into the second stage), the nulling resistor and the second stage, which Cc does not divide, then made half of each loop's OTA noise. VCMI stayed at 280 uVrms at tt.
+
+Fix: none kept. The next attempt went after those sources. The figures below are from `signoff sim signoff/corlap.toml BENCH --corner C` on 23 December 2026, on the schematic.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| noise vn_uvrms (kT/C, VCMI, OTA thermal, OTA flicker) | 419.1 (91.4, 280.3, 278.9, 104.6) | 444.2 (76.8, 237.6, 355.9, 91.6) | 496.1 (111.0, 340.5, 320.2, 124.1) |
+| stab pm_ota1, pm_ota2, pm_ota3 (deg) | 98.4, 100.4, 96.2 | 100.8, 102.9, 99.5 | 96.1, 98.2, 92.8 |
+| stab integrating crossover of OTA 1 (MHz) | 0.47 | 0.40 | 0.55 |
+| tones gain_5k error (dB), atten_30k (dB) | 0.0125, 17.11 | 0.0148, 17.07 | |
+| trim up, down (mV), bit errors up, down (%) | | 35.01, 35.01, 0.41, 0.95 | |
+
+THD at slow and power at tt were not run for this attempt, since Cc moves no supply current.
+
+## 34. Noise attempt 2: Cc doubled, pair doubled, bias line filtered
+
+The second attempt took Cc to 4.4 pF (54.1 um square), doubled the input pair to 20/2 um (ng=4) against flicker noise, and put 5 pF from the OTA's bias line to VDD, which rolls the mirror's diode noise off above about 0.6 MHz. The diode's share fell from 56 to 13 uVrms and the flicker part from 108 to 74 uVrms at tt, but the wider pair raised the crossover to 0.89 MHz at tt and the estimate still read 410 to 479 uVrms.
+
+Cause: the nulling resistor and the second stage reach the output in proportion to the pair's gm over Cc, which the wider pair had raised.
+
+Fix: none kept alone. The third attempt lowered the tail current. The figures, from the same command on 23 and 24 December 2026 in a copy of the tree, on the schematic, are listed below.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| noise vn_uvrms (kT/C, VCMI, OTA thermal, OTA flicker) | 410.6 (91.4, 280.4, 275.9, 74.1) | 443.5 (76.8, 237.7, 360.6, 65.6) | 478.6 (111.0, 340.5, 305.6, 86.2) |
+| stab pm_ota1, pm_ota2, pm_ota3 (deg) | 96.6, 96.1, 90.8 | 100.7, 102.3, 96.7 | 92.9, 89.2, 85.5 |
+| tones gain_5k error (dB), atten_30k (dB) | 0.0087, 17.16 | 0.0098, 17.13 | |
+| thd_5k (dBc) | | -70.68 | |
+| power (uW) | 102.39 | | |
+| trim up, down (mV), bit errors up, down (%) | | 35.03, 35.02, 0.38, 0.48 | |
+
+## 35. Noise attempt 3: tail current cut, nulling resistor shortened
+
+The third attempt kept attempt 2's Cc, pair and bias line filter, cut the tail mirror from 1 : 3 to 1 : 2 (4 uA at tt) and shortened the nulling resistor from 38 to 25 um, about twice 1/gm6. The crossover fell to 0.55 MHz integrating at slow and the estimate to 399, 427 and 469 uVrms, the best of the three and still 2.7 to 3.1 times the row. The OTA sources that Cc does not divide (the nulling resistor, the second stage and its current source) and VCMI's buffer remain the largest parts. The kT/C part alone is 77 to 111 uVrms.
+
+Cause: at this Cc each loop's OTA noise is 97 to 162 uVrms at tt, shared about equally by the pair and the second stage. A further halving of the OTA part would take several times the Cc and more supply current, and VCMI alone (238 to 341 uVrms) is above the row at every corner.
+
+Fix: none taken. This OTA lowers the estimate by 12 % and the supply by 7 %, but its slew (0.64 V/us at slow) and crossover fall below the plan's budgets, its MIM grows by 14,500 um2 over the three OTAs, and the drawn core would have to be drawn again, while the row stays missed by VCMI's part alone. The OTA stays as drawn (2.2 pF), the row stays a missed stretch row in `signoff/pending`, and this attempt is the starting point once VCMI's noise comes down. With it, halving Cc no longer failed pm_ota3 (63.5 to 77.0 degrees), so the Miller fault would have to draw Cc at a quarter of its area. The figures, from `signoff sim signoff/corlap.toml BENCH --corner C` on 24 December 2026, on the schematic, are listed below. The Miller fault's line is the stab bench on a copy of the tree with the fault's patch applied.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| noise vn_uvrms (kT/C, VCMI, OTA thermal, OTA flicker) | 398.6 (91.4, 280.4, 257.7, 73.7) | 427.3 (76.8, 237.7, 340.5, 65.0) | 468.6 (111.0, 340.5, 289.7, 85.7) |
+| stab pm_ota1, pm_ota2, pm_ota3 (deg) | 88.0, 82.6, 82.6 | 90.9, 86.5, 86.8 | 85.3, 77.4, 78.6 |
+| stab integrating crossover of OTA 1 (MHz) | 0.65 | 0.55 | 0.76 |
+| stab with the Miller fault, pm_ota3 (deg) | 50.5 | 63.5 | 43.6 |
+| tones gain_5k error (dB), atten_30k (dB) | 0.0101, 17.13 | 0.0117, 17.10 | |
+| thd_5k (dBc) | | -70.79 | |
+| power (uW) | 95.23 | | |
+| trim up, down (mV), bit errors up, down (%) | | 35.03, 35.03, 0.39, 0.95 | |
+
+VCMI's part was also tried in copies of the tree with a larger bias block, with this OTA, on 24 December 2026. The results are listed below in uVrms of VCMI's part (estimate total in parentheses), with the bias_op bench's VCMI step residual (step_settle_mv), which was 0.0016, 0.0035 and 0.0002 mV at tt, slow and fast as built.
+
+| change in the bias block | tt | slow | fast | step residual tt, slow (mV) |
+|---|---|---|---|---|
+| divider capacitor 4 to 16 pF, buffer Miller capacitor 2.4 to 9.6 pF | 211.2 (353.3) | 182.1 (399.0) | 252.8 (409.3) | 0.27, 2.98 |
+| the same and decoupling 9.6 to 19 pF | 191.7 (342.0) | | 228.7 (394.8) | 0.27, not run |
+| divider capacitor 4 to 16 pF and decoupling 9.6 to 19 pF | 253.3 (380.0) | | | 0.25, 2.82 |
+
+The larger step residual comes with the 16 pF divider capacitor in both variants, and VCMI then sits 2.3 to 2.5 mV low at slow, which suggests that the divider's 5 to 7 us time constant is still settling in that bench, but this was not checked further. None of these changes is made in the bias block here. Each stands as a proposal, and with any of them the row would still be missed.
