@@ -21,6 +21,12 @@ ctp16   vcmib1 0 67f
 xtp21   vcmib2 0 c21
 xtp22   vcmib2 0 c23
 
+* The extracted OTA's nulling resistor has a body node that only parasitic
+* capacitors reach, and with the top-plate loads above the operating point at
+* slow failed every gmin and source step. 1 Tohm from each node to ground
+* lets it converge; it enters no noise sum.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 

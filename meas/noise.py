@@ -180,7 +180,8 @@ def estimate(log_text, parts_texts, temperature_c, capacitor_corner, caps_path=l
         total, parts = read_parts(parts_texts[where], where)
         instance = "xbias" + phase[-1]
         divider = math.sqrt(sum(value ** 2 for name, value in parts
-                                if name.split(".")[1:3] in ([instance, "xrtop"], [instance, "xrbot"])))
+                                if name.split(".")[1:2] == [instance]
+                                and {"xrtop", "xrbot"} & set(name.split(".")[2:])))
         if divider < DIVIDER_FLOOR_V:
             raise waveform.MeasureError(f"the rhigh divider gives {divider * 1e6:.2f} uVrms at VCMI in {phase},"
                                         " so its noise is not modelled")
