@@ -245,7 +245,7 @@ review.
      - A redraw
      - The budget is closed from measured figures before drawing (section
        3 below): 3.7 mV against the 5 mV limit, so the LSB stays.
-     - The budget below; the powerup bench over five seeds at tt (1.90 mV
+     - The budget below; the powerup bench over five seeds at tt (1.26 mV
        worst); calmodel later.
    * - 24
      - VCMI's noise was missing from the estimate, hidden by the ideal
@@ -279,11 +279,11 @@ of squares. The table gives each term from the figure named.
      - 0.576 mV sigma over 30 seeds at tt (comp_offset, 2026-12-23,
        schematic)
    * - Output noise at a decision, 3 sigma
-     - 1.62
-     - 540 uVrms at fast, the noise bench's estimate (2026-12-23,
-       schematic)
+     - 1.59
+     - 531 uVrms at fast, the noise bench's estimate with the drawn core
+       extracted (2026-12-24)
    * - Both, root sum of squares
-     - 2.37
+     - 2.35
      -
    * - One LSB
      - 1.14
@@ -296,10 +296,11 @@ of squares. The table gives each term from the figure named.
      - 0.11
      - comp bench, every corner
    * - Total
-     - 3.72
-     - 1.28 mV under the 5 mV limit
+     - 3.70
+     - 1.30 mV under the 5 mV limit
 
-Added linearly, the same terms give 4.69 mV. The five seeds of the power-up
-record at tt, which carry no noise, ended at 0.17 to 1.90 mV (powerup,
-2026-12-23, schematic), and four seeds at slow at 0.18 to 1.28 mV. The first
+Added linearly, the same terms give 4.67 mV. The five seeds of the power-up
+record at tt, which carry no noise, ended at 0.10 to 1.26 mV (powerup,
+2026-12-24, drawn core extracted), and four seeds at slow, with the first
+waits of calsar, at 0.18 to 1.28 mV (2026-12-23, schematic). The first
 integrator's input capacitor, and with it the LSB, stays as designed.
