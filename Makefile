@@ -50,10 +50,12 @@ signoff: design rtl layout
 # ---- block benches at the crossings of the ranges, outside CI
 # The locked corners run beside the crossings, since the block budgets are
 # read against typical. The tables of doc/crossings.md are rewritten from the
-# log, and the target fails when the simulation command did.
+# log, and the target fails when the simulation command did. They run on the
+# schematic, since ota_op probes the OTA's devices by name, which an extracted
+# netlist renumbers.
 CROSSING_BENCHES := ota_op bias_op clkgen tg_ron comp stab startup power
 CROSSING_CORNERS := fast_low,slow_bcs,fast_wcs,tt,slow,fast
-CROSSING_SIM     := $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+CROSSING_SIM     := $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --schematic -j 2 --out build/crossings
 
 crossings: design layout
 	@mkdir -p build

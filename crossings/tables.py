@@ -28,6 +28,7 @@ BUDGETS = {
     "stab.pm1_deg":         (65, None),
     "stab.pm2_deg":         (65, None),
     "stab.pm3_deg":         (65, None),
+    "stab.pm_vcmi_deg":     (60, None),
     "startup.t_start_us":   (None, 10),
 }
 

@@ -92,7 +92,7 @@ The table lists every finding in the order of the review.
        integrator.
      - Misses the noise stretch row at fast
      - 2 pF smallest capacitors in integrators 2 and 3.
-     - The noise bench at every corner; ``tests/test_meas.py`` checks the
+     - The noise bench at every corner; ``tests/test_noise.py`` checks the
        kT/C sum (91 uVrms at 27 C).
    * - 10
      - A comparator pair 20 % narrower leaves the residual within 5 mV, so
@@ -211,6 +211,18 @@ review.
        others (0.5 dB at 9 kHz; 0.25 dB at 4 kHz on a 48 kHz clock): built
        ripple within 0.005 dB, band edge within 0.1 %, every ratio within
        the bound. The tones bench.
+   * - 18
+     - 278 CPU-minutes and 39 minutes on 8 cores, 2,500 periods of about
+       6 s; on 2 cores that is past CI's 120 minutes before the model and
+       the extracted views come.
+     - Work that passes would not land
+     - Records sized to their figures: tones by a least-squares fit over
+       50 samples (70 periods), THD over one period of 5 kHz (60 periods),
+       trapezoidal integration, one trim record a corner, calsar's waits
+       from the measured step (98 power-up periods), and the comparator's
+       offset from a bench of its own.
+     - The README's table of every bench's periods and seconds per period,
+       and its record of CI's CPU and wall time.
    * - 19
      - The noise script read the capacitor corner with a typical default,
        so a missing variable would silently read typical capacitors.
@@ -230,6 +242,18 @@ review.
        capacitor.
      - ``signoff/core.toml``: pm_ota1 on the extracted cells at every
        corner, and the fault missing_via, which fails its LVS.
+   * - 21
+     - A window on the final code passes the -3.9 mV seed with its code
+       stuck at zero; the plan's records add to about 270 CPU-minutes; bit
+       weights from whole-filter records would cost 2,200 more.
+     - The main rows miss an idle calibration; CI would not land on 2
+       cores
+     - The power-up check reads the calibration's own trajectory (finding
+       14); the README's table sums every bench, the model's coming benches
+       and the faults' reruns; the model's bit weights are to come from a
+       short block deck.
+     - ``tests/test_meas.py`` on the recorded trajectory; the README's
+       table.
    * - 22
      - An OTA slowed for noise would leave a halved Cc above 60 degrees:
        the third noise attempt (4.4 pF) gave 63.5 to 77.0 degrees with it.

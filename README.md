@@ -60,9 +60,11 @@ Two commands do everything on a fresh machine with the tools listed below.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages the project imports, runs the design script, compiles the calibration logic, and simulates the whole filter at the typical corner, printing its figures |
-| `make check` | the test command: the same set-up, pytest, then `signoff run` on each configuration in `signoff/` |
+| `make check` | the test command: the same set-up, the drawn core, pytest, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the OTA and the first integrator's network into `build/layout/` and their pictures into `doc/` |
+| `make crossings` | runs the block testbenches at the crossings of the corners, outside CI, and rewrites the tables of `doc/crossings.md` |
 
-The project needs ngspice with XSPICE and its Icarus co-simulation library, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 (the packages in `requirements.txt` come from PyPI through the Makefile), and `signoff`, the sign-off tool of this team. `signoff run` judges every row of the specification at the typical, slow and fast corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. Rows not yet met, and parts not built yet, stand in `signoff/pending`, which CI prints; while it holds any row the verdict is SIGNOFF OPEN. `.ci/run` installs what is missing and calls `make check`.
+The project needs ngspice with XSPICE and its Icarus co-simulation library, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with KLayout's module at `$PYTHON_EXE` for the kit's PCells, Python 3 (the packages in `requirements.txt` come from PyPI through the Makefile), and `signoff`, the sign-off tool of this team. `signoff run` judges every row of the specification at the typical, slow and fast corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. Rows not yet met, and parts not built yet, stand in `signoff/pending`, which CI prints; while it holds any row the verdict is SIGNOFF OPEN. `.ci/run` installs what is missing and calls `make check`.
 
 ## 4. Layout of the project
 
@@ -70,9 +72,11 @@ The project needs ngspice with XSPICE and its Icarus co-simulation library, Icar
 |---|---|
 | `design/` | the response specification and the design script |
 | `cells/` | one block a file, hand-written SPICE; `caps.spice` is generated |
+| `layout/` | the gdstk script of the drawn core |
 | `benches/` | ngspice testbenches |
 | `meas/` | measurement scripts, run after the benches |
 | `rtl/`, `tb/` | the calibration logic and its Icarus testbench |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the filter and of the drawn core, the copy of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings and the script that writes their tables |
 | `tests/` | pytest, with the cases and planted faults |
-| `doc/` | design review table and design failure notes |
+| `doc/` | design review table, design failure notes, the crossings, plots and layout pictures |
