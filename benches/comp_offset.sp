@@ -12,16 +12,16 @@ set num_threads=1
 save v(inp) v(inn) v(clk) v(q) v(qb)
 
 * ---- offset by bisection
-* The offset is INP minus INN at the trip point. One strobe a run and 12
-* halvings of +-20 mV find it to 10 uV, fine enough for a sigma of 0.6 mV.
+* The offset is INP minus INN at the trip point. One strobe a run and 10
+* halvings of +-20 mV find it to 40 uV, fine enough for a sigma of 0.6 mV.
 * Q high moves the upper bound down. The latch holds its decision, so each
 * run ends 0.2 us after the strobe. A 10 ns step ceiling instead of 1 ns
-* costs a third of the time, moves the offset by one 10 uV step, and got one
+* costs a third of the time, moves the offset by 10 uV, and got one
 * seed at tt past a 'timestep too small' at the strobe.
 let lo = -20e-3
 let hi = 20e-3
 let step = 0
-while step lt 12
+while step lt 10
   let mid = (lo + hi)/2
   alterparam vpre = $&mid
   alterparam vdiff = $&mid

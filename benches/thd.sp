@@ -26,7 +26,7 @@ set num_threads=1
 * under 10 ps after 1 ms.
 set numdgt=12
 save v(vout) v(clk)
-tran 100n 0.61m
+tran 100n 0.56m
 wrdata thd.txt v(vout) v(clk)
 .endc
 .end

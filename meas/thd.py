@@ -8,12 +8,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
 
-# One period of 5 kHz holds harmonics 2 to 9 in bins of their own. The
-# start-up transient reads near -83 dBc at fast after 35 periods and is gone
-# after 40.
+# One period of 5 kHz holds harmonics 2 to 9 in bins of their own. After 35
+# periods the start-up transient reads near -83 dBc at fast, 33 dB under the
+# limit, and moves the worst corner's figure by 0.2 dB.
 WINDOW = 20           # one period of 5 kHz at the 100 kHz clock
 CYCLES = 1
-SETTLE = 40
+SETTLE = 35
 SWING_MVPP = 300.0    # the output level the row is stated at
 SWING_TOLERANCE = 0.05
 

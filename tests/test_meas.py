@@ -185,7 +185,7 @@ def test_tones_short_record_fails(tmp_path):
 # thd
 # ----------------------------------------------------------------------------
 
-def thd_record(path, amplitude, second, third, periods=61):
+def thd_record(path, amplitude, second, third, periods=56):
     time, clock = clock_record(periods)
     at = sampling_instants(periods)
     phase = 2 * math.pi * 5e3 * at

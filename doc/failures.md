@@ -236,7 +236,7 @@ Thirty seeds of the comparator bench at tt cost 26 CPU-minutes, mostly its decis
 
 Cause: the bench times the decision and the kickback with two 17 us records, which the offset does not need, and its 1 ns step ceiling forced 1500 points a run. Seed 20 passed under gear at 20 s a run.
 
-Fix: a bench of its own for the offset, sharing the circuit with the comparator bench: 12 halvings of +-20 mV to 10 uV, each run ending 0.2 us after the strobe, with a 10 ns step ceiling. Seed 20 then reads -1.147 mV against -1.138 mV under gear with the old runs, and the 30 seeds cost 3.1 CPU-minutes (sigma 0.576 mV).
+Fix: a bench of its own for the offset, sharing the circuit with the comparator bench: 12 halvings of +-20 mV to 10 uV (later 10 halvings to 40 uV), each run ending 0.2 us after the strobe, with a 10 ns step ceiling. Seed 20 then reads -1.147 mV against -1.138 mV under gear with the old runs, and the 30 seeds cost 3.1 CPU-minutes (sigma 0.576 mV).
 
 ## 30. Co-simulation stopped on a step taken back
 
