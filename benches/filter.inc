@@ -3,12 +3,6 @@
 * ============================================================================
 .param tclk=2u tramp=0.5u
 
-* The extracted OTA's nulling resistor has a body node that only parasitic
-* capacitors reach. At slow the trim record stopped on 'timestep too small'
-* 0.13 us into the supply ramp; 1 Tohm from each node to ground lets it
-* start, and leaks under 1 pA.
-.option rshunt=1e12
-
 * supplies
 * VDD feeds the filter alone, so its current is the filter's; the bench's own
 * logic drivers sit on VDDL. Supplies and references ramp up from zero, since
