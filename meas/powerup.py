@@ -51,10 +51,9 @@ def code_after(answers, trial=None):
     return -magnitude if sign else magnitude
 
 
-def trajectory(data, lsb):
+def trajectory(data, lsb, release):
     """Each decision's held offset (mV), code on trial and answer; fails where the rule is broken."""
     time = data["time"]
-    release = first_after(waveform.clock_edges(time, data["rstn"], "rise", "the reset"), 0.0, "the reset release")
     strobes = waveform.clock_edges(time, data["strobe"], "rise", "the strobe")
     strobes = strobes[strobes > release]
     answers_at = waveform.clock_edges(time, data["strobe"], "fall", "the strobe")
@@ -111,7 +110,7 @@ def measure(path, lsb=None):
     rises = waveform.clock_edges(time, data["clk"], "rise")
     cycles = int(np.count_nonzero((rises > release) & (rises <= done)))
 
-    steps = trajectory(data, lsb)
+    steps = trajectory(data, lsb, release)
     held = waveform.end_of_phase1(time, data["clk"])
     after = held[held > done]
     if after.size < SETTLE + AVERAGE:
