@@ -1,0 +1,4 @@
+current_design calsar
+create_clock -name clk -period 10000.0000 [get_ports {clk}]
+set_timing_derate -early -cell_delay 0.9500
+set_timing_derate -late -cell_delay 1.0500

@@ -1,0 +1,3 @@
+current_design calsar
+create_clock -name clk -period 10000.0000 [get_ports {clk}]
+set_timing_derate -late 1.0500
