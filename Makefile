@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup design rtl layout filter check test signoff crossings clean
+.PHONY: all setup design rtl layout filter flow check test signoff crossings clean
 
 # ---- main job: design, then the whole filter at the typical corner
 all: design rtl layout filter
@@ -34,6 +34,10 @@ rtl: build/calsar.vvp
 
 filter: design rtl
 	$(SIGNOFF) sim signoff/corlap.toml tones --corner tt
+
+# ---- calsar through the kit's stock OpenROAD flow, under build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # ---- the test command
 check: test signoff
