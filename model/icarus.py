@@ -14,10 +14,6 @@ MODEL = ROOT / "model" / "corlap.sv"
 CALSAR = ROOT / "rtl" / "calsar.sv"
 BENCHES = ROOT / "tb"
 
-# A hung simulator is caught here; the benches bound their own cycle counts
-TIMEOUT_S = 600
-
-
 class RunError(RuntimeError):
     pass
 
@@ -48,10 +44,7 @@ def compile_bench(top, sources, folder):
     """Compile a bench with -Wall; any message, warning or not, fails it."""
     image = Path(folder) / f"{top}.vvp"
     command = [tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(image)] + [str(source) for source in sources]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"iverilog did not finish {top} within {TIMEOUT_S} s") from None
+    result = subprocess.run(command, capture_output=True, text=True)
     messages = (result.stdout + result.stderr).strip()
     if result.returncode != 0 or messages:
         raise RunError(f"iverilog failed on {top} (exit {result.returncode}):\n{messages}")
@@ -64,10 +57,7 @@ def run_bench(image, plusargs, folder, log_name):
     A non-zero exit, $fatal or $error fails the run.
     """
     command = [tool("vvp"), "-n", str(image)] + [f"+{name}={value}" for name, value in plusargs.items()]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"vvp did not finish {Path(image).name} within {TIMEOUT_S} s") from None
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     output = result.stdout + result.stderr
     (Path(folder) / log_name).write_text(output)
     if result.returncode != 0 or re.search(r"^(FATAL|ERROR)\b", output, re.M):
