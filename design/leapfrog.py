@@ -16,7 +16,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize, signal
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "design" / "filter.toml"
@@ -172,6 +171,7 @@ def gain_constants(f, start):
 
     Newton's method from the nominal constants must land on one of them.
     """
+    from scipy import optimize
     f1, f2, f3 = f
     big_a = 2 * (f1 - 1)
     big_b = f3 - f2 - 3 * (f1 + 1)
@@ -230,6 +230,7 @@ def node_responses(a, z):
 
 def peak(function):
     """Largest magnitude of function(z) on the unit circle, 0 <= wT <= pi."""
+    from scipy import optimize
     grid = np.linspace(1e-6, math.pi, 4001)
     values = np.abs(function(np.exp(1j * grid)))
     best = int(np.argmax(values))
@@ -404,6 +405,7 @@ class Design:
 
 
 def design(spec):
+    from scipy import signal
     order, period = spec["order"], 1 / spec["clock_hz"]
     elements = ladder_elements(order, spec["ripple_db"])
     edge = prewarped_edge(spec["band_edge_hz"], spec["clock_hz"])
@@ -504,6 +506,8 @@ def passband(caps, clock_hz, ripple_db):
     roll-off, and the band edge is the highest frequency within ripple_db of
     that peak.
     """
+    from scipy import optimize
+
     def gain(frequency):
         return 20 * np.log10(np.abs(built_response(caps, frequency, clock_hz)[2]))
 
