@@ -8,10 +8,11 @@ A sign-off command bench runs it from the project's root. It reads the
 integrators' capacitors from the netlist, simulates three short decks through
 the corner's header and netlist, and writes model.params in the run folder.
 
-The variables of the model's charge equations are sampled where the next
-integrator samples them: V1 and V2 at the end of phase 2, and VOUT at the end
-of phase 1, where the comparator and the benches read it. Each offset then
-holds its integrator's equation in those variables, switch charge included.
+The model's V1 and VOUT are the held levels at the end of phase 1, where the
+comparator and the benches read VOUT, and V2 the held level at the end of
+phase 2. The charge that each top-plate switch leaves when it opens is then
+part of a held level, and each offset makes its integrator's equation hold
+in these variables.
 """
 import math
 import os
@@ -43,15 +44,33 @@ CAPACITOR_CORNER = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
 # ---- core record
 # Single bits alternate in sign, so V1 stays within about 10 mV of its
-# level and an error in the pole moves no charge by more than 1 %.
-CODES = (16, -16, 8, -8, 4, -4, 2, -2, 1, -1, 0)
+# level and an error in the pole moves no charge by more than 1 %. Code
+# zero comes first, and again first in every later run, so each run has
+# the base that its own charges are measured from.
+CODES = (0, 16, -16, 8, -8, 4, -4, 2, -2, 1, -1)
 PERIOD = 10e-6
 FIRST_FALL = 1e-6         # t0 of fit_core.sp
 CODE_DELAY = 0.5e-6       # after the start of phase 1, once phase 2's switches are open
 CODE_EDGE = 2e-9
 TAIL = 30e-9              # record kept past the last falling edge
 LEAD = 10e-9              # samples this long before a clock edge
+HOLD_WINDOW = 0.4e-6
 LATE_WINDOW = 1e-6
+
+# ---- simulator settings of the core record: reltol, trtol, xmu, largest step
+# The offsets need Newton's tolerance at reltol 1e-4: at 1e-3 the third
+# integrator's came out 0.2 mV off, at 3e-4 0.1 mV at slow. The step control
+# can be loose: trtol 200 takes a third of the time points of trtol 20, and
+# the trapezoidal rule's ringing from step to step is averaged out by the
+# sampling windows. Such a record stops on 'timestep too small' at a phase
+# edge at some corners and seeds, at one setting and not at its neighbour;
+# the fit then keeps the whole periods and runs on from there at the next
+# setting. Only trtol 20 with 0.1 us steps never stopped, at four times the
+# cost, so it runs a period or two where every other setting has stopped.
+SETTINGS = ((1e-4, 200, 0.5, 1e-6), (3e-4, 200, 0.5, 1e-6), (1e-4, 200, 0.35, 1e-6), (3e-4, 200, 0.35, 1e-6))
+CAREFUL = (1e-4, 20, 0.5, 0.1e-6)
+CAREFUL_PERIODS = 2
+MAX_RUNS = 12
 SIGNALS = ("clk", "vcm", "vin", "v2h", "v1", "sum1", "v2", "sum2", "v3", "sum3") + trim.PINS
 
 # ---- branches of each switched-capacitor cell, by the nets they join
@@ -71,7 +90,8 @@ MAX_SWING_V = 0.1         # of V1 and VOUT about VCM in the core record
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
             "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
-FATAL = re.compile(r"(?im)^(?:error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$")
+FATAL = re.compile(r"(?im)^error\b.*$")
+STOPPED = re.compile(r"(?im)^error: incomplete or empty netlist$")
 
 
 class FitError(RuntimeError):
@@ -255,8 +275,13 @@ def compose(template, run, extra=()):
     return "\n".join(out) + "\n"
 
 
-def ngspice(text, name, folder):
-    """Run one deck in the run folder; its log on success, FitError otherwise."""
+def ngspice(text, name, folder, stopped_is_fine=False):
+    """Run one deck in the run folder; its log on success, FitError otherwise.
+
+    A transient that stops on 'timestep too small' makes ngspice print an
+    error about an empty netlist and exit with status 1; with stopped_is_fine
+    the deck's own report of how far it got decides instead.
+    """
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -266,8 +291,10 @@ def ngspice(text, name, folder):
     except FileNotFoundError:
         raise FitError("ngspice is not on the PATH") from None
     log.write_text(result.stdout)
-    fatal = FATAL.search(result.stdout)
-    if result.returncode != 0 or fatal:
+    stopped = stopped_is_fine and STOPPED.search(result.stdout)
+    text = STOPPED.sub("", result.stdout) if stopped else result.stdout
+    fatal = FATAL.search(text)
+    if (result.returncode != 0 and not stopped) or fatal:
         reason = fatal.group(0).strip() if fatal else f"exit status {result.returncode}"
         raise FitError(f"{name}: ngspice failed ({reason}); see {log}")
     return result.stdout
@@ -278,8 +305,9 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def code_sources(codes=CODES):
-    """PWL sources of the six trim pins: code n is set in phase 1 of period n."""
+def code_sources(codes=CODES, setting=SETTINGS[0]):
+    """PWL sources of the six trim pins (code n is set in phase 1 of period n), the stop
+    time and the simulator settings of one core record."""
     levels = {pin: [] for pin in range(6)}
     for code in codes:
         magnitude = abs(code)
@@ -298,7 +326,11 @@ def code_sources(codes=CODES):
                               f"{(start + CODE_EDGE) * 1e6:.4f}u {{{levels[pin][index]}*vdd}}")
         lines.append(f"vcode{pin}  code{pin}  0  pwl({' '.join(points)})")
     stop = FIRST_FALL + PERIOD * len(codes) + TAIL
-    return [f".param tstop={stop:.6e}", ".csparam tstop={tstop}"] + lines
+    tolerance, step_control, damping, max_step = setting
+    settings = [f".param tstop={stop:.6e}", ".csparam tstop={tstop}",
+                f".csparam tolerance={tolerance:g} stepcontrol={step_control:g} damping={damping:g} "
+                f"maxstep={max_step:g}"]
+    return settings + lines
 
 
 # ----------------------------------------------------------------------------
@@ -311,6 +343,17 @@ def window_mean(time, values, ends, width):
     return np.array([np.mean(waveform.sample(time, values, end + grid)) for end in np.atleast_1d(ends)])
 
 
+def whole_periods(data, codes):
+    """The record cut after its last whole period, and the codes of those periods."""
+    time = data["time"]
+    falls = waveform.clock_edges(time, data["clk"], "fall")
+    count = min(falls.size - 1, len(codes))
+    if count < 1:
+        return None, []
+    keep = time <= falls[count] + TAIL
+    return {name: values[keep] for name, values in data.items()}, list(codes[:count])
+
+
 def core_samples(data, codes=CODES):
     """The record sampled at the end of each phase, relative to VCM.
 
@@ -318,9 +361,10 @@ def core_samples(data, codes=CODES):
     end_*: before each rising edge (end of phase 2), periods 1..N.
     *_cap: an integrating capacitor's voltage (output minus summing node),
     which carries the integrator's charge without the references' ripple.
-    late_*: mean over the last microsecond of an integrating phase, where
-    the trapezoidal rule's step-to-step ringing at trtol 200 would spoil a
-    single sample.
+    late_*: the last microsecond of an integrating phase.
+    Every sample is a mean over a window, since the trapezoidal rule rings
+    from one long time step to the next at trtol 200; 0.4 us windows moved
+    the offsets by 5 uV where the record did not ring.
     """
     time = data["time"]
     held = waveform.end_of_phase1(time, data["clk"], LEAD)
@@ -336,43 +380,53 @@ def core_samples(data, codes=CODES):
         raise waveform.MeasureError(f"the trim pins read {list(read)}, not the codes {list(codes)}")
 
     def at(name, instants):
-        return waveform.sample(time, data[name] - data["vcm"], instants)
+        return window_mean(time, data[name] - data["vcm"], instants, HOLD_WINDOW)
 
-    def cap(index):
-        return data[f"v{index}"] - data[f"sum{index}"]
+    def cap(index, instants, width=HOLD_WINDOW):
+        return window_mean(time, data[f"v{index}"] - data[f"sum{index}"], instants, width)
 
     return {
-        "held_cap1": waveform.sample(time, cap(1), held), "held_sum1": at("sum1", held),
-        "late_cap1": window_mean(time, cap(1), ends, LATE_WINDOW),
-        "end_cap2": waveform.sample(time, cap(2), ends), "end_sum2": at("sum2", ends),
-        "late_cap2": window_mean(time, cap(2), held[1:], LATE_WINDOW),
-        "held_cap3": waveform.sample(time, cap(3), held), "held_sum3": at("sum3", held),
-        "late_cap3": window_mean(time, cap(3), ends, LATE_WINDOW),
+        "held_cap1": cap(1, held), "held_sum1": at("sum1", held), "late_cap1": cap(1, ends, LATE_WINDOW),
+        "end_cap2": cap(2, ends), "end_sum2": at("sum2", ends), "late_cap2": cap(2, held[1:], LATE_WINDOW),
+        "held_cap3": cap(3, held), "held_sum3": at("sum3", held), "late_cap3": cap(3, ends, LATE_WINDOW),
         "held_v1": at("v1", held), "held_v3": at("v3", held),
         "end_vin": at("vin", ends), "end_v2h": at("v2h", ends),
     }
 
 
-def code_steps(state, codes, alpha=None):
-    """Step of each code in state[n] = alpha state[n-1] + step(code n), by least squares.
+def code_steps(records, alpha=None):
+    """Steps of state[n] = alpha state[n-1] + base + step(code n), by least squares.
 
-    state holds N + 1 samples and codes N. With alpha None it is fitted too,
-    which needs more periods than distinct codes. Returns ({code: step}, alpha,
-    rms residual).
+    records is a list of (states, codes), each holding one more state than
+    codes and a period at code zero, whose step is zero. Every record has a
+    base of its own, since each comes from a run with its own numerical error.
+    With alpha None it is fitted too, which needs more periods than unknowns.
+    Returns ({code: step}, [base of each record], alpha, rms residual).
     """
-    state = np.asarray(state, dtype=float)
-    codes = list(codes)
-    if state.size != len(codes) + 1:
-        raise waveform.MeasureError(f"{state.size} states for {len(codes)} codes")
-    distinct = sorted(set(codes))
-    columns = np.array([[1.0 if code == value else 0.0 for value in distinct] for code in codes])
-    target = state[1:].copy()
+    rows, owners, targets, previous = [], [], [], []
+    for index, (states, codes) in enumerate(records):
+        states = np.asarray(states, dtype=float)
+        codes = list(codes)
+        if states.size != len(codes) + 1:
+            raise waveform.MeasureError(f"{states.size} states for {len(codes)} codes")
+        if 0 not in codes:
+            raise waveform.MeasureError("a run of the core record holds no period at code zero")
+        rows += codes
+        owners += [index] * len(codes)
+        targets.append(states[1:])
+        previous.append(states[:-1])
+    distinct = sorted(set(rows) - {0})
+    columns = np.array([[1.0 if owner == index else 0.0 for index in range(len(records))]
+                        + [1.0 if code == value else 0.0 for value in distinct] for owner, code in zip(owners, rows)])
+    target = np.concatenate(targets)
+    before = np.concatenate(previous)
     if alpha is None:
-        columns = np.column_stack([state[:-1], columns])
+        columns = np.column_stack([before, columns])
         if columns.shape[0] <= columns.shape[1]:
-            raise waveform.MeasureError(f"{len(codes)} periods cannot fit the pole and {len(distinct)} codes")
+            raise waveform.MeasureError(f"{len(rows)} periods cannot fit the pole, the bases and "
+                                        f"{len(distinct)} codes")
     else:
-        target -= alpha * state[:-1]
+        target = target - alpha * before
     solution, _, rank, _ = np.linalg.lstsq(columns, target, rcond=None)
     if rank < columns.shape[1]:
         raise waveform.MeasureError("the codes and states do not determine every step")
@@ -380,7 +434,9 @@ def code_steps(state, codes, alpha=None):
     rms = float(np.sqrt(np.mean(residual ** 2)))
     if alpha is None:
         alpha, solution = float(solution[0]), solution[1:]
-    return dict(zip(distinct, (float(value) for value in solution))), alpha, rms
+    bases = [float(value) for value in solution[:len(records)]]
+    steps = {0: 0.0, **dict(zip(distinct, (float(value) for value in solution[len(records):])))}
+    return steps, bases, alpha, rms
 
 
 def unsettled_share(final, early, previous):
@@ -399,63 +455,76 @@ def unsettled_share(final, early, previous):
     return float(solution[0]), error
 
 
-def fit_core(samples, caps, codes=CODES):
+def fit_core(segments, caps):
     """Trim charges, offsets and settling of the integrators from the sampled core record.
 
-    Returns (values, precision, levels): parameters, their standard errors
-    where the record repeats itself, and the held first integrator's inputs.
+    segments is a list of (samples, codes), one for each run of the core deck,
+    every run starting from its own operating point. Returns (values,
+    precision, levels): parameters, standard errors where the record repeats
+    itself, and the levels of the first integrator's held inputs.
     """
     c = caps
-    codes = list(codes)
-    count = len(codes)
     damped1, damped3 = c["c1i"] + c["c1d"], c["c3i"] + c["c3d"]
     inputs1 = c["c1in"] + c["c12"] + c["c1d"]
     inputs3 = c["c32"] + c["c3d"]
     share21, share23 = c["c21"] / c["c2i"], c["c23"] / c["c2i"]
     values, precision = {}, {}
+    held1, each2, each3, settling, inputs = [], [], [], {1: [], 2: [], 3: []}, []
+    for samples, codes in segments:
+        count = len(codes)
 
-    # ---- V1 and VOUT held in phase 1, V2 held in phase 2
-    v1 = samples["held_cap1"] + np.mean(samples["held_sum1"])
-    v2 = np.concatenate([[np.nan], samples["end_cap2"] + np.mean(samples["end_sum2"])])
-    vout = samples["held_cap3"] + np.mean(samples["held_sum3"])
-    vin = float(np.mean(samples["end_vin"]))
-    v2h = float(np.mean(samples["end_v2h"]))
+        # ---- V1 and VOUT held in phase 1, V2 held in phase 2
+        v1 = samples["held_cap1"] + np.mean(samples["held_sum1"])
+        v2 = np.concatenate([[np.nan], samples["end_cap2"] + np.mean(samples["end_sum2"])])
+        vout = samples["held_cap3"] + np.mean(samples["held_sum3"])
+        held1.append((v1, codes))
+        inputs.append((samples["end_vin"], samples["end_v2h"]))
 
-    # ---- integrator 1: trim charges and offset
-    steps, _, _ = code_steps(v1, codes, c["c1i"] / damped1)
-    if 0 not in steps:
-        raise waveform.MeasureError("the core record holds no period at code zero")
+        # ---- integrator 2, integrating in phase 1 on V1 and VOUT held from phase 2
+        later = np.arange(2, count + 1)
+        each2.append((v2[later] - v2[later - 1] - share21 * v1[later - 1] - share23 * vout[later - 1])
+                     / (share21 + share23))
+
+        # ---- integrator 3, damped, on the new V2
+        every = np.arange(1, count + 1)
+        each3.append((damped3 * vout[every] - c["c3i"] * vout[every - 1] + c["c32"] * v2[every]) / inputs3)
+
+        # ---- settling: what still arrives after the end of each integrating phase
+        cap1, cap2, cap3 = samples["held_cap1"], samples["end_cap2"], samples["held_cap3"]
+        settling[1].append((cap1[1:], samples["late_cap1"], cap1[:-1]))
+        settling[2].append((cap2[1:], samples["late_cap2"][:count - 1], cap2[:-1]))
+        settling[3].append((cap3[1:], samples["late_cap3"], cap3[:-1]))
+
+    # ---- integrator 1: trim charges, and its offset from the longest run
+    steps, bases, _, _ = code_steps(held1, c["c1i"] / damped1)
+    for code in [sign * (1 << bit) for bit in range(params.BITS) for sign in (1, -1)]:
+        if code not in steps:
+            raise waveform.MeasureError(f"the core record holds no period at code {code}")
     for bit in range(params.BITS):
-        for sign, name in ((1, "qup"), (-1, "qdown")):
-            code = sign * (1 << bit)
-            if code not in steps:
-                raise waveform.MeasureError(f"the core record holds no period at code {code}")
-            values[f"{name}{bit}"] = (steps[code] - steps[0]) * damped1
-    values["vos1"] = (steps[0] * damped1 + c["c1in"] * vin + c["c12"] * v2h) / inputs1
+        values[f"qup{bit}"] = steps[1 << bit] * damped1
+        values[f"qdown{bit}"] = steps[-(1 << bit)] * damped1
+    longest = max(range(len(segments)), key=lambda index: len(segments[index][1]))
+    vin = float(np.mean(inputs[longest][0]))
+    v2h = float(np.mean(inputs[longest][1]))
+    values["vos1"] = (bases[longest] * damped1 + c["c1in"] * vin + c["c12"] * v2h) / inputs1
 
-    # ---- integrator 2, integrating in phase 1 on V1 and VOUT held from phase 2
-    later = np.arange(2, count + 1)
-    each2 = (v2[later] - v2[later - 1] - share21 * v1[later - 1] - share23 * vout[later - 1]) / (share21 + share23)
-    values["vos2"] = float(np.mean(each2))
-    precision["vos2"] = float(np.std(each2)) / math.sqrt(each2.size)
-
-    # ---- integrator 3, damped, on the new V2
-    every = np.arange(1, count + 1)
-    each3 = (damped3 * vout[every] - c["c3i"] * vout[every - 1] + c["c32"] * v2[every]) / inputs3
-    values["vos3"] = float(np.mean(each3))
-    precision["vos3"] = float(np.std(each3)) / math.sqrt(each3.size)
-
-    # ---- settling: what still arrives after the end of each integrating phase
-    held1, held3, end2 = samples["held_cap1"], samples["held_cap3"], samples["end_cap2"]
-    values["left1"], precision["left1"] = unsettled_share(held1[1:], samples["late_cap1"], held1[:-1])
-    values["left2"], precision["left2"] = unsettled_share(end2[1:], samples["late_cap2"][:-1], end2[:-1])
-    values["left3"], precision["left3"] = unsettled_share(held3[1:], samples["late_cap3"], held3[:-1])
+    # ---- integrators 2 and 3, one estimate a period
+    each2, each3 = np.concatenate(each2), np.concatenate(each3)
+    if each2.size < 2 or each3.size < 2:
+        raise waveform.MeasureError("the core record holds too few periods for the offsets of integrators 2 and 3")
+    for index, each in ((2, each2), (3, each3)):
+        values[f"vos{index}"] = float(np.mean(each))
+        precision[f"vos{index}"] = float(np.std(each)) / math.sqrt(each.size)
+    for index in (1, 2, 3):
+        final, early, previous = (np.concatenate(part) for part in zip(*settling[index]))
+        values[f"left{index}"], precision[f"left{index}"] = unsettled_share(final, early, previous)
 
     # ---- a live circuit
-    for name, signal in (("V1", samples["held_v1"]), ("VOUT", samples["held_v3"])):
-        if np.max(np.abs(signal)) > MAX_SWING_V:
-            raise waveform.MeasureError(f"{name} moved {np.max(np.abs(signal)) * 1000:.1f} mV from VCM "
-                                        "in the core record, so an integrator is not working")
+    for name, key in (("V1", "held_v1"), ("VOUT", "held_v3")):
+        swing = max(float(np.max(np.abs(samples[key]))) for samples, _ in segments)
+        if swing > MAX_SWING_V:
+            raise waveform.MeasureError(f"{name} moved {swing * 1000:.1f} mV from VCM in the core record, "
+                                        "so an integrator is not working")
     for index, each in ((2, each2), (3, each3)):
         if np.ptp(each) > MAX_SPREAD_V:
             raise waveform.MeasureError(f"integrator {index}'s offset spreads over {np.ptp(each) * 1000:.2f} mV "
@@ -467,6 +536,43 @@ def fit_core(samples, caps, codes=CODES):
         if abs(values[f"left{index}"]) > MAX_LEFT:
             raise waveform.MeasureError(f"integrator {index} leaves {values[f'left{index}']:.3f} of a step unsettled")
     return values, precision, {"vin": vin, "v2h": v2h}
+
+
+def core_record(run):
+    """Sampled runs of the core record and the settings that ran them.
+
+    Each run starts from an operating point at code zero. A run that stops
+    early gives its whole periods, and the next run takes the remaining codes
+    at the next setting of the list, or the careful one for a period or two
+    when the list is spent.
+    """
+    segments, runs = [], []
+    start, choice = 0, 0
+    while start < len(CODES):
+        if len(runs) == MAX_RUNS:
+            raise FitError(f"the core record still lacks periods {start + 1} to {len(CODES)} after {MAX_RUNS} runs")
+        careful = choice >= len(SETTINGS)
+        if careful and runs and runs[-1][1] == CAREFUL and runs[-1][2] == 0:
+            raise FitError(f"the core record stops in period {start + 1} at every setting")
+        setting = CAREFUL if careful else SETTINGS[choice]
+        rest = CODES[start:start + CAREFUL_PERIODS] if careful else CODES[start:]
+        codes = list(rest) if start == 0 else [0] + list(rest)
+        name = f"fit_core_{len(runs) + 1}"
+        log = ngspice(compose(CORE_DECK, run, code_sources(codes, setting)), name, run.folder, stopped_is_fine=True)
+        reached, _ = read_echo(log, "core record reached", 2, name)
+        record = run.folder / f"{name}.txt"
+        (run.folder / "core.txt").replace(record)
+        data, done = whole_periods(waveform.read_wrdata(record, SIGNALS), codes)
+        progress = len(done) - (len(codes) - len(rest))
+        if progress > 0:
+            segments.append((core_samples(data, done), done))
+        runs.append((start, setting, max(progress, 0), reached))
+        start += max(progress, 0)
+        if careful and progress > 0:
+            choice = 0
+        elif len(done) < len(codes):
+            choice += 1
+    return segments, runs
 
 
 def read_echo(log, label, count, name):
@@ -503,10 +609,9 @@ def fit(run):
 
     # ---- core record
     before = child_seconds()
-    ngspice(compose(CORE_DECK, run, code_sources()), "fit_core", run.folder)
+    segments, runs = core_record(run)
     seconds["core"] = child_seconds() - before
-    data = waveform.read_wrdata(run.folder / "core.txt", SIGNALS)
-    values, precision, levels = fit_core(core_samples(data), caps)
+    values, precision, levels = fit_core(segments, caps)
 
     # ---- OTA gains
     before = child_seconds()
@@ -521,26 +626,28 @@ def fit(run):
     before = child_seconds()
     log = ngspice(compose(COMP_DECK, run), "fit_comp", run.folder)
     seconds["comparator"] = child_seconds() - before
-    trip, bracket, runs = read_echo(log, "comparator trip", 3, "fit_comp")
+    trip, bracket, strobes = read_echo(log, "comparator trip", 3, "fit_comp")
     values["vcmp"] = trip
     precision["vcmp"] = bracket / 2
 
     values.update(caps)
     sample = f"mismatch sample seed {run.seed}" if run.seed else "no mismatch"
     codes = " ".join(f"{code:+d}" if code else "0" for code in CODES)
-    errors = [f"{name} {precision[name] * 1e6:.1f} uV" for name in ("vos2", "vos3", "vcmp")]
+    errors = [f"{name} {precision[name] * 1e6:.1f} uV" for name in ("vos2", "vos3")]
     errors += [f"{name} {precision[name]:.1e}" for name in ("left1", "left2", "left3")]
     heading = [
         f"corlap model parameters, corner {run.corner} ({run.process}, {run.vdd:g} V, {run.temp:g} C, "
         f"capacitors {run.cap}), {sample}",
         "written by model/fit.py from block simulations of this corner and sample:",
-        f"  core: bias, clocks, three integrators and trim array, {len(CODES)} periods at codes {codes}",
+        f"  core: bias, clocks, three integrators and trim array, {len(CODES)} periods at codes {codes}, in "
+        + "; ".join(f"periods {start + 1}-{start + done} at reltol {setting[0]:g} trtol {setting[1]:g} "
+                    f"xmu {setting[2]:g}" for start, setting, done, _ in runs if done),
         "  gains: each OTA in its integrating phase, AC at 0.1 Hz",
-        f"  comparator: bisection of its trip point, {int(runs)} strobes",
+        f"  comparator: bisection of its trip point, {int(strobes)} strobes, to +-{bracket / 2 * 1e6:.0f} uV",
         f"  capacitors: cap_cmim units and wiring of the netlist, MIM at {scale:g} of typical, no MIM mismatch",
         f"  VIN and V2 of the first integrator sat {levels['vin'] * 1e6:+.0f} and {levels['v2h'] * 1e6:+.0f} uV "
         "from VCM, taken out of vos1",
-        "standard errors from the record's own spread: " + ", ".join(errors),
+        "standard errors from the spread over the record's periods: " + ", ".join(errors),
     ]
     params.write(run.folder / "model.params", values, heading)
     return values, precision, seconds

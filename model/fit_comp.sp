@@ -47,8 +47,8 @@ cwqb  qb  0 20f
 
 .control
 set num_threads=1
-* trtol 200 halves the time points and moved the trip point by 0.08 mV.
-option trtol=200
+* The header's step control stays: at trtol 200 the latch decided wrongly,
+* and the trip point at tt moved by 2 mV.
 save v(q) v(qb)
 
 * ---- bisection

@@ -3,8 +3,10 @@
 * fit_core.sp : integrators and trim array for the model's fit
 * ============================================================================
 * model/fit.py runs this deck. It puts the corner's header and netlist ahead
-* of it, and the code sources and the stop time ahead of .control, so the
-* corner's vdd, vcm and vtrim are not set here.
+* of it, and the code sources, the stop time and the simulator settings
+* ahead of .control, so the corner's vdd, vcm and vtrim are not set here. A
+* record that stops early is kept up to its last whole period, and the fit
+* goes on from there in a new run.
 .include ../cells/caps.spice
 .include ../cells/integ1.spice
 .include ../cells/integ2.spice
@@ -112,19 +114,12 @@ cwt0    trim0  0  20f
 
 .control
 set num_threads=1
-* The offsets need Newton's tolerance at reltol 1e-4: at 1e-3 the third
-* integrator's came out 0.2 mV off. The step control can be loose: trtol
-* 200 takes a third of the time points of trtol 20, and xmu 0.3 damps the
-* trapezoidal rule's ringing on those long steps, which moved that offset
-* by 0.12 mV. Gear at trtol 200 was as close and 10 % slower.
-option trtol=200 xmu=0.3
 save v(clk) v(vcm) v(vin) v(v2h) v(v1) v(sum1) v(v2) v(xint2.sum) v(v3) v(xint3.sum) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 100n $&tstop 0 1u
+option reltol=$&tolerance trtol=$&stepcontrol xmu=$&damping
+tran 100n $&tstop 0 $&maxstep
 let last = length(time) - 1
-if time[last] lt tstop*0.999
-  echo "error: the core record stopped early"
-  quit 1
-end
+let reached = time[last]
 wrdata core.txt v(clk) v(vcm) v(vin) v(v2h) v(v1) v(sum1) v(v2) v(xint2.sum) v(v3) v(xint3.sum) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+echo "fit: core record reached $&reached of $&tstop s"
 .endc
 .end

@@ -30,6 +30,7 @@ def farads():
 
 
 def bit_charges(up_weights=(1, 2, 4, 8, 16), down_weights=(1, 2, 4, 8, 16)):
+    """Charge of each single-bit code; upward bits lower V1, so theirs is negative."""
     charges = {0: 0.0}
     for bit in range(5):
         charges[1 << bit] = -UNIT * up_weights[bit] * (1 + 0.01 * bit)
@@ -94,27 +95,44 @@ def chain(alpha, steps, codes, start=2e-3):
     return np.array(state)
 
 
+def chain_steps(alpha, base, steps, codes, start=2e-3):
+    return chain(alpha, {code: base + step for code, step in steps.items()}, codes, start)
+
+
 def test_code_steps_known_pole():
-    steps = {0: 1e-3, 5: -2e-3, -5: 2.5e-3}
+    steps = {0: 0.0, 5: -2e-3, -5: 2.5e-3}
     codes = [5, -5, 0, 5]
-    found, alpha, rms = fit.code_steps(chain(0.63, steps, codes), codes, 0.63)
+    found, bases, alpha, rms = fit.code_steps([(chain_steps(0.63, 1e-3, steps, codes), codes)], 0.63)
     assert found == pytest.approx(steps, abs=1e-12)
+    assert bases == pytest.approx([1e-3], abs=1e-12)
     assert alpha == 0.63 and rms < 1e-12
 
 
 def test_code_steps_fits_the_pole_when_codes_repeat():
-    steps = {0: 1e-3, 3: -2e-3}
+    steps = {0: 0.0, 3: -2e-3}
     codes = [3, 0, 0, 3, 0, 3, 3, 0]
-    found, alpha, _ = fit.code_steps(chain(0.5, steps, codes), codes)
+    found, bases, alpha, _ = fit.code_steps([(chain_steps(0.5, 1e-3, steps, codes), codes)])
     assert alpha == pytest.approx(0.5, abs=1e-9)
-    assert found == pytest.approx(steps, abs=1e-12)
+    assert found == pytest.approx(steps, abs=1e-12) and bases == pytest.approx([1e-3], abs=1e-12)
 
 
-def test_code_steps_refuses_too_short_records():
+def test_code_steps_refuses_short_or_baseless_records():
     with pytest.raises(waveform.MeasureError, match="cannot fit the pole"):
-        fit.code_steps([0.0, 1.0, 2.0], [1, 2])
+        fit.code_steps([([0.0, 1.0, 2.0], [1, 0])])
     with pytest.raises(waveform.MeasureError, match="states for"):
-        fit.code_steps([0.0, 1.0], [1, 2], 0.5)
+        fit.code_steps([([0.0, 1.0], [1, 0])], 0.5)
+    with pytest.raises(waveform.MeasureError, match="code zero"):
+        fit.code_steps([([0.0, 1.0, 2.0], [1, 2])], 0.5)
+
+
+def test_code_steps_joins_runs_with_bases_of_their_own():
+    steps = {0: 0.0, 5: -2e-3, -5: 2.5e-3}
+    first, second = [0, 5], [0, -5, 5]
+    records = [(chain_steps(0.63, 1e-3, steps, first), first),
+               (chain_steps(0.63, 1.1e-3, steps, second, start=-1e-3), second)]
+    found, bases, _, rms = fit.code_steps(records, 0.63)
+    assert found == pytest.approx(steps, abs=1e-12) and rms < 1e-12
+    assert bases == pytest.approx([1e-3, 1.1e-3], abs=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -124,7 +142,7 @@ def test_code_steps_refuses_too_short_records():
 def test_fit_core_recovers_charges_offsets_and_settling():
     caps = farads()
     charges = bit_charges()
-    values, precision, levels = fit.fit_core(model_samples(caps, charges=charges), caps)
+    values, precision, levels = fit.fit_core([(model_samples(caps, charges=charges), fit.CODES)], caps)
     for bit in range(5):
         assert values[f"qup{bit}"] == pytest.approx(charges[1 << bit], rel=1e-6)
         assert values[f"qdown{bit}"] == pytest.approx(charges[-(1 << bit)], rel=1e-6)
@@ -137,7 +155,7 @@ def test_fit_core_recovers_charges_offsets_and_settling():
 def test_fit_core_signs_and_scale():
     """An upward bit's charge is negative and within a few percent of its binary weight."""
     caps = farads()
-    values, _, _ = fit.fit_core(model_samples(caps), caps)
+    values, _, _ = fit.fit_core([(model_samples(caps), fit.CODES)], caps)
     for bit in range(5):
         assert -1.1 < values[f"qup{bit}"] / (UNIT * 2 ** bit) < -0.9
         assert 0.9 < values[f"qdown{bit}"] / (UNIT * 2 ** bit) < 1.1
@@ -147,7 +165,7 @@ def test_fit_core_reports_swapped_and_dead_bits():
     """The fit reports the bits as the circuit has them, so a swap or a dead bit shows."""
     caps = farads()
     charges = bit_charges(up_weights=(1, 4, 2, 8, 16), down_weights=(1, 2, 4, 0, 16))
-    values, _, _ = fit.fit_core(model_samples(caps, charges=charges), caps)
+    values, _, _ = fit.fit_core([(model_samples(caps, charges=charges), fit.CODES)], caps)
     assert values["qup1"] / UNIT == pytest.approx(-4.04, rel=1e-3)
     assert values["qup2"] / UNIT == pytest.approx(-2.04, rel=1e-3)
     assert abs(values["qdown3"]) < 1e-3 * UNIT
@@ -158,7 +176,7 @@ def test_fit_core_withholds_a_dead_integrator():
     samples = model_samples(caps)
     samples["held_cap3"] = samples["held_cap3"] + np.linspace(0, 0.05, samples["held_cap3"].size)
     with pytest.raises(waveform.MeasureError, match="does not follow its charge equation"):
-        fit.fit_core(samples, caps)
+        fit.fit_core([(samples, fit.CODES)], caps)
 
 
 def test_unsettled_share_known_answer():
@@ -222,11 +240,37 @@ def test_core_samples_round_trip(tmp_path):
     table = np.column_stack([part for name in fit.SIGNALS for part in (record["time"], record[name])])
     np.savetxt(tmp_path / "core.txt", table)
     data = waveform.read_wrdata(tmp_path / "core.txt", fit.SIGNALS)
-    values, _, _ = fit.fit_core(fit.core_samples(data), caps)
+    values, _, _ = fit.fit_core([(fit.core_samples(data), fit.CODES)], caps)
     assert values["vos1"] == pytest.approx(TRUTH["vos1"], abs=2e-6)
     assert values["vos3"] == pytest.approx(TRUTH["vos3"], abs=2e-6)
     assert values["qup4"] == pytest.approx(bit_charges()[16], rel=1e-4)
     assert values["left1"] == pytest.approx(TRUTH["left1"], abs=1e-4)
+
+
+def test_a_stopped_record_keeps_its_whole_periods():
+    """A run stopped in period 6 gives five periods; a second run from the operating point
+    gives the rest, and the two together give the answers of one whole record."""
+    caps = farads()
+    codes = list(fit.CODES)
+    whole = synthetic_record(codes, caps)
+    stop = fit.FIRST_FALL + 5 * fit.PERIOD + 7e-6
+    stopped = {name: values[whole["time"] < stop] for name, values in whole.items()}
+    data, done = fit.whole_periods(stopped, codes)
+    assert done == codes[:5]
+    rest = synthetic_record([0] + codes[5:], caps)
+    segments = [(fit.core_samples(data, done), done), (fit.core_samples(rest, [0] + codes[5:]), [0] + codes[5:])]
+    values, _, _ = fit.fit_core(segments, caps)
+    assert values["qup4"] == pytest.approx(bit_charges()[16], rel=1e-4)
+    assert values["qdown0"] == pytest.approx(bit_charges()[-1], rel=1e-4)
+    assert values["vos1"] == pytest.approx(TRUTH["vos1"], abs=2e-6)
+
+
+def test_a_record_stopped_in_its_first_period_gives_nothing():
+    caps = farads()
+    whole = synthetic_record(list(fit.CODES), caps)
+    stopped = {name: values[whole["time"] < fit.FIRST_FALL + 7e-6] for name, values in whole.items()}
+    data, done = fit.whole_periods(stopped, fit.CODES)
+    assert data is None and done == []
 
 
 def test_core_samples_refuses_other_codes():
