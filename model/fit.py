@@ -60,16 +60,18 @@ LATE_WINDOW = 1e-6
 # ---- simulator settings of the core record: reltol, trtol, xmu, largest step
 # The offsets need Newton's tolerance at reltol 1e-4: at 1e-3 the third
 # integrator's came out 0.2 mV off, at 3e-4 0.1 mV at slow. The step control
-# can be loose: trtol 200 takes a third of the time points of trtol 20, and
-# the trapezoidal rule's ringing from step to step is averaged out by the
-# sampling windows. Such a record stops on 'timestep too small' at a phase
-# edge at some corners and seeds, at one setting and not at its neighbour;
-# the fit then keeps the whole periods and runs on from there at the next
-# setting. Only trtol 20 with 0.1 us steps never stopped, at four times the
-# cost, so it runs a period or two where every other setting has stopped.
-SETTINGS = ((1e-4, 200, 0.5, 1e-6), (3e-4, 200, 0.5, 1e-6), (1e-4, 200, 0.35, 1e-6), (3e-4, 200, 0.35, 1e-6))
+# can be loose: trtol 200 takes a third of the time points of trtol 20. The
+# trapezoidal rule then rings from step to step; damping it (xmu 0.3) and
+# the sampling windows keep the offsets within 5 uV of a trtol 20 record,
+# and the damped rule is 25 % faster. Such a record stops on 'timestep too
+# small' at a phase edge in about one run in three, at one setting and not
+# at its neighbour, and Gear did no better; the fit then keeps the whole
+# periods and runs on from there at the next setting. Only trtol 20 with
+# 0.1 us steps never stopped, at four times the cost, so it runs the one
+# period at which every other setting has stopped.
+SETTINGS = ((1e-4, 200, 0.3, 1e-6), (3e-4, 200, 0.5, 1e-6), (1e-4, 200, 0.5, 1e-6), (3e-4, 200, 0.35, 1e-6))
 CAREFUL = (1e-4, 20, 0.5, 0.1e-6)
-CAREFUL_PERIODS = 2
+CAREFUL_PERIODS = 1
 MAX_RUNS = 12
 SIGNALS = ("clk", "vcm", "vin", "v2h", "v1", "sum1", "v2", "sum2", "v3", "sum3") + trim.PINS
 
@@ -543,7 +545,7 @@ def core_record(run):
 
     Each run starts from an operating point at code zero. A run that stops
     early gives its whole periods, and the next run takes the remaining codes
-    at the next setting of the list, or the careful one for a period or two
+    at the next setting of the list, or the careful one for a single period
     when the list is spent.
     """
     segments, runs = [], []
@@ -595,6 +597,10 @@ def read_echo(log, label, count, name):
 # Main
 # ----------------------------------------------------------------------------
 
+def periods(start, count):
+    return f"period {start + 1}" if count == 1 else f"periods {start + 1} to {start + count}"
+
+
 def fit(run):
     spec = leapfrog.read_spec()
     scale = CAPACITOR_CORNER[run.cap]
@@ -640,8 +646,8 @@ def fit(run):
         f"capacitors {run.cap}), {sample}",
         "written by model/fit.py from block simulations of this corner and sample:",
         f"  core: bias, clocks, three integrators and trim array, {len(CODES)} periods at codes {codes}, in "
-        + "; ".join(f"periods {start + 1}-{start + done} at reltol {setting[0]:g} trtol {setting[1]:g} "
-                    f"xmu {setting[2]:g}" for start, setting, done, _ in runs if done),
+        + "; ".join(f"{periods(start, done)} at reltol {setting[0]:.0e} trtol {setting[1]:g} xmu {setting[2]:g}"
+                    for start, setting, done, _ in runs if done),
         "  gains: each OTA in its integrating phase, AC at 0.1 Hz",
         f"  comparator: bisection of its trip point, {int(strobes)} strobes, to +-{bracket / 2 * 1e6:.0f} uV",
         f"  capacitors: cap_cmim units and wiring of the netlist, MIM at {scale:g} of typical, no MIM mismatch",

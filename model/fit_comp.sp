@@ -3,6 +3,10 @@
 * fit_comp.sp : comparator offset for the model's fit
 * ============================================================================
 * model/fit.py runs this deck after the corner's header and netlist.
+* ngspice draws mismatch device by device in netlist order, so this
+* comparator gets the draw of the comp_offset bench at the same seed, which
+* places the same cells in the same order, and not the draw of the
+* comparator inside the whole filter, which comes after the trim array.
 
 * ---- supply
 vdd   vdd  0  {vdd}

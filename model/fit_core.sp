@@ -7,6 +7,9 @@
 * ahead of .control, so the corner's vdd, vcm and vtrim are not set here. A
 * record that stops early is kept up to its last whole period, and the fit
 * goes on from there in a new run.
+* ngspice draws mismatch device by device in netlist order; the clock buffer
+* and the blocks come in the order of filter.inc and corlap.spice, so at a
+* given seed they get the draws of the whole-filter benches.
 .include ../cells/caps.spice
 .include ../cells/integ1.spice
 .include ../cells/integ2.spice
