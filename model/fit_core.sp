@@ -94,7 +94,7 @@ cwt0    trim0  0  20f
 * ---- starting point
 * Nothing but capacitors closes the integrators' loops at DC, so each output
 * is held on VCM and each summing node on VCMI while the operating point is
-* found. The logic levels of phase 1 at code +16 are guesses for Newton's
+* found. The logic levels of phase 1 at code zero are guesses for Newton's
 * method, which without them fell back on gmin stepping (600 iterations,
 * a tenth of the record's time). Without the 1 Tohm shunts the operating
 * point failed at slow.
