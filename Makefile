@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup design rtl layout filter flow check test signoff crossings clean
+.PHONY: all setup design rtl layout filter flow check test signoff crossings model-response calibration-300 clean
 
 # ---- main job: design, then the whole filter at the typical corner
 all: design rtl layout filter
@@ -69,6 +69,17 @@ crossings: design layout
 	@{ $(CROSSING_SIM); echo "exit: $$?"; } 2>&1 | tee -a build/crossings.log
 	$(PYTHON) crossings/tables.py build/crossings.log build/crossings/spec/values.csv doc/crossings.md
 	@grep -qx "exit: 0" build/crossings.log
+
+# ---- longer records of the model, outside CI
+# Each prints its table; the results go into doc/records.md with the
+# command and the date.
+model-response: design layout
+	$(SIGNOFF) sim signoff/corlap.toml agree --corner tt,slow,fast --out build/records/agree
+	$(PYTHON) model/records.py response build/records/agree/spec/agree
+
+calibration-300: design layout
+	$(SIGNOFF) sim signoff/corlap.toml calmodel --corner tt --samples 300 --out build/records/calibration
+	$(PYTHON) model/records.py calibration build/records/calibration/spec/values.csv
 
 clean:
 	rm -rf build

@@ -59,18 +59,19 @@ save v(q) v(qb)
 * Q high moves the upper bound down. Each run holds one strobe and ends
 * 0.2 us after it, when the latch has decided. The first search spans
 * +-2.56 mV, over 4 sigma of the comparator; a trip point in its outer
-* bracket repeats the search over +-41 mV, which holds a gross mismatch.
-* Five halvings leave a 160 uV bracket, a quarter of the comparator's sigma.
+* bracket repeats the search over +-164 mV, which holds a gross mismatch
+* such as an input device of a quarter of its twin's width (tens of mV).
+* Both leave a 160 uV bracket, a quarter of the comparator's sigma.
 * Altering the source keeps the circuit, so no run parses the models again.
 * An undecided latch means the level is at the trip point. Every vector is
 * made before the first run, since those made after it belong to its plot
 * and go with destroy.
 let spans = vector(2)
 let spans[0] = 2.56e-3
-let spans[1] = 40.96e-3
+let spans[1] = 163.84e-3
 let halvings = vector(2)
 let halvings[0] = 5
-let halvings[1] = 10
+let halvings[1] = 11
 let stage = 0
 let searching = 1
 let runs = 0
