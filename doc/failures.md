@@ -335,3 +335,27 @@ VCMI's part was also tried in copies of the tree with a larger bias block, with 
 | divider capacitor 4 to 16 pF and decoupling 9.6 to 19 pF | 253.3 (380.0) | | | 0.25, 2.82 |
 
 The larger step residual comes with the 16 pF divider capacitor in both variants, and VCMI then sits 2.3 to 2.5 mV low at slow, which suggests that the divider's 5 to 7 us time constant is still settling in that bench, but this was not checked further. None of these changes is made in the bias block here. Each stands as a proposal, and with any of them the row would still be missed.
+
+## 36. A looser reltol broke the THD and trim records
+
+To bring `make check` within its CPU budget, the whole-filter records were run with reltol 3e-4 in place of the configuration's 1e-4, as the power-up record already is (`signoff sim signoff/corlap.toml trim tones thd --corner tt,slow,fast`, 24 December 2026, OTA and first-integrator network extracted). The tones kept their figures within 0.002 dB (gain error -0.0024 dB at fast, 17.216 dB at 30 kHz at slow) at half the time points. THD at slow read -59.4 dBc against -69.9 dBc with 1e-4, the trim record at tt and slow stopped its own settling check (the four samples of a window spread by up to 0.08 mV against 0.05 mV), and at fast it stopped on 'timestep too small' at VCM.
+
+Cause: at 3e-4 the solver's error is of the order of the figures themselves. THD at -70 dBc of a 150 mV tone is a 50 uV harmonic, and a trim bit's level must hold to 0.02 mV, while 3e-4 of the 0.6 V common mode is 180 uV.
+
+Fix: only the tone and power records take reltol 3e-4. THD and trim keep 1e-4.
+
+## 37. Putting trtol back in the power-up record stopped half of the records
+
+The power-up record costs twice the time points of a plain whole-filter record, because ngspice runs trtol 1 when XSPICE devices are present. With 10 pF at the VCM and VTRIM pins and xtrtol 20 (the trtol of every other deck), one record at tt ran in 240 s against 746 s and gave the same answers and code, with the untrimmed offset 0.14 mV off that of trtol 1 (xtrtol 7: 471 s, 0.05 mV off; the decoupling alone moved it by 0.002 mV). The same setting over the eight records of the rows, and the mismatch samples at slow and fast, stopped 5 of 18 records on 'timestep too small' (`signoff sim signoff/corlap.toml powerup --corner tt,slow,fast`, 24 December 2026), among them tt at 447 us.
+
+Cause: not found. ngspice names VCM as the node in trouble even with the pin decoupled, so the node that the solver fails on is not a fast pole of the reference source.
+
+Fix: none. The power-up record stays at trtol 1 without the decoupling.
+
+## 38. A shorter trim record stopped at random instants
+
+The trim record was shortened by switching each bit alone on the way to the full range (codes 1, 3, 7, 15 and 31 of each sign, 10 steps after code zero in place of 12) and by holding code zero for 36 periods in place of 40, since the power-up transient measured 30 to 32. That record is 226 periods in place of 258. At tt it gave the range and bits (34.55 and 34.56 mV, bit errors 1.02 and 1.40 %). At fast its code 1 window failed the settling check, since the power-up transient was still moving there. With code zero held for 40 periods again (230 periods), the record at fast stopped on 'timestep too small' at VCM 1.262 ms in, within the code 31 window, and at slow the 226-period record stopped the same way 1.007 ms in (`signoff sim signoff/corlap.toml trim --corner C`, 24 December 2026).
+
+Cause: not found. Each stop came with a time step of 1.25e-19 s, at an instant that is not a code change, and with the same node named as in entries 36 and 37. Records of the same circuit pass or stop with small changes in what they drive, so the solver's trouble is not tied to one event of the circuit.
+
+Fix: none. The trim record stays at 258 periods in the order that every CI run has passed, and the cost table stays above its aim (README, section 2.1).
