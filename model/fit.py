@@ -521,6 +521,12 @@ def fit_core(segments, caps):
         final, early, previous = (np.concatenate(part) for part in zip(*settling[index]))
         values[f"left{index}"], precision[f"left{index}"] = unsettled_share(final, early, previous)
 
+    # A share below zero is the record's noise, since these records cannot
+    # resolve the settling; the model takes it as settled.
+    unresolved = [index for index in (1, 2, 3) if values[f"left{index}"] < 0]
+    for index in unresolved:
+        values[f"left{index}"] = 0.0
+
     # ---- a live circuit
     for name, key in (("V1", "held_v1"), ("VOUT", "held_v3")):
         swing = max(float(np.max(np.abs(samples[key]))) for samples, _ in segments)

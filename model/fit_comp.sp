@@ -60,7 +60,7 @@ save v(q) v(qb)
 * 0.2 us after it, when the latch has decided. The first search spans
 * +-2.56 mV, over 4 sigma of the comparator; a trip point in its outer
 * bracket repeats the search over +-164 mV, which holds a gross mismatch
-* such as an input device of a quarter of its twin's width (tens of mV).
+* such as an input device of a quarter of its twin's width (about 15 mV).
 * Both leave a 160 uV bracket, a quarter of the comparator's sigma.
 * Altering the source keeps the circuit, so no run parses the models again.
 * An undecided latch means the level is at the trip point. Every vector is

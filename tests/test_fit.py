@@ -147,7 +147,9 @@ def test_fit_core_recovers_charges_offsets_and_settling():
         assert values[f"qup{bit}"] == pytest.approx(charges[1 << bit], rel=1e-6)
         assert values[f"qdown{bit}"] == pytest.approx(charges[-(1 << bit)], rel=1e-6)
     for name, value in TRUTH.items():
-        assert values[name] == pytest.approx(value, abs=2e-6 if name.startswith("vos") else 1e-6)
+        # a share below zero is taken as settled
+        expected = max(value, 0.0) if name.startswith("left") else value
+        assert values[name] == pytest.approx(expected, abs=2e-6 if name.startswith("vos") else 1e-6)
     assert levels == pytest.approx(LEVELS)
     assert precision["vos2"] < 1e-6 and precision["vos3"] < 1e-6
 
