@@ -58,8 +58,8 @@ The table lists every finding in the order of the review.
      - PMOS StrongARM behind matched sampling capacitors that open before
        the strobe; offset sigma budgeted at 1.0 mV, designed for 0.8 mV.
      - The comp bench prints the offset over mismatch seeds and the
-       differential kickback; the powerup bench. The calmodel bench (model,
-       not built yet).
+       differential kickback; the powerup bench; the calmodel bench, whose
+       fit measures this corner's and sample's comparator offset.
    * - 5
      - With the switches held, a summing node touches only capacitors and
        gates, so the OTA rails in the stability bench.
@@ -79,7 +79,8 @@ The table lists every finding in the order of the review.
      - Breaks the planted fault and the extracted check
      - The fault aims at pm_ota3; the OTA is drawn as its own cell so every
        stab loop uses its extraction.
-     - Planted fault and OTA layout (not built yet).
+     - The planted fault miller_half on pm_ota3, and every stab loop on
+       the drawn OTA's extraction.
    * - 8
      - A beta multiplier on rhigh moves 0.53 to 2.2 times typical, and the
        bias current was undercounted.
@@ -99,7 +100,9 @@ The table lists every finding in the order of the review.
        that planted fault is never caught.
      - Breaks the planted fault
      - One input device at a quarter of its twin's width.
-     - Planted fault on residual (model, not built yet).
+     - The planted fault comp_quarter_width: the fit finds -13.8 and
+       -15.6 mV of comparator offset, and the model's residual reads 13.3
+       and 15.2 mV (tt, samples 1 and 2).
    * - 11
      - About 2,700 clock periods of whole-circuit transient at 2 to 3 s a
        period approach the 30 minute aim.
@@ -112,11 +115,12 @@ The table lists every finding in the order of the review.
        left at 5.5 mV after calibration.
      - Breaks residual for offsets above 9 mV, unseen by the rows
      - The trim bench measures each single bit in both signs from the
-       top-level TRIM pins and prints the worst weight error; the model is
-       to take these measured weights.
+       top-level TRIM pins and prints the worst weight error. The model
+       takes each bit's charge of each sign, measured on transistors by its
+       fit at every corner and sample.
      - The trim bench's ``bit_err_up_pct`` and ``bit_err_down_pct``, each
-       with its own row, trim_bits_up and trim_bits_down. The model's use
-       of the weights comes with the model (not built yet).
+       with its own row, trim_bits_up and trim_bits_down; the fit's core
+       record (``tests/test_fit.py`` holds swapped and dead bits).
 
 2. Findings on the first whole circuit
 --------------------------------------
@@ -270,7 +274,7 @@ review.
      - The budget is closed from measured figures before drawing (section
        3 below): 3.7 mV against the 5 mV limit, so the LSB stays.
      - The budget below; the powerup bench over five seeds at tt (1.26 mV
-       worst); calmodel later.
+       worst); the residual row, calmodel over 30 samples at each corner.
    * - 24
      - VCMI's noise was missing from the estimate, hidden by the ideal
        VCMI of the noise bench.

@@ -102,6 +102,8 @@ Two commands do everything on a fresh machine with the tools listed below.
 | `make layout` | draws the OTA and the first integrator's network into `build/layout/` and their pictures into `doc/` |
 | `make crossings` | runs the block testbenches at the crossings of the corners, outside CI, and rewrites the tables of `doc/crossings.md` |
 | `make flow` | takes the calibration logic through the kit's stock OpenROAD flow under `build/flow/` and prints its route violations and slacks |
+| `make model-response` | fits the model at each corner and prints its response from 100 Hz to 50 kHz against the design script's, outside CI |
+| `make calibration-300` | runs the fitted model's calibration over 300 mismatch samples at tt, outside CI |
 
 The project needs ngspice with XSPICE and its Icarus co-simulation library, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with KLayout's module at `$PYTHON_EXE` for the kit's PCells, Python 3 (the packages in `requirements.txt` come from PyPI through the Makefile), and `signoff`, the sign-off tool of this team. `signoff run` judges every row of the specification at the typical, slow and fast corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. Rows not yet met, and parts not built yet, stand in `signoff/pending`, which CI prints; while it holds any row the verdict is SIGNOFF OPEN. `.ci/run` installs what is missing and calls `make check`.
 
@@ -114,7 +116,9 @@ The project needs ngspice with XSPICE and its Icarus co-simulation library, Icar
 | `layout/` | the gdstk script of the drawn core |
 | `benches/` | ngspice testbenches |
 | `meas/` | measurement scripts, run after the benches |
-| `rtl/`, `tb/` | the calibration logic and its Icarus testbench |
+| `rtl/` | the calibration logic |
+| `model/` | the real-number model, its fit on transistors, and the runners of its testbenches |
+| `tb/` | Icarus testbenches of the logic and the model |
 | `flow/` | the OpenROAD configuration, constraints and run script of the calibration logic |
 | `signoff/` | the sign-off configurations of the filter and of the drawn core, the copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings and the script that writes their tables |
