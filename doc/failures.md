@@ -359,3 +359,23 @@ The trim record was shortened by switching each bit alone on the way to the full
 Cause: not found. Each stop came with a time step of 1.25e-19 s, at an instant that is not a code change, and with the same node named as in entries 36 and 37. Records of the same circuit pass or stop with small changes in what they drive, so the solver's trouble is not tied to one event of the circuit.
 
 Fix: none. The trim record stays at 258 periods in the order that every CI run has passed, and the cost table stays above its aim (README, section 2.1).
+
+## 39. The model's fit stopped in its core record, because of the trim array
+
+The fit's core record (bias, clocks, three integrators and the trim array, one trim code a period for 11 periods) runs at trtol 200 to be affordable, and about one run in three stopped on 'timestep too small' at a phase edge, mostly at mismatch samples. The same record without the trim array never stopped and cost half as much. Damping the trapezoidal rule (xmu), gear, chgtol, gmin, itl4, a smaller step ceiling, breakpoints, more capacitance on VCM and leakage on the trim array's floating plates did not cure it, and trtol 20 with a 0.1 us step ceiling, which never stopped, cost four times as much.
+
+Cause: not found. The tones record at tt without the trim array took 102 s against 155 s with it (`signoff sim signoff/corlap.toml tones --corner tt`, on a copy without the instance, 24 December 2026), so the array is a third of every whole-filter record's cost, and it is where the solver fails here as in entries 36 to 38.
+
+Fix: the fit keeps the whole periods of a stopped run and starts a new run from an operating point at the next setting, with one period at the careful setting as the last resort. A fit then takes 14 s of CPU at nominal corners and about 25 s at mismatch samples, which restart more often.
+
+## 40. The fit's first estimates were biased or slow
+
+Trapezoidal ringing on long steps biased vos3 by 0.12 mV, fixed by damping (xmu 0.3) and 0.4 us averaging windows on every sample. The comparator's bisection at trtol 200 put the trip point 2 mV off at tt, so the comparator deck keeps trtol 20. Without starting guesses the core record's operating point fell back on gmin stepping (about 600 iterations), fixed by guesses for the bias block and logic levels for the clocks and the trim array. A trim and first-integrator deck with .op offsets for integrators 2 and 3 would have missed their switch charge, 0.3 to 0.5 mV at VOUT, so all three integrators are in the core record. The fit also found negative settling shares of up to 3e-3, which are the record's noise, since these records cannot resolve the settling; the model refused them, so the fit writes them as zero.
+
+## 41. Icarus traps in the model
+
+A case statement on strings compiled but failed at run time ('%cmp/u operand width mismatch'), so the parameter reader looks names up with == in a loop. An always_ff block that assigns a real gave a 'cannot be synthesized' warning under -Wall, so the model uses plain always blocks, and the runners fail on any message of the compiler. A variable named before did not parse, since it is a keyword. The reset test first stopped with $fatal when DONE never came, which hid the unknown outputs it is there to count; it now reports them and says that DONE did not come.
+
+## 42. Per-corner slack of the flow
+
+OpenROAD's report_worst_slack has no corner option in this version (STA-0562), and the flow's metrics give the worst over both corners together. The flow's final report hook therefore writes report_checks for each corner (flow/corners.tcl), which flow/run.py reads. The fast corner's hold slack (0.11 ns) is the removal check of the asynchronous reset at the falling-edge register, which holds because the reset is released away from the falling edge.
