@@ -67,11 +67,10 @@ LATE_WINDOW = 1e-6
 # small' at a phase edge in about one run in three, at one setting and not
 # at its neighbour, and Gear did no better; the fit then keeps the whole
 # periods and runs on from there at the next setting. Only trtol 20 with
-# 0.1 us steps never stopped, at four times the cost, so it runs the one
-# period at which every other setting has stopped.
+# 0.1 us steps never stopped, at four times the cost, so it runs the rest of
+# the record once every other setting has stopped.
 SETTINGS = ((1e-4, 200, 0.3, 1e-6), (3e-4, 200, 0.5, 1e-6), (1e-4, 200, 0.5, 1e-6), (3e-4, 200, 0.35, 1e-6))
 CAREFUL = (1e-4, 20, 0.5, 0.1e-6)
-CAREFUL_PERIODS = 1
 MAX_RUNS = 12
 SIGNALS = ("clk", "vcm", "vin", "v2h", "v1", "sum1", "v2", "sum2", "v3", "sum3") + trim.PINS
 
@@ -551,8 +550,9 @@ def core_record(run):
 
     Each run starts from an operating point at code zero. A run that stops
     early gives its whole periods, and the next run takes the remaining codes
-    at the next setting of the list, or the careful one for a single period
-    when the list is spent.
+    at the next setting of the list. Once the list is spent, the careful
+    setting takes all the codes left: at tt samples 20 and 22 every fast
+    setting stopped again at the first phase edge after each restart.
     """
     segments, runs = [], []
     start, choice = 0, 0
@@ -563,7 +563,7 @@ def core_record(run):
         if careful and runs and runs[-1][1] == CAREFUL and runs[-1][2] == 0:
             raise FitError(f"the core record stops in period {start + 1} at every setting")
         setting = CAREFUL if careful else SETTINGS[choice]
-        rest = CODES[start:start + CAREFUL_PERIODS] if careful else CODES[start:]
+        rest = CODES[start:]
         codes = list(rest) if start == 0 else [0] + list(rest)
         name = f"fit_core_{len(runs) + 1}"
         log = ngspice(compose(CORE_DECK, run, code_sources(codes, setting)), name, run.folder, stopped_is_fine=True)
@@ -576,9 +576,7 @@ def core_record(run):
             segments.append((core_samples(data, done), done))
         runs.append((start, setting, max(progress, 0), reached))
         start += max(progress, 0)
-        if careful and progress > 0:
-            choice = 0
-        elif len(done) < len(codes):
+        if len(done) < len(codes) and not careful:
             choice += 1
     return segments, runs
 
