@@ -53,7 +53,7 @@ def response(out, agree=None, work=None):
             line, = axes[0].plot(tones / 1e3, model, marker=".", markersize=3, linewidth=0.6,
                                  label=f"model, fitted at {corner}")
             axes[1].plot(tones / 1e3, model, marker=".", markersize=3, linewidth=0.6, color=line.get_color())
-            measured = printed(Path(agree) / corner / "run.log", "g5k_transistors_db")
+            measured = printed(Path(agree) / corner / "command.log", "g5k_transistors_db")
             axes[1].plot([5.0], [measured], marker="x", color=line.get_color(), linestyle="none")
         axes[1].plot([], [], marker="x", color="grey", linestyle="none", label="transistors, 5 kHz")
         axes[1].legend(loc="lower left", fontsize=7)
