@@ -97,7 +97,7 @@ def calibration(record, out, label):
     axis.plot(at * 1e6, offset, marker=".", markersize=3, linewidth=0.6)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT - VCM at end of phase 1 (mV)")
-    axis.set_ylim(-8, 8)
+    axis.set_ylim(-25, 25)
     axis.grid(True, linewidth=0.3)
     axis.set_title(f"Power-up calibration, {label} (extracted core)", fontsize=9)
     figure.tight_layout()
@@ -107,7 +107,7 @@ def calibration(record, out, label):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet curves")
     parser.add_argument("--run", help="a signoff run's spec folder, such as build/signoff/corlap/spec")
-    parser.add_argument("--sample", default="tt_sample_1", help="power-up record to plot")
+    parser.add_argument("--sample", default="tt_sample_3", help="power-up record to plot")
     args = parser.parse_args(argv)
     if not args.run:
         response(ROOT / "doc" / "response.png")

@@ -1,0 +1,150 @@
+# corlap datasheet
+
+## 1. Description
+
+corlap is a third-order switched-capacitor leapfrog low-pass filter for IHP SG13G2, built from sg13_lv devices. Its response is a 0.1 dB-ripple Chebyshev with an 11 kHz band edge at a 100 kHz clock, designed by the exact LDI method, and it serves as the anti-alias and smoothing stage ahead of a converter. The filter is single-ended around a common-mode voltage (VCM) supplied with the clock and the trim reference (VTRIM). At power-up a SAR sequencer shorts the input, finds the output offset with a StrongARM comparator in six decisions, nulls it through a 6-bit sign-magnitude trim capacitor array on the first integrator, and releases the filter.
+
+## 2. Block diagram
+
+The signal path and its blocks are shown below.
+
+```
+             VTRIM     CAL                                       VCM  VDD
+               |        |                                         |    |
+            +------+ +--+-----+                              +----+----+----+
+            | trim |-| integ1 |--V1--+                       |     bias     |-- IB1 IB2 IB3
+            +------+ | -VIN   |      |    +--------+         | VCMI buffer  |-- VCMI
+  VIN --1k-----------| -V2    |      +--->| integ2 |--V2--+  +--------------+
+                     | damped |<--------- | +V1    |      |
+                     +--------+    V2     | +V3    |<--+  |
+                                          +--------+   |  v
+                                                     +----------+
+                                                     |  integ3  |--V3 = VOUT--> next stage (2 pF)
+                                                     |  -V2     |
+                                                     |  damped  |
+                                                     +----------+
+  CLK --> clkgen --> P1 P1D P2 P2D and complements, to every switch
+  VOUT, VCM --> comp --> CMP --> calsar (SystemVerilog) --> TRIM[5:0] CAL STROBE DONE
+```
+
+Each integrator is a two-stage Miller OTA with parasitic-insensitive branches of cap_cmim units and transmission-gate switches. The bias block is a beta multiplier on a kit rppd resistor with a start-up path, and it also buffers VCMI, half of VCM, for the integrators' summing nodes.
+
+## 3. Pins
+
+The pins of the analog top level `corlap` and of the logic `calsar` are listed below.
+
+| pin | block | direction | function |
+|---|---|---|---|
+| VIN | corlap | input | filter input, around VCM |
+| VOUT | corlap | output | filter output, held in phase 1; drives the next stage (2 pF) |
+| VCM | corlap | input | common-mode reference, VDD/2 |
+| VTRIM | corlap | input | trim reference, 0.9 V |
+| CLK | corlap, calsar | input | 100 kHz clock; high is phase 1 |
+| CMP | corlap | output | comparator decision, high when VOUT is above VCM |
+| TRIM5 to TRIM0 | corlap | input | trim code: TRIM5 the sign (high lowers VOUT), TRIM4 to TRIM0 the magnitude |
+| CAL | corlap | input | high holds the input branch on VCM |
+| STROBE | corlap | input | comparator strobe, raised at the end of phase 1 |
+| VDD, VSS | corlap | supply | 1.08 to 1.32 V |
+| rst_n | calsar | input | asynchronous reset, low active; release away from the falling clock edge |
+| trim[5:0], cal, strobe | calsar | output | to the pins of the same names |
+| done | calsar | output | high once the calibration has released the filter |
+
+## 4. Operating conditions
+
+The conditions below are those over which every figure of section 5 is given.
+
+| condition | value |
+|---|---|
+| supply VDD | 1.08 to 1.32 V |
+| temperature | -40 to 125 C |
+| clock | 100 kHz, 2 ns edges, 50 % duty |
+| VCM | VDD/2 from a 100 ohm source |
+| VTRIM | 0.9 V from a 100 ohm source |
+| input source | 1 kohm |
+| load | 2 pF |
+| corners | tt (1.20 V, 27 C); slow (ss, worst-case resistors and capacitors, 1.08 V, -40 C); fast (ff, best-case resistors and capacitors, 1.32 V, 125 C) |
+
+## 5. Performance
+
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 51e416f on 24 December 2026 (8 cores). Its `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. A source of "extracted core" means transistors with the OTA and `integ1_sc` drawn and extracted for capacitance and every other block from its schematic; "schematic" means the blocks' SPICE netlists with estimated wire loads; "model" means the real-number model, fitted to block simulations on the extracted core at the same corner and sample. The worst figure is taken over the corners, and over the mismatch samples where the row has them. The margin is the distance from the worst figure to the limit.
+
+| parameter | limit | worst | where | margin | source |
+|---|---|---|---|---|---|
+| gain at 5 kHz against 1 kHz, minus the design value (-0.091 dB) | within +-0.5 dB | -0.0024 dB | fast | 0.498 dB | extracted core |
+| attenuation at 30 kHz | at least 15 dB | 17.22 dB | slow | 2.22 dB | extracted core |
+| THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.92 dBc | slow | 19.9 dB | extracted core |
+| phase margin, OTA 1 (integrating and hold loads) | at least 60 deg | 81.0 deg | fast | 21.0 deg | extracted core |
+| phase margin, OTA 2 | at least 60 deg | 68.5 deg | fast | 8.5 deg | extracted core |
+| phase margin, OTA 3 | at least 60 deg | 70.2 deg | fast | 10.2 deg | extracted core |
+| phase margin, VCMI buffer (project row) | at least 60 deg | 68.0 deg | fast | 8.0 deg | extracted core |
+| bias start after 1 us and 100 us supply ramps | at most 20 us | 1.77 us | slow | 18.2 us | extracted core |
+| trim range upward, code +31 | at least 25 mV | 34.40 mV | slow | 9.40 mV | extracted core |
+| trim range downward, code -31 | at least 25 mV | 34.40 mV | slow | 9.40 mV | extracted core |
+| worst single trim bit against a fitted LSB, upward and downward (project rows) | at most 10 % | 0.51 %, 0.97 % | fast | 9.0 % | extracted core |
+| residual offset after calibration, 30 mismatch samples at each corner, comparator offset included | at most 5 mV | 2.36 mV | slow sample 30 | 2.64 mV | model |
+| residual offset after power-up, whole circuit with calsar co-simulated, 5 mismatch samples at tt | at most 5 mV | 1.26 mV | tt sample 4 | 3.74 mV | extracted core |
+| residual offset after power-up, each corner without mismatch | at most 5 mV | 0.40 mV | slow | 4.60 mV | extracted core |
+| comparator offset sigma, 30 samples at tt (project row) | at most 1.5 mV | 0.58 mV | tt | 0.92 mV | schematic |
+| supply power while filtering | at most 180 uW | 102.3 uW | tt | 77.7 uW | extracted core |
+| 5 kHz gain, model minus transistors | within +-0.3 dB | -0.0073 dB | slow | 0.293 dB | model, extracted core |
+| calibration time from reset release (stretch) | at most 200 cycles | 85 cycles | every corner | 115 cycles | extracted core |
+| output noise (stretch), an estimate | at most 150 uVrms | 531 uVrms | fast | missed by 381 uVrms | extracted core, estimate |
+| calsar bench around the model, failed checks | 0 | 0 | | | model |
+| calsar outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
+| calsar route violations, stock OpenROAD flow | 0 | 0 | | | layout of calsar |
+| calsar worst setup slack, 5 % derate | at least 0 ns | 2998.8 ns at slow, 2999.4 ns at fast | slow | 2998.8 ns | layout of calsar |
+| calsar worst hold slack, 5 % derate | at least 0 ns | 0.391 ns at slow, 0.111 ns at fast | fast | 0.111 ns | layout of calsar |
+
+The noise figure is an estimate from .noise of each held loop and of VCMI, with the capacitors' kT/C, since ngspice has no periodic noise analysis. It misses the stretch row at every corner, and three recorded attempts are in `doc/failures.md`.
+
+## 6. Calibration
+
+Reset clears the code and asserts CAL. After 26 cycles for the bias and the integrators to settle, the first decision sets the sign, and bits B4 to B0 follow, each kept only while VOUT stays on the same side of VCM. Each bit waits until its own code step has settled below 0.1 LSB at the slowest corner (14, 12, 11, 10 and 6 cycles). CAL is then released and DONE asserted, 85 cycles after the reset release. The residual is the comparator's offset plus at most one LSB, on the side of the untrimmed offset.
+
+The calibration figures of the same run are listed below.
+
+| figure | value | source |
+|---|---|---|
+| untrimmed output offset, power-up records at tt over 5 mismatch samples | -5.53 to +1.23 mV | extracted core |
+| final codes of those records | -1 to +5 | extracted core |
+| trim LSB at VOUT, fitted over the single bits | 1.109 to 1.120 mV | extracted core |
+| trim range | +-34.40 mV or more | extracted core |
+| comparator offset sigma | 0.58 mV | schematic |
+| residual over 30 samples, mean at tt, slow and fast | 0.58, 0.58 and 0.56 mV | model |
+| cycles from reset release to DONE | 85 | extracted core |
+
+Each power-up record is read along its own trajectory: every trial bit must step VOUT by its weight within 20 %, every answer must have the sign of VOUT - VCM wherever that exceeds 2 mV, and every keep or drop must follow calsar's rule, or no residual is printed.
+
+## 7. Curves
+
+The curves below are made by `doc/plots.py` from the run named in section 5.
+
+| picture | what it shows | source |
+|---|---|---|
+| `response.png` | VOUT/VIN sampled once a period: the design script's response, the fitted model at each corner, and the transistors' 5 kHz gain | design script, model, extracted core |
+| `calibration.png` | VOUT - VCM at the end of phase 1 during the power-up calibration at tt, mismatch sample 3 (untrimmed -5.53 mV, final code +5) | extracted core |
+| `noise.png` | the parts of the noise estimate at each corner | extracted core, estimate |
+| `layout_ota.png`, `layout_integ1_sc.png` | the drawn core | layout |
+
+![response](response.png)
+
+![calibration](calibration.png)
+
+![noise](noise.png)
+
+## 8. Drawn core
+
+The OTA and the first integrator's switched-capacitor network are drawn by `layout/core.py` with the kit's PCells and checked in the same run.
+
+| cell | contents | area | DRC | LVS | extracted wiring |
+|---|---|---|---|---|---|
+| `ota` | common-centroid input pair, matched mirror, Miller capacitor and nulling resistor | 4018.8 um2 | clean | match | 110 fF |
+| `integ1_sc` | unit capacitors in common-centroid arrays with dummies, transmission gates, top-plate and input-short switches | 19071 um2 | clean | match | 922 fF |
+
+The core's own configuration holds OTA 1's phase margin on these two cells alone at 81.0 deg at fast and 91.5 deg at slow, and a via left out between the OUT metal and the integrating capacitor fails its LVS.
+
+![ota](layout_ota.png) ![integ1_sc](layout_integ1_sc.png)
+
+## 9. Scope of the figures
+
+The wire that joins the OTA and `integ1_sc` inside the first integrator is not extracted. The bias block, the clock generator, the trim array, the comparator, the switches and capacitors of integrators 2 and 3 and the switches outside `integ1_sc` are simulated from their schematics with estimated wire loads (5 fF on each inner net, 20 fF on each net between blocks). The noise figure is an estimate. The model takes no capacitor mismatch, and its comparator is that of the comparator testbench at the same sample. The calibration over 300 mismatch samples and the crossings of the corners are recorded outside CI, in `doc/records.md` and `doc/crossings.md`.
