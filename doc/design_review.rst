@@ -253,11 +253,11 @@ review.
      - The main rows miss an idle calibration; CI would not land on 2
        cores
      - The power-up check reads the calibration's own trajectory (finding
-       14); the README's table sums every bench, the model's coming benches
-       and the faults' reruns; the model's bit weights are to come from a
-       short block deck.
+       14); the README's table sums every bench and the faults' reruns; the
+       model's bit weights come from the fit's 11-period core record.
      - ``tests/test_meas.py`` on the recorded trajectory; the README's
-       table.
+       table, which measures 254.5 CPU-minutes with the model in, so CI
+       would not yet land on 2 cores.
    * - 22
      - An OTA slowed for noise would leave a halved Cc above 60 degrees:
        the third noise attempt (4.4 pF) gave 63.5 to 77.0 degrees with it.
