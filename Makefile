@@ -79,7 +79,7 @@ model-response: design layout
 
 calibration-300: design layout
 	$(SIGNOFF) sim signoff/corlap.toml calmodel --corner tt --samples 300 --out build/records/calibration
-	$(PYTHON) model/records.py calibration build/records/calibration/spec/values.csv
+	$(PYTHON) model/records.py calibration build/records/calibration/spec/calmodel
 
 clean:
 	rm -rf build

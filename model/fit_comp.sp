@@ -97,8 +97,16 @@ while searching
     let runs = runs + 1
     let last = length(time) - 1
     if time[last] lt 0.299e-6
-      echo "error: a comparator run stopped early"
-      quit 1
+      * A 10 ns step ceiling stopped about one sample in a hundred on
+      * 'timestep too small' at the strobe; such a run is taken again at 1 ns.
+      destroy all
+      tran 1n 0.3u 0 1n
+      let runs = runs + 1
+      let last = length(time) - 1
+      if time[last] lt 0.299e-6
+        echo "error: a comparator run stopped early"
+        quit 1
+      end
     end
     let qend = v(q)[last]
     let qbend = v(qb)[last]

@@ -39,24 +39,28 @@ def model_response(runs, folder):
     return curves
 
 
-def residuals(values_csv):
-    """{corner: residual of every sample, mV} from the residual row of a signoff values.csv."""
-    found = {}
-    with open(values_csv, newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row.get("row") != "residual":
-                continue
-            corner = row["where"].split("_sample")[0]
-            found.setdefault(corner, []).append(float(row["value"]))
-    if not found:
-        raise icarus.RunError(f"{values_csv} holds no residual row")
-    return {corner: np.array(values) for corner, values in found.items()}
+def residuals(runs):
+    """{corner: residual of every sample, mV} and the runs that gave none, from calmodel's run folders."""
+    found, failed = {}, []
+    folders = sorted(path for path in Path(runs).iterdir() if path.is_dir())
+    if not folders:
+        raise icarus.RunError(f"{runs} holds no run folders")
+    for folder in folders:
+        log = folder / "command.log"
+        text = log.read_text() if log.is_file() else ""
+        values = [line.split("=", 1)[1] for line in text.splitlines() if line.startswith("residual_mv =")]
+        if len(values) != 1:
+            lines = text.strip().splitlines()
+            failed.append((folder.name, lines[-1] if lines else "no log"))
+            continue
+        found.setdefault(folder.name.split("_sample")[0], []).append(float(values[0]))
+    return {corner: np.array(values) for corner, values in found.items()}, failed
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="longer model records")
     parser.add_argument("what", choices=("response", "calibration"))
-    parser.add_argument("source", help="agree run folders (response) or a values.csv (calibration)")
+    parser.add_argument("source", help="the run folders of agree (response) or of calmodel (calibration)")
     parser.add_argument("--out", default=str(ROOT / "build" / "records"))
     args = parser.parse_args(argv)
     try:
@@ -71,10 +75,15 @@ def main(argv=None):
                 _, model, design = curves[corner]
                 print(f"worst_difference_{corner}_db = {np.max(np.abs(model - design)):.4f}")
         else:
-            for corner, values in residuals(args.source).items():
+            found, failed = residuals(args.source)
+            for corner, values in found.items():
                 misses = int(np.count_nonzero(values > RESIDUAL_LIMIT_MV))
                 print(f"{corner}: {values.size} samples, residual worst {values.max():.3f} mV, "
                       f"mean {values.mean():.3f} mV, sigma {values.std():.3f} mV, over {RESIDUAL_LIMIT_MV:g} mV: {misses}")
+            for name, reason in failed:
+                print(f"{name}: no residual: {reason}")
+            if failed:
+                return 1
     except (icarus.RunError, OSError, KeyError, ValueError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -39,4 +39,14 @@ The model lies 0.055 to 0.060 dB above the design script in the passband and wit
 
 ## 2. Calibration over 300 mismatch samples
 
-`make calibration-300` runs the fitted model's calibration over 300 mismatch samples at tt. It was not run, since its 300 fits take about two CPU-hours.
+`make calibration-300` fits the model at each of 300 mismatch samples at tt and runs its calibration by calsar. It was run on commit 8253df1 on 24 December 2026 (the fit as in the CI run of 51e416f). Of the 300 runs, 297 gave a residual, none over the 5 mV limit, and 3 failed.
+
+| figure | value |
+|---|---|
+| samples with a residual | 297 of 300 |
+| worst residual | 2.220 mV |
+| mean and sigma | 0.629 mV, 0.476 mV |
+| median, 90th and 99th percentiles | 0.552, 1.317 and 1.916 mV |
+| samples over 2 mV | 3 |
+
+Samples 31, 37 and 123 failed in the fit's comparator search, whose run at one level stopped on 'timestep too small' at the strobe. The search now takes such a run again with a 1 ns step ceiling, and the three samples were rerun by hand with it through `model/calmodel.py` (residuals 0.397, 1.260 and 0.347 mV). The slow and fast corners were not run over 300 samples, since each takes about two CPU-hours.
