@@ -379,3 +379,11 @@ A case statement on strings compiled but failed at run time ('%cmp/u operand wid
 ## 42. Per-corner slack of the flow
 
 OpenROAD's report_worst_slack has no corner option in this version (STA-0562), and the flow's metrics give the worst over both corners together. The flow's final report hook therefore writes report_checks for each corner (flow/corners.tcl), which flow/run.py reads. The fast corner's hold slack (0.11 ns) is the removal check of the asynchronous reset at the falling-edge register, which holds because the reset is released away from the falling edge.
+
+## 43. The fit's comparator search stopped at three samples of 300
+
+Over 300 mismatch samples at tt (`make calibration-300`, 24 December 2026), the fit's comparator search failed at samples 31, 37 and 123: one strobe run at a 10 ns step ceiling stopped on 'timestep too small' at the strobe, with node inp named. The 90 runs of CI did not meet it.
+
+Cause: the same step ceiling trap as the comparator offset testbench's seed at tt (entry 29), at about one sample in a hundred.
+
+Fix: a run that stops is taken again at a 1 ns step ceiling, and only the search's last resort fails. The three samples then gave residuals of 0.397, 1.260 and 0.347 mV.
