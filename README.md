@@ -92,7 +92,7 @@ The records are sized to what their figures need. The table below gives each tes
 | the rest | pytest, builds, the drawn core's configuration, the faults' reruns, and CPU time beyond each run's wall time | | | | 15.7 |
 | make check, measured | | | | | 254.5 |
 
-`make check` took 2246 s of wall time and 15163 s user plus 106 s system CPU time, 254.5 CPU-minutes. That is over the 200 CPU-minutes that keep CI within 120 minutes on 2 cores. The same power-up and trim records took 7.00 and 3.82 s a period in the run of commit 9b72e07 a day earlier, so this machine ran them about 25 % slower here, but even at that speed the sum would be near 200. The power-up records, eight of them by the locked rows, run at trtol 1 because ngspice sets it for XSPICE devices, and putting it back stopped records (`doc/failures.md`, entries 30 and 37). The trim array takes a third of every whole-filter record's time (entry 39), and it is the next lever on the cost.
+`make check` took 2246 s of wall time and 15163 s user plus 106 s system CPU time, 254.5 CPU-minutes. That is over the 200 CPU-minutes that keep CI within 120 minutes on 2 cores. The same power-up and trim records took 7.00 and 3.82 s a period in the run of commit 9b72e07 a day earlier, so this machine ran them about 25 % slower here, but even at that speed the sum would be near 200. The power-up records, eight of them by the locked rows, run at trtol 1 because ngspice sets it for XSPICE devices, and putting it back stopped records (`doc/failures.md`, entries 30 and 37). The trim array takes a third of every whole-filter record's time (entry 39), and it is the next lever on the cost. A second `bash .ci/run`, on a clean clone of commit b0a62fa (the comparator search's retry and its tests added, documents updated), gave the same figures to every printed digit and SIGNOFF PASS for both configurations in 1923 s of wall time and 13038 s user plus 91 s system CPU time, 218.8 CPU-minutes: power-up 92.6, trim 51.3, calmodel 27.8, THD 11.6, tones 8.3 and agree 5.7. The cost is still over 200.
 
 ## 3. Use
 
