@@ -3,22 +3,55 @@
 # calibrate.py : model and calsar from reset to release
 # ============================================================================
 import argparse
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "meas"))
 import icarus  # noqa: E402
+import params as model_params  # noqa: E402
+from powerup import code_after  # noqa: E402
 
 BENCH = icarus.BENCHES / "calibrate_tb.sv"
 FIGURES = (("residual_mv", float), ("residual_signed_mv", float), ("code", int), ("cal_cycles", int))
+DECISIONS = 6
+DECISION = re.compile(r"^decision cmp=([01]) vout_mv=(\S+)$", re.M)
+CLEAR_MV = 2.0           # an answer must match VOUT's side beyond this
+
+
+def check_decisions(output, code, threshold_mv=0.0):
+    """The six answers, each on VOUT's side of the comparator's threshold where
+    that is clear, leading to the final code.
+
+    An idle or broken calibration gives no residual, since a small untrimmed
+    offset would leave one under the limit anyway.
+    """
+    found = DECISION.findall(output)
+    if len(found) != DECISIONS:
+        raise icarus.RunError(f"the calibration made {len(found)} decisions, not {DECISIONS}")
+    answers = []
+    for number, (answer, level) in enumerate(found, 1):
+        level = float(level)
+        above = level - threshold_mv
+        if abs(above) > CLEAR_MV and (above > 0) != (answer == "1"):
+            raise icarus.RunError(f"decision {number} answered {answer} with VOUT {level:+.3f} mV from VCM")
+        answers.append(answer == "1")
+    wanted = code_after(answers)
+    if code != wanted:
+        raise icarus.RunError(f"the final code is {code}, not {wanted} as the answers lead to")
+    return answers
 
 
 def run(params, folder):
     """Residual output offset after release (mV, magnitude and signed), signed code and cycles to DONE."""
     folder = icarus.run_folder(folder)
     image = icarus.compile_bench("calibrate_tb", [icarus.MODEL, icarus.CALSAR, BENCH], folder)
-    output = icarus.run_bench(image, {"params": Path(params).resolve()}, folder, "calibrate.log")
-    return {name: icarus.figure(output, name, kind) for name, kind in FIGURES}
+    parameters = Path(params).resolve()
+    output = icarus.run_bench(image, {"params": parameters}, folder, "calibrate.log")
+    figures = {name: icarus.figure(output, name, kind) for name, kind in FIGURES}
+    check_decisions(output, figures["code"], model_params.read(parameters)["vcmp"] * 1e3)
+    return figures
 
 
 def main(argv=None):
@@ -28,7 +61,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         figures = run(args.params, args.out)
-    except icarus.RunError as error:
+    except (icarus.RunError, model_params.ParamError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1
     for name, kind in FIGURES:

@@ -11,6 +11,7 @@ sys.path.insert(0, str(HERE))
 import calibrate  # noqa: E402
 import fit  # noqa: E402
 import icarus  # noqa: E402
+import params  # noqa: E402
 
 
 def run():
@@ -30,7 +31,7 @@ def run():
 def main():
     try:
         figures = run()
-    except (icarus.RunError, fit.FitError, OSError) as error:
+    except (icarus.RunError, fit.FitError, params.ParamError, OSError) as error:
         print(f"calmodel: {error}", file=sys.stderr)
         return 1
     for name, kind in calibrate.FIGURES:

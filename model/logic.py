@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import icarus  # noqa: E402
 import params  # noqa: E402
 
+CASES = 22            # offsets of the logic bench, as tb/logic_tb.sv lists them
+
 
 def run(folder, parameter_file=None, calsar=icarus.CALSAR):
     """Output of the logic bench and the reset test, and their figures.
@@ -30,6 +32,13 @@ def run(folder, parameter_file=None, calsar=icarus.CALSAR):
     reset = icarus.compile_bench("reset_tb", sources + [icarus.BENCHES / "reset_tb.sv"], folder)
     reset_output = icarus.run_bench(reset, plusargs, folder, "reset_tb.log")
 
+    # A bench that ran no case, or a reset test that checked nothing, gives no zero
+    cases = sum(line.startswith("case ") for line in bench_output.splitlines())
+    checks = [line.split()[1] for line in reset_output.splitlines() if line.startswith("checks ")]
+    if cases != CASES:
+        raise icarus.RunError(f"the logic bench ran {cases} cases, not {CASES}")
+    if len(checks) != 1 or not checks[0].isdigit() or int(checks[0]) == 0:
+        raise icarus.RunError("the reset test made no check")
     figures = {"failures": icarus.figure(bench_output, "failures", int),
                "unknown_outputs": icarus.figure(reset_output, "unknown_outputs", int)}
     return bench_output, reset_output, figures

@@ -57,6 +57,13 @@ module calibrate_tb;
         return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
     endfunction
 
+    // ---- each decision, as the comparator gives it
+    // CMP settles at the strobe's rising edge and VOUT holds through phase 1
+    always @(posedge strobe) begin
+        #1;
+        $display("decision cmp=%b vout_mv=%.6f", cmp, (vout - vcm) * 1e3);
+    end
+
     // ---- reset from time zero, released half a cycle before a rising edge
     initial begin
         rst_n = 1'b0;

@@ -189,3 +189,42 @@ def test_reset_test_counts_a_register_left_unreset(tmp_path):
     broken.write_text(source.replace(line, ""))
     _, _, figures = logic.run(tmp_path, calsar=broken)
     assert figures["unknown_outputs"] > 0
+
+
+# ----------------------------------------------------------------------------
+# decisions of the calibration runner
+# ----------------------------------------------------------------------------
+
+def decisions(pairs):
+    return "\n".join(f"decision cmp={answer} vout_mv={level:.6f}" for answer, level in pairs) + "\n"
+
+
+# An offset of -5.5 mV and a 1.1 mV LSB: sign 0 (upward), B4 and B3 over,
+# B2 kept, B1 over, B0 kept: code +5
+TRAJECTORY = [(0, -5.5), (1, 12.1), (1, 3.3), (0, -1.1), (1, 1.1), (0, -0.05)]
+
+
+def test_decisions_lead_to_the_code():
+    assert calibrate.check_decisions(decisions(TRAJECTORY), 5) == [False, True, True, False, True, False]
+
+
+def test_stuck_code_is_refused():
+    with pytest.raises(icarus.RunError, match="not 5"):
+        calibrate.check_decisions(decisions(TRAJECTORY), 0)
+
+
+def test_idle_calibration_is_refused():
+    with pytest.raises(icarus.RunError, match="0 decisions"):
+        calibrate.check_decisions("residual_mv = 0.3\n", 0)
+
+
+def test_answer_against_vout_is_refused():
+    wrong = [(1, -5.5)] + TRAJECTORY[1:]
+    with pytest.raises(icarus.RunError, match="decision 1"):
+        calibrate.check_decisions(decisions(wrong), -10)
+
+
+def test_answer_is_judged_against_the_threshold():
+    # a comparator offset of -15 mV makes every answer high near VCM
+    high = [(1, -5.5), (1, -10.0), (1, -7.0), (1, -6.0), (1, -5.8), (1, -5.6)]
+    assert calibrate.check_decisions(decisions(high), -31, threshold_mv=-15.0) == [True] * 6

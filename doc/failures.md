@@ -387,3 +387,17 @@ Over 300 mismatch samples at tt (`make calibration-300`, 24 December 2026), the 
 Cause: the same step ceiling trap as the comparator offset testbench's seed at tt (entry 29), at about one sample in a hundred.
 
 Fix: a run that stops is taken again at a 1 ns step ceiling, and only the search's last resort fails. The three samples then gave residuals of 0.397, 1.260 and 0.347 mV.
+
+## 44. The fit ran out of restarts at two samples
+
+A CI attempt on commit 93adf1d, stopped before its end, gave no residual at tt samples 20 and 22: 'the core record still lacks periods 7 to 11 after 12 runs'. Every fast setting stopped again at the first phase edge after each restart, and the careful setting took one period at a time, so each period cost five runs.
+
+Cause: at those samples the restart from an operating point is itself where the solver fails, whatever the period.
+
+Fix: once every fast setting has stopped, the careful setting takes the rest of the core record. Both samples then fitted, at 65 s of CPU each (residuals 0.340 and 0.451 mV, by hand with the CI run's headers), and the 90 fits of the next CI run all gave a residual.
+
+## 45. The model's residual could pass on an idle calibration
+
+The calibration runner printed the residual after DONE without reading how it was reached, so a SAR that made no decision would leave a small untrimmed offset under the limit, as finding 14 found for the power-up record.
+
+Fix: the runner reads each of calsar's six decisions (the comparator's answer and VOUT at the strobe), and prints no residual unless there are six, each answer lies on VOUT's side of the comparator's threshold beyond 2 mV, and the final code is the one the answers lead to. The logic runner likewise prints no figure unless its bench ran all 22 cases and the reset test made its checks.
