@@ -102,7 +102,8 @@ The table lists every finding in the order of the review.
      - One input device at a quarter of its twin's width.
      - The planted fault comp_quarter_width: the fit finds -13.8 and
        -15.6 mV of comparator offset, and the model's residual reads 13.3
-       and 15.2 mV (tt, samples 1 and 2).
+       and 15.1 to 15.2 mV (tt, samples 1 and 2, in hand runs of the
+       fault's command on 24 December 2026).
    * - 11
      - About 2,700 clock periods of whole-circuit transient at 2 to 3 s a
        period approach the 30 minute aim.

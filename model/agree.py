@@ -3,11 +3,9 @@
 # agree.py : model against transistors at 5 kHz
 # ============================================================================
 import math
-import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 HERE = ROOT / "model"
@@ -40,13 +38,8 @@ def transistor_gain(record):
 
 
 def run():
-    run = fit.environment()
-    result = subprocess.run([sys.executable, str(HERE / "fit.py")], capture_output=True, text=True)
-    (run.folder / "fit.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-6:])
-        raise icarus.RunError(f"the fit failed (exit {result.returncode}), see fit.log:\n{tail}")
-    model = {row["frequency_hz"]: row["gain"] for row in response.run(run.folder / "model.params", run.folder,
+    run, parameters = fit.fitted()
+    model = {row["frequency_hz"]: row["gain"] for row in response.run(parameters, run.folder,
                                                                        (1e3, TONE_HZ))}
     fit.ngspice(fit.compose(DECK, run), "agree_tone", run.folder)
     transistors = transistor_gain(run.folder / "agree.txt")
@@ -59,7 +52,7 @@ def run():
 def main():
     try:
         figures = run()
-    except (icarus.RunError, fit.FitError, waveform.MeasureError, OSError) as error:
+    except (icarus.RunError, OSError) + fit.ERRORS as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

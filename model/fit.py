@@ -663,19 +663,29 @@ def fit(run):
     return values, precision, seconds
 
 
+# Every error a fit can end in
+ERRORS = (FitError, waveform.MeasureError, leapfrog.SpecError, params.ParamError)
+
+
+def fitted():
+    """Fit this corner and sample as signoff set them; the run and its parameter file."""
+    run = environment()
+    _, _, seconds = fit(run)
+    spent = ", ".join(f"{name} {value:.1f} s" for name, value in seconds.items())
+    print(f"fit: wrote {run.folder / 'model.params'}; simulation CPU time {spent}")
+    return run, run.folder / "model.params"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
         print("fit: takes no arguments; signoff sets the corner in the environment", file=sys.stderr)
         return 2
     try:
-        run = environment()
-        _, _, seconds = fit(run)
-    except (FitError, waveform.MeasureError, leapfrog.SpecError, params.ParamError) as error:
+        fitted()
+    except ERRORS as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
-    spent = ", ".join(f"{name} {value:.1f} s" for name, value in seconds.items())
-    print(f"fit: wrote {run.folder / 'model.params'}; simulation CPU time {spent}")
     return 0
 
 
