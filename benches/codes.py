@@ -14,8 +14,9 @@ NODES = "v(vout) v(clk) v(vcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(tr
 
 LSB_MV = 1.14        # trim step at the output, from the design script
 FIRST = 40           # periods at code zero, which also cover the power-up transient
-# Code zero, each single bit upward, full range upward, then the same downward.
-ORDER = (0, 1, 2, 4, 8, 16, 31, -1, -2, -4, -8, -16, -31)
+# Code zero, then the full range upward and downward. The single bits come
+# from a block record (model/trimbits.py).
+ORDER = (0, 31, -31)
 
 
 def window(step):
@@ -36,7 +37,7 @@ def schedule(order=ORDER):
 
 
 DECKS = {
-    "trim.sp": ("trim: whole filter at code zero, each single trim bit and the full range, both signs",
+    "trim.sp": ("trim: whole filter at code zero and the full range, both signs",
                 "trim.txt", schedule()),
 }
 
@@ -79,6 +80,11 @@ def deck(title, wave, windows):
         lines.append(f"vcode{bit}  code{bit}  0  pwl(" + " ".join(points) + ")")
     lines += ["vcal    cal_in     0  0", "vstr    strobe_in  0  0", "",
               ".control", "set num_threads=1",
+              "* The trapezoidal rule rings from step to step on the clock",
+              "* generator's stiff nodes, and at slow this record stopped on",
+              "* 'timestep too small' at a phase edge. A little damping (xmu 0.45)",
+              "* let it through and moved the settled levels by under 0.005 mV.",
+              "option xmu=0.45",
               "* Twelve digits, since the default eight cannot tell apart time steps of",
               "* under 10 ps after 1 ms.", "set numdgt=12", f"save {NODES}",
               f"tran 100n {round(time * 1e6 + 2)}u", f"wrdata {wave} {NODES}", ".endc", ".end"]

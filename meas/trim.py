@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# trim.py : trim range, shift at code zero, single-bit weights of each sign
+# trim.py : trim range and shift at code zero
 # ============================================================================
 import sys
 from pathlib import Path
@@ -64,30 +64,22 @@ def need(by_code, wanted):
             raise waveform.MeasureError(f"the record holds no window of code {value}")
 
 
-def bits(by_code, sign):
-    """Each single bit of one sign against its binary share of a fitted LSB: (lsb, worst error %)."""
-    weights = (16, 8, 4, 2, 1)
-    zero = by_code[0]
-    shifts = [((by_code[sign * weight] - zero) * 1000 * sign, weight) for weight in weights]
+def fitted_lsb(shifts, name):
+    """A fitted LSB of [(shift, weight)] and the worst bit's error against its binary share, in %."""
     lsb = sum(shift * weight for shift, weight in shifts) / sum(weight * weight for _, weight in shifts)
     if lsb <= 0:
-        name = "upward" if sign > 0 else "downward"
-        raise waveform.MeasureError(f"the fitted {name} LSB is {lsb:.4f} mV, so the bits move the output the wrong way")
+        raise waveform.MeasureError(f"the fitted {name} LSB is {lsb:.4g}, so the bits move the output the wrong way")
     errors = [abs(shift / (weight * lsb) - 1) * 100 for shift, weight in shifts]
     return lsb, max(errors)
 
 
 def measure(path):
-    """Full-range shifts from code zero, code zero from VCM, and the single bits of each sign."""
+    """Full-range shifts from code zero, and code zero from VCM."""
     by_code, vcm = levels_by_code(path)
-    need(by_code, (0, FULL, -FULL, 1, 2, 4, 8, 16, -1, -2, -4, -8, -16))
+    need(by_code, (0, FULL, -FULL))
     zero = by_code[0]
-    lsb_up, err_up = bits(by_code, 1)
-    lsb_down, err_down = bits(by_code, -1)
     return {"up_mv": (by_code[FULL] - zero) * 1000, "down_mv": (zero - by_code[-FULL]) * 1000,
-            "zero_mv": (zero - vcm) * 1000,
-            "lsb_up_mv": lsb_up, "lsb_down_mv": lsb_down,
-            "bit_err_up_pct": err_up, "bit_err_down_pct": err_down}
+            "zero_mv": (zero - vcm) * 1000}
 
 
 def main(argv=None):

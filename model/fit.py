@@ -545,7 +545,7 @@ def fit_core(segments, caps):
     return values, precision, {"vin": vin, "v2h": v2h}
 
 
-def core_record(run):
+def core_record(run, codes=CODES):
     """Sampled runs of the core record and the settings that ran them.
 
     Each run starts from an operating point at code zero. A run that stops
@@ -556,27 +556,27 @@ def core_record(run):
     """
     segments, runs = [], []
     start, choice = 0, 0
-    while start < len(CODES):
+    while start < len(codes):
         if len(runs) == MAX_RUNS:
-            raise FitError(f"the core record still lacks periods {start + 1} to {len(CODES)} after {MAX_RUNS} runs")
+            raise FitError(f"the core record still lacks periods {start + 1} to {len(codes)} after {MAX_RUNS} runs")
         careful = choice >= len(SETTINGS)
         if careful and runs and runs[-1][1] == CAREFUL and runs[-1][2] == 0:
             raise FitError(f"the core record stops in period {start + 1} at every setting")
         setting = CAREFUL if careful else SETTINGS[choice]
-        rest = CODES[start:]
-        codes = list(rest) if start == 0 else [0] + list(rest)
+        rest = codes[start:]
+        these = list(rest) if start == 0 else [0] + list(rest)
         name = f"fit_core_{len(runs) + 1}"
-        log = ngspice(compose(CORE_DECK, run, code_sources(codes, setting)), name, run.folder, stopped_is_fine=True)
+        log = ngspice(compose(CORE_DECK, run, code_sources(these, setting)), name, run.folder, stopped_is_fine=True)
         reached, _ = read_echo(log, "core record reached", 2, name)
         record = run.folder / f"{name}.txt"
         (run.folder / "core.txt").replace(record)
-        data, done = whole_periods(waveform.read_wrdata(record, SIGNALS), codes)
-        progress = len(done) - (len(codes) - len(rest))
+        data, done = whole_periods(waveform.read_wrdata(record, SIGNALS), these)
+        progress = len(done) - (len(these) - len(rest))
         if progress > 0:
             segments.append((core_samples(data, done), done))
         runs.append((start, setting, max(progress, 0), reached))
         start += max(progress, 0)
-        if len(done) < len(codes) and not careful:
+        if len(done) < len(these) and not careful:
             choice += 1
     return segments, runs
 
@@ -605,16 +605,21 @@ def periods(start, count):
     return f"period {start + 1}" if count == 1 else f"periods {start + 1} to {start + count}"
 
 
-def fit(run):
+def run_capacitors(run):
+    """The integrators' branch capacitors of this run's netlist, at its MIM corner."""
     spec = leapfrog.read_spec()
-    scale = CAPACITOR_CORNER[run.cap]
     try:
         netlist_text = run.netlist.read_text()
         cell_texts = [path.read_text() for path in CELL_FILES]
     except OSError as error:
         raise FitError(f"cannot read {error.filename}: {error.strerror}") from None
-    caps = capacitors(netlist_text, cell_texts, spec["mim_area_ff_um2"] * 1e-15,
-                      spec["mim_perimeter_ff_um"] * 1e-15, scale)
+    return capacitors(netlist_text, cell_texts, spec["mim_area_ff_um2"] * 1e-15,
+                      spec["mim_perimeter_ff_um"] * 1e-15, CAPACITOR_CORNER[run.cap])
+
+
+def fit(run):
+    scale = CAPACITOR_CORNER[run.cap]
+    caps = run_capacitors(run)
     seconds = {}
 
     # ---- core record

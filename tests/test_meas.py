@@ -207,8 +207,7 @@ def test_thd_wrong_level_fails(tmp_path):
 # trim
 # ----------------------------------------------------------------------------
 
-SCHEDULE = [(0, 40), (1, 14), (2, 14), (4, 16), (8, 18), (16, 20), (31, 22),
-            (-1, 24), (-2, 14), (-4, 16), (-8, 18), (-16, 20), (-31, 22)]
+SCHEDULE = [(0, 40), (31, 24), (-31, 26)]
 
 
 def trim_record(path, shift_of, schedule=SCHEDULE, zero=0.6012):
@@ -237,8 +236,6 @@ def test_trim_ideal(tmp_path):
     assert figures["up_mv"] == pytest.approx(31 * 1.14, abs=1e-6)
     assert figures["down_mv"] == pytest.approx(31 * 1.14, abs=1e-6)
     assert figures["zero_mv"] == pytest.approx(1.2, abs=1e-6)
-    assert (figures["lsb_up_mv"], figures["lsb_down_mv"]) == pytest.approx((1.14, 1.14), abs=1e-6)
-    assert (figures["bit_err_up_pct"], figures["bit_err_down_pct"]) == pytest.approx((0.0, 0.0), abs=1e-6)
 
 
 def test_trim_range_unequal_both_ways(tmp_path):
@@ -246,49 +243,11 @@ def test_trim_range_unequal_both_ways(tmp_path):
     down = trim.measure(trim_record(tmp_path / "b.txt", lambda c: c * (1.0e-3 if c > 0 else 1.2e-3)))
     assert (up["up_mv"], up["down_mv"]) == pytest.approx((37.2, 31.0), abs=1e-6)
     assert (down["up_mv"], down["down_mv"]) == pytest.approx((31.0, 37.2), abs=1e-6)
-    assert (up["lsb_up_mv"], up["lsb_down_mv"]) == pytest.approx((1.2, 1.0), abs=1e-6)
 
 
-def swapped(code):
-    """B3 and B2 controls exchanged: 8 and 4 units trade places."""
-    magnitude = abs(code)
-    b3, b2 = (magnitude >> 3) & 1, (magnitude >> 2) & 1
-    magnitude = magnitude & ~0b1100 | b3 << 2 | b2 << 3
-    return math.copysign(magnitude, code) * 1.14e-3 if code else 0.0
-
-
-def test_trim_swapped_bits_pass_the_range_but_not_the_bits(tmp_path):
-    figures = trim.measure(trim_record(tmp_path / "r.txt", swapped))
-    assert figures["up_mv"] == pytest.approx(31 * 1.14)
-    assert figures["down_mv"] == pytest.approx(31 * 1.14)
-    assert figures["bit_err_up_pct"] > 40 and figures["bit_err_down_pct"] > 40
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_trim_dead_bit_is_caught_in_its_sign(tmp_path, sign):
-    def dead_b3(code):
-        dead = abs(code) & ~0b1000 if (code > 0) == (sign > 0) else abs(code)
-        return math.copysign(dead, code) * 1.14e-3 if code else 0.0
-    figures = trim.measure(trim_record(tmp_path / "b.txt", dead_b3))
-    caught, other = ("bit_err_up_pct", "bit_err_down_pct")[::sign]
-    assert figures[caught] == pytest.approx(100.0, abs=1e-6)
-    assert figures[other] == pytest.approx(0.0, abs=1e-6)
-
-
-@pytest.mark.parametrize("bad", [4, 1])
-def test_trim_worst_bit_in_either_place(tmp_path, bad):
-    def shift(code):
-        return code * 1.14e-3 * (1.3 if code == bad else 1.0)
-    figures = trim.measure(trim_record(tmp_path / "b.txt", shift))
-    weights = [16, 8, 4, 2, 1]
-    fitted = 1.14 * (sum(w * w for w in weights) + 0.3 * bad * bad) / sum(w * w for w in weights)
-    assert figures["lsb_up_mv"] == pytest.approx(fitted, rel=1e-6)
-    assert figures["bit_err_up_pct"] == pytest.approx((1.3 * 1.14 / fitted - 1) * 100, rel=1e-4)
-
-
-def test_trim_wrong_way_bits_fail(tmp_path):
-    with pytest.raises(waveform.MeasureError, match="wrong way"):
-        trim.measure(trim_record(tmp_path / "b.txt", lambda code: -code * 1.14e-3))
+def test_trim_wrong_way_range_reads_negative(tmp_path):
+    figures = trim.measure(trim_record(tmp_path / "b.txt", lambda code: -code * 1.14e-3))
+    assert (figures["up_mv"], figures["down_mv"]) == pytest.approx((-35.34, -35.34), abs=1e-6)
 
 
 def test_trim_missing_window_fails(tmp_path):

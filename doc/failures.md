@@ -401,3 +401,33 @@ Fix: once every fast setting has stopped, the careful setting takes the rest of 
 The calibration runner printed the residual after DONE without reading how it was reached, so a SAR that made no decision would leave a small untrimmed offset under the limit, as finding 14 found for the power-up record.
 
 Fix: the runner reads each of calsar's six decisions (the comparator's answer and VOUT at the strobe), and prints no residual unless there are six, each answer lies on VOUT's side of the comparator's threshold beyond 2 mV, and the final code is the one the answers lead to. The logic runner likewise prints no figure unless its bench ran all 22 cases and the reset test made its checks.
+
+## 46. Zero bits held on VSS saved no simulation time
+
+The trim array's zero bits now keep their bottom plates on VSS (a NAND of the bit and NOT of the other delayed phase drives each VSS switch, in place of a NOR with the non-overlap), which was expected to save about 12 % of every whole-filter record. It saved nothing measurable: the tones deck at tt over 15 periods took 17810 Newton iterations at 3389 time points before and 18039 at 3376 after, and the power-up record at tt took 855 s before and 843 s after, with every held output within 0.003 mV (hand runs of the decks signoff wrote, 24 December 2026, OTA and first-integrator network extracted).
+
+Cause: 91 % of a whole-filter record's time is the evaluation of the transistor models at each Newton iteration, and that is set by how many transistors there are, not by how many switch. The earlier figure came from a copy with each VSS switch's gate tied on, which also removed the logic in front of it. The trim array holds 80 of the 380 transistors of the power-up record.
+
+Fix: the change stays, since a zero bit should not move, and the cost is cut elsewhere (entries 47 and 48).
+
+## 47. Putting trtol back at reltol 3e-4 broke the calibration's check
+
+With xtrtol 20 at the power-up deck's reltol of 3e-4, the record at tt ran in 304 s against 855 s at trtol 1, but the held output drifted by up to 0.46 mV from the trtol 1 record and the trial of B0 moved the output 1.56 mV for its 1.13 mV weight, which fails the check of the calibration's trajectory (hand runs, tt, 24 December 2026). xtrtol 7 at reltol 1e-4 agreed with trtol 1 within 0.002 mV but took 786 s.
+
+Cause: the truncation error that the step control allows grows with the product of trtol and reltol, and at 20 times 3e-4 it is six times that of every other whole-filter record.
+
+Fix: the power-up deck runs at the configuration's reltol of 1e-4 with xtrtol 20, the step control of the trim and THD records. Its held outputs lie within 0.19 mV of the trtol 1 record, mostly as a slow drift that the calibration's steps do not see: each trial step stays within 12 % of its weight against the check's 20 %, as at trtol 1. The eight records of the rows all finished, at 523 to 642 s with nine simulations on eight cores (`signoff sim signoff/corlap.toml powerup`, 24 December 2026), against 855 s at trtol 1 with seven. Entry 37's stops on 'timestep too small' did not recur.
+
+## 48. Single trim bits from the whole filter cost a quarter of the check
+
+The trim record spent 218 of its 258 periods on the ten single-bit windows, which the whole filter needs because each code step rings through all three integrators for 14 to 24 periods. That is about 40 CPU-minutes over the three corners.
+
+Fix: the trim record keeps code zero and the full range of each sign (90 periods), and a command bench, `trimbits`, takes each single bit's charge into the first integrator from the fit's core deck at the same corner: 15 periods of one code each, with V2 held. A first version used the fit's pole from the capacitors, c1i / (c1i + c1d), and read every upward bit 0.045 fC low and every downward bit 0.04 fC high, 2.3 % of B0, from the same record in which the whole filter had read 0.5 to 1 %. The pole is therefore fitted with the charges, from two periods of decay after each B4 period, and the bits then read within 0.3 % of a fitted LSB at tt (1.919 fC, `model/trimbits.py` on the core record of `signoff sim signoff/corlap.toml trimbits --corner tt`, 24 December 2026). The model's own fit keeps the capacitors' pole, which moves its bit charges by 0.03 mV at VOUT, well inside its residual's margin.
+
+## 49. The shorter trim record stopped at slow, on the trapezoidal rule's ringing
+
+The 90-period trim record of entry 48 stopped at slow on 'timestep too small' 657.15 us in, 150 ns after the clock's falling edge in the code -31 window, with node vcm named (`signoff sim signoff/corlap.toml trim --corner slow`, 24 December 2026). The same record at tt and fast finished.
+
+Cause: the named node is only the first free node of the matrix that failed Newton's test, since ngspice names the first one it meets. The record's last accepted points show P2, P2B and the clock generator's inner nodes alternating by 5 to 14 mV from one time step to the next while the lead delay's receiver switched: the trapezoidal rule's undamped ringing on stiff nodes, which every transistor's internal gate node adds. The stop came at the same instant with gmin at 1e-10, and did not come with KLU, without the 1 Tohm shunts, with 10 Gohm shunts, with Gear, or with the trapezoidal rule slightly damped (xmu 0.45), all run to 700 us.
+
+Fix: the trim record runs at xmu 0.45, which takes the same time as the plain rule. At tt its range and code-zero levels moved by 0.001 and 0.003 mV. The tones record at xmu 0.45 moved its 5 kHz gain by 0.0002 dB and its 30 kHz attenuation by 0.007 dB, no more than its own tolerance does, and took as many time points; the other records keep the plain rule, since none of them stopped.
