@@ -19,9 +19,12 @@ cwdone  done  0  20f
 .control
 set num_threads=1
 * ngspice sets trtol to 1 for the whole circuit when it holds XSPICE
-* devices, which doubles the time points at the clock edges. xtrtol puts
-* back the trtol of the other whole-filter records, at their reltol.
-option xtrtol=20
+* devices, which doubles the time points at the clock edges. Putting it
+* back with xtrtol stopped some records on 'timestep too small' at every
+* setting tried, and the co-simulation cannot be run a second time in the
+* same session to take a stopped record again. reltol 3e-4 instead of 1e-4
+* costs 12 % less.
+option reltol=3e-4
 * Twelve digits, since the default eight cannot tell apart time steps of
 * under 10 ps after 1 ms.
 set numdgt=12

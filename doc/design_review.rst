@@ -115,13 +115,15 @@ The table lists every finding in the order of the review.
        +-31 unchanged, so the range rows pass, while a 13.5 mV offset is
        left at 5.5 mV after calibration.
      - Breaks residual for offsets above 9 mV, unseen by the rows
-     - The trim bench measures each single bit in both signs from the
-       top-level TRIM pins and prints the worst weight error. The model
-       takes each bit's charge of each sign, measured on transistors by its
-       fit at every corner and sample.
-     - The trim bench's ``bit_err_up_pct`` and ``bit_err_down_pct``, each
-       with its own row, trim_bits_up and trim_bits_down; the fit's core
-       record (``tests/test_fit.py`` holds swapped and dead bits).
+     - The trimbits bench measures each single bit's charge of both signs
+       into the first integrator, driven from the TRIM pins of the trim
+       array on transistors, and prints the worst weight error against a
+       fitted LSB. The model takes each bit's charge of each sign from the
+       same kind of record, made by its fit at every corner and sample.
+     - The trimbits bench's ``bit_err_up_pct`` and ``bit_err_down_pct``,
+       each with its own row, trim_bits_up and trim_bits_down
+       (``tests/test_trimbits.py`` holds swapped and dead bits of each
+       sign); the fit's core record (``tests/test_fit.py``).
 
 2. Findings on the first whole circuit
 --------------------------------------

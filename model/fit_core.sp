@@ -108,9 +108,8 @@ cwt0    trim0  0  20f
 .nodeset v(xclkgen.xgap2.ramp)={vdd} v(xclkgen.xgap2.rc)={vdd} v(xclkgen.xgap2.slow)=0 v(xclkgen.xgap2.sharp)={vdd}
 .nodeset v(xclkgen.xlead2.ramp)={vdd} v(xclkgen.xlead2.rc)={vdd} v(xclkgen.xlead2.slow)=0 v(xclkgen.xlead2.sharp)={vdd}
 .nodeset v(xclkgen.xearly1.pre)=0 v(xclkgen.xlate1.pre)=0 v(xclkgen.xearly2.pre)={vdd} v(xclkgen.xlate2.pre)={vdd}
-.nodeset v(xtrim.sgnb)={vdd} v(xtrim.seldn)={vdd} v(xtrim.selup)={vdd} v(xtrim.ph)=0 v(xtrim.nop)=0
+.nodeset v(xtrim.sgnb)={vdd} v(xtrim.up)=0 v(xtrim.dn)={vtrim} v(xtrim.line)=0
 .nodeset v(xtrim.nb4)={vdd} v(xtrim.nb3)={vdd} v(xtrim.nb2)={vdd} v(xtrim.nb1)={vdd} v(xtrim.nb0)={vdd}
-.nodeset v(xtrim.lb4)={vdd} v(xtrim.lb3)={vdd} v(xtrim.lb2)={vdd} v(xtrim.lb1)={vdd} v(xtrim.lb0)={vdd}
 .nodeset v(xtrim.botb4)=0 v(xtrim.botb3)=0 v(xtrim.botb2)=0 v(xtrim.botb1)=0 v(xtrim.botb0)=0
 .option rshunt=1e12
 

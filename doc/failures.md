@@ -408,15 +408,21 @@ The trim array's zero bits now keep their bottom plates on VSS (a NAND of the bi
 
 Cause: 91 % of a whole-filter record's time is the evaluation of the transistor models at each Newton iteration, and that is set by how many transistors there are, not by how many switch. The earlier figure came from a copy with each VSS switch's gate tied on, which also removed the logic in front of it. The trim array holds 80 of the 380 transistors of the power-up record.
 
-Fix: the change stays, since a zero bit should not move, and the cost is cut elsewhere (entries 47 and 48).
+Fix: the change stays, since a zero bit should not move, and the cost is cut elsewhere (entries 48 and 50).
 
-## 47. Putting trtol back at reltol 3e-4 broke the calibration's check
+## 47. Putting trtol back in the power-up record, a second time
 
-With xtrtol 20 at the power-up deck's reltol of 3e-4, the record at tt ran in 304 s against 855 s at trtol 1, but the held output drifted by up to 0.46 mV from the trtol 1 record and the trial of B0 moved the output 1.56 mV for its 1.13 mV weight, which fails the check of the calibration's trajectory (hand runs, tt, 24 December 2026). xtrtol 7 at reltol 1e-4 agreed with trtol 1 within 0.002 mV but took 786 s.
+The power-up record was tried again with xtrtol, after the trim array's change of entry 46, in hand runs and `signoff sim signoff/corlap.toml powerup` on 24 December 2026.
 
-Cause: the truncation error that the step control allows grows with the product of trtol and reltol, and at 20 times 3e-4 it is six times that of every other whole-filter record.
+- xtrtol 20 at the deck's reltol of 3e-4: 304 s against 855 s at trtol 1 at tt, but the held output drifted by up to 0.46 mV and the trial of B0 moved the output 1.56 mV for its 1.13 mV weight, which fails the check of the calibration's trajectory.
+- xtrtol 20 at reltol 1e-4, the step control of the trim and THD records: held outputs within 0.19 mV of trtol 1, each trial step within 12 % of its weight as at trtol 1, and the eight records of the rows finished at 523 to 642 s each. Of ten more records at slow and fast (five mismatch samples each), one stopped on 'timestep too small' 4.93 us into the supply ramp.
+- The same with xmu 0.45, which had let that record through: the fast corner stopped at 437.3 us, when the comparator's latch resets, four of five mismatch samples at slow stopped, and at fast sample 3 the comparator answered 0 on an offset of +14.16 mV.
+- xtrtol 7 at reltol 1e-4 agreed with trtol 1 within 0.002 mV but took 786 s.
+- A deck that takes a stopped record again at trtol 1 within the same run is not possible, since the co-simulation refuses a second start ('This VVP simulation has already run and can not be reused').
 
-Fix: the power-up deck runs at the configuration's reltol of 1e-4 with xtrtol 20, the step control of the trim and THD records. Its held outputs lie within 0.19 mV of the trtol 1 record, mostly as a slow drift that the calibration's steps do not see: each trial step stays within 12 % of its weight against the check's 20 %, as at trtol 1. The eight records of the rows all finished, at 523 to 642 s with nine simulations on eight cores (`signoff sim signoff/corlap.toml powerup`, 24 December 2026), against 855 s at trtol 1 with seven. Entry 37's stops on 'timestep too small' did not recur.
+Cause: the truncation error that the step control allows grows with the product of trtol and reltol; at the faster settings the records stop at events that differ from one setting to the next, as in entries 37 to 39.
+
+Fix: none that holds. The power-up record stays at trtol 1 and reltol 3e-4, and the cost is cut elsewhere (entries 48 and 50).
 
 ## 48. Single trim bits from the whole filter cost a quarter of the check
 
@@ -431,3 +437,9 @@ The 90-period trim record of entry 48 stopped at slow on 'timestep too small' 65
 Cause: the named node is only the first free node of the matrix that failed Newton's test, since ngspice names the first one it meets. The record's last accepted points show P2, P2B and the clock generator's inner nodes alternating by 5 to 14 mV from one time step to the next while the lead delay's receiver switched: the trapezoidal rule's undamped ringing on stiff nodes, which every transistor's internal gate node adds. The stop came at the same instant with gmin at 1e-10, and did not come with KLU, without the 1 Tohm shunts, with 10 Gohm shunts, with Gear, or with the trapezoidal rule slightly damped (xmu 0.45), all run to 700 us.
 
 Fix: the trim record runs at xmu 0.45, which takes the same time as the plain rule. At tt its range and code-zero levels moved by 0.001 and 0.003 mV. The tones record at xmu 0.45 moved its 5 kHz gain by 0.0002 dB and its 30 kHz attenuation by 0.007 dB, no more than its own tolerance does, and took as many time points; the other records keep the plain rule, since none of them stopped.
+
+## 50. A trim array of fewer transistors
+
+After entries 46 and 47 the whole-filter records still cost about as much as before, and 91 % of their time is the evaluation of transistor models, so the array was redrawn with fewer transistors. In place of a gate and a pair of switches for each bit, clocked by a phase select, two lines are driven from the delayed phases (UP on VTRIM in phase 2 and on VSS in phase 1, DN the other way round, each floating in the non-overlap), the sign picks one of them onto LINE through a transmission gate, and each bit's bottom plate joins LINE through a static transmission gate or stays on VSS. The array holds 37 transistors in place of 80. Each bit's charge is unchanged, since a bottom plate still moves between VSS and VTRIM only while its top plate sits on the summing node or VCMI.
+
+The tones deck at tt over 15 periods then took 27.6 s of CPU against 35.8 s side by side, with 18352 Newton iterations against 17810, and the whole tones record gave a 5 kHz gain error of -0.0016 dB and 17.247 dB at 30 kHz, within the record's own tolerance of before (hand runs of the decks signoff wrote, 24 December 2026, OTA and first-integrator network extracted).
