@@ -25,6 +25,9 @@ vstr    strobe_in  0  0
 set num_threads=1
 * The tone record's reltol, which moved its figures by under 0.002 dB
 option reltol=3e-4
+* and its slightly damped trapezoidal rule: the plain rule stopped at fast on
+* 'timestep too small' 15 ns after a clock edge, as the tone record did.
+option xmu=0.45
 set numdgt=12
 save v(vout) v(clk) v(src)
 tran 100n 402u

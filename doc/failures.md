@@ -443,3 +443,11 @@ Fix: the trim record runs at xmu 0.45, which takes the same time as the plain ru
 After entries 46 and 47 the whole-filter records still cost about as much as before, and 91 % of their time is the evaluation of transistor models, so the array was redrawn with fewer transistors. In place of a gate and a pair of switches for each bit, clocked by a phase select, two lines are driven from the delayed phases (UP on VTRIM in phase 2 and on VSS in phase 1, DN the other way round, each floating in the non-overlap), the sign picks one of them onto LINE through a transmission gate, and each bit's bottom plate joins LINE through a static transmission gate or stays on VSS. The array holds 37 transistors in place of 80. Each bit's charge is unchanged, since a bottom plate still moves between VSS and VTRIM only while its top plate sits on the summing node or VCMI.
 
 The tones deck at tt over 15 periods then took 27.6 s of CPU against 35.8 s side by side, with 18352 Newton iterations against 17810, and the whole tones record gave a 5 kHz gain error of -0.0016 dB and 17.247 dB at 30 kHz, within the record's own tolerance of before (hand runs of the decks signoff wrote, 24 December 2026, OTA and first-integrator network extracted).
+
+## 51. The tone records stopped at fast after the lean trim array
+
+With the array of entry 50, the tones record at fast stopped on 'timestep too small' at 437.015 us and the agree testbench's transistor tone at 147.015 us, each 13 ns after the clock's falling edge (`signoff sim signoff/corlap.toml trim trimbits tones thd power` and `signoff sim signoff/corlap.toml agree`, 24 December 2026). Every other record of those runs finished, and so did the eight power-up records.
+
+Cause: the same deck run by hand with all nodes saved shows the last accepted step 3.7 ns long, across which the gap delay's receiver, its two following inverters, the early driver and P1 all switched at once; the header's trtol of 20 lets a step that long through, and Newton's method then found no solution from that point at any step. Run to a different stop time (so with a different largest step), the same record went through the instant. The array's lighter load on the phase lines moved the clock generator's edges, and with them the instant at which a long step meets a fast edge.
+
+Fix: both tone records run at xmu 0.45, as the trim record does since entry 49. The tones record then finished at every corner, with a 5 kHz gain error of -0.0027, -0.0010 and -0.0037 dB and 17.241, 17.215 and 17.262 dB at 30 kHz (tt, slow, fast), and the agree testbench at fast gave -0.0035 dB. The power-up records run at trtol 1 and keep the plain rule.
