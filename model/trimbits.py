@@ -28,13 +28,21 @@ CODES = (0, 16, 0, 0, -16, 0, 0, 8, -8, 4, -4, 2, -2, 1, -1)
 POLE_TOLERANCE = 0.05     # fitted pole against the capacitors' c1i / (c1i + c1d)
 
 
+def carry_error(charges, lsb):
+    """Worst step at a major carry (code 2^k - 1 to 2^k) against one LSB, in LSB."""
+    return max(abs((charges[bit] - sum(charges[:bit])) / lsb - 1) for bit in range(1, len(charges)))
+
+
 def bit_figures(values):
-    """Fitted LSB of each sign (fC) and its worst bit's error (%), from the fitted charges."""
-    weights = [(bit, 1 << bit) for bit in range(params.BITS)]
-    lsb_up, err_up = trim.fitted_lsb([(-values[f"qup{bit}"] * 1e15, weight) for bit, weight in weights], "upward")
-    lsb_down, err_down = trim.fitted_lsb([(values[f"qdown{bit}"] * 1e15, weight) for bit, weight in weights],
-                                         "downward")
-    return {"lsb_up_fc": lsb_up, "lsb_down_fc": lsb_down, "bit_err_up_pct": err_up, "bit_err_down_pct": err_down}
+    """Fitted LSB of each sign (fC), its worst bit's error (%) and the worst carry step's error (LSB)."""
+    up = [-values[f"qup{bit}"] * 1e15 for bit in range(params.BITS)]
+    down = [values[f"qdown{bit}"] * 1e15 for bit in range(params.BITS)]
+    weights = [1 << bit for bit in range(params.BITS)]
+    lsb_up, err_up = trim.fitted_lsb(list(zip(up, weights)), "upward")
+    lsb_down, err_down = trim.fitted_lsb(list(zip(down, weights)), "downward")
+    carry = max(carry_error(up, lsb_up), carry_error(down, lsb_down))
+    return {"lsb_up_fc": lsb_up, "lsb_down_fc": lsb_down, "bit_err_up_pct": err_up, "bit_err_down_pct": err_down,
+            "carry_err_lsb": carry}
 
 
 def charges(segments, caps):

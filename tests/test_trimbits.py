@@ -60,6 +60,7 @@ def test_charges_and_pole_recovered():
     assert figures["lsb_up_fc"] == pytest.approx(1.935, rel=1e-6)
     assert figures["bit_err_up_pct"] == pytest.approx(0.0, abs=1e-4)
     assert figures["bit_err_down_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["carry_err_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_runs_join_with_bases_of_their_own():
@@ -103,6 +104,25 @@ def test_worst_bit_in_either_place(bad):
     worst = max(abs(1.3 * 1.935 / fitted - 1), abs(1.935 / fitted - 1)) * 100
     assert figures["bit_err_up_pct"] == pytest.approx(worst, rel=1e-4)
     assert figures["bit_err_down_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_heavy_top_bit_fails_the_carry_alone(sign):
+    caps = farads()
+    heavy = (1, 2, 4, 8, 17.6)
+    weights = {"up": heavy} if sign > 0 else {"down": heavy}
+    values, _ = trimbits.charges([segment(caps, lambda code: binary(code, **weights))], caps)
+    figures = trimbits.bit_figures(values)
+    assert max(figures["bit_err_up_pct"], figures["bit_err_down_pct"]) < 10
+    lsb = figures["lsb_up_fc" if sign > 0 else "lsb_down_fc"]
+    step = (17.6 - 15) * 1.935 / lsb
+    assert figures["carry_err_lsb"] == pytest.approx(step - 1, rel=1e-4)
+    assert figures["carry_err_lsb"] > 0.5
+
+
+def test_carry_of_a_light_bit():
+    assert trimbits.carry_error([1.0, 2.0, 3.2, 8.0, 16.0], 1.0) == pytest.approx(0.8)
+    assert trimbits.carry_error([1.0, 2.0, 4.0, 8.0, 16.0], 1.0) == pytest.approx(0.0)
 
 
 def test_wrong_way_bits_fail():
