@@ -226,8 +226,9 @@ review.
      - Records sized to their figures: tones by a least-squares fit over
        50 samples (70 periods), THD over one period of 5 kHz (60 periods),
        trapezoidal integration, one trim record a corner, calsar's waits
-       from the measured step (98 power-up periods), and the comparator's
-       offset from a bench of its own.
+       from the measured step (98 power-up periods), the comparator's
+       offset from a bench of its own, a trim array of 37 transistors, and
+       single trim bits from a block record instead of the whole filter.
      - The README's table of every bench's periods and seconds per period,
        and its record of CI's CPU and wall time.
    * - 19
@@ -259,8 +260,8 @@ review.
        14); the README's table sums every bench and the faults' reruns; the
        model's bit weights come from the fit's 11-period core record.
      - ``tests/test_meas.py`` on the recorded trajectory; the README's
-       table, which measures 254.5 CPU-minutes with the model in, so CI
-       would not yet land on 2 cores.
+       table, which measures 129.7 CPU-minutes with the model in (CI on
+       commit 2b32a1e), within the 200 that fit 2 cores.
    * - 22
      - An OTA slowed for noise would leave a halved Cc above 60 degrees:
        the third noise attempt (4.4 pF) gave 63.5 to 77.0 degrees with it.

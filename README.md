@@ -29,25 +29,25 @@ The signal path and its blocks are shown below.
 
 ## 2. Results
 
-The OTA and the first integrator's switched-capacitor network (`integ1_sc`: its capacitor arrays, transmission gates, top-plate and input-short switches) are drawn by `layout/core.py`, clean in the kit's KLayout DRC, matched by LVS and extracted for capacitance. Every testbench that holds them simulates their extraction: all three OTAs, so every whole-filter figure, the stability margins, the start-up and the model's fit. The wire that joins the OTA and `integ1_sc` inside `integ1` is not extracted. The bias block, the clock generator, the trim array, the comparator, the other integrators' switches and capacitors and the switches outside `integ1_sc` are simulated from their SPICE netlists with estimated wire loads, which is why the tool's own table reads "met on the schematic". All figures come from one run, `bash .ci/run` on a clean clone of commit 51e416f on 2026-12-24 (8 cores), whose `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. Corners are tt (1.20 V, 27 C), slow (ss, worst-case resistors and capacitors, 1.08 V, -40 C) and fast (ff, best-case resistors and capacitors, 1.32 V, 125 C), and 'worst' is the worst over the corners, or over the mismatch samples where so stated. The datasheet, `doc/datasheet.md`, gives the same figures with their margins, pins and curves.
+The OTA and the first integrator's switched-capacitor network (`integ1_sc`: its capacitor arrays, transmission gates, top-plate and input-short switches) are drawn by `layout/core.py`, clean in the kit's KLayout DRC, matched by LVS and extracted for capacitance. Every testbench that holds them simulates their extraction: all three OTAs, so every whole-filter figure, the stability margins, the start-up and the model's fit. The wire that joins the OTA and `integ1_sc` inside `integ1` is not extracted. The bias block, the clock generator, the trim array, the comparator, the other integrators' switches and capacitors and the switches outside `integ1_sc` are simulated from their SPICE netlists with estimated wire loads, which is why the tool's own table reads "met on the schematic". All figures come from one run, `bash .ci/run` on a clean clone of commit 2b32a1e on 2026-12-24 (8 cores), whose `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. Corners are tt (1.20 V, 27 C), slow (ss, worst-case resistors and capacitors, 1.08 V, -40 C) and fast (ff, best-case resistors and capacitors, 1.32 V, 125 C), and 'worst' is the worst over the corners, or over the mismatch samples where so stated. The datasheet, `doc/datasheet.md`, gives the same figures with their margins, pins and curves.
 
 The table below gives every row of the specification and of the project. In the source column, "extracted core" means transistors with the OTA and `integ1_sc` extracted and every other block from its schematic, and "model" means the real-number model fitted to block simulations of the extracted core at the same corner and sample.
 
 | row | what | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|
-| gain_5k | gain at 5 kHz against 1 kHz, minus the design value | within +-0.5 dB | -0.0024 dB | fast | extracted core | met |
+| gain_5k | gain at 5 kHz against 1 kHz, minus the design value | within +-0.5 dB | -0.0037 dB | fast | extracted core | met |
 | atten_30k | attenuation at 30 kHz | at least 15 dB | 17.22 dB | slow | extracted core | met |
-| thd_5k | THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.92 dBc | slow | extracted core | met |
+| thd_5k | THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.90 dBc | slow | extracted core | met |
 | pm_ota1 | phase margin of OTA 1, integrating and hold loads | at least 60 deg | 81.02 deg | fast | extracted core | met |
 | pm_ota2 | phase margin of OTA 2 | at least 60 deg | 68.5 deg | fast | extracted core | met |
 | pm_ota3 | phase margin of OTA 3 | at least 60 deg | 70.24 deg | fast | extracted core | met |
 | bias_startup | bias at 90 % after 1 us and 100 us supply ramps | at most 20 us | 1.771 us | slow | extracted core | met |
-| trim_up | output shift at code +31 | at least 25 mV | 34.40 mV | slow | extracted core | met |
+| trim_up | output shift at code +31 | at least 25 mV | 34.41 mV | slow | extracted core | met |
 | trim_down | output shift at code -31 | at least 25 mV | 34.40 mV | slow | extracted core | met |
 | residual | offset after calibration, 30 mismatch samples at each corner | at most 5 mV | 2.356 mV | slow sample 30 | model | met |
 | power | supply power from VDD, at tt | at most 180 uW | 102.3 uW | tt | extracted core | met |
-| model_agree | 5 kHz gain, model minus transistors | within +-0.3 dB | -0.0073 dB | slow | model, extracted core | met |
-| main_tt | whole circuit from a supply ramp, calibration co-simulated, offset after release, 5 mismatch samples at tt | at most 5 mV | 1.260 mV | tt sample 4 | extracted core | met |
+| model_agree | 5 kHz gain, model minus transistors | within +-0.3 dB | -0.0042 dB | slow | model, extracted core | met |
+| main_tt | whole circuit from a supply ramp, calibration co-simulated, offset after release, 5 mismatch samples at tt | at most 5 mV | 1.333 mV | tt sample 4 | extracted core | met |
 | main_corners | the same record at each corner, no mismatch | at most 5 mV | 0.400 mV | slow | extracted core | met |
 | cal_cycles | stretch: clock cycles from reset release to done | at most 200 | 85 cycles | tt | extracted core | met (stretch) |
 | noise | stretch: output noise, an estimate from .noise and kT/C | at most 150 uVrms | 531.4 uVrms | fast | extracted core | missed (stretch), on `signoff/pending` |
@@ -55,12 +55,12 @@ The table below gives every row of the specification and of the project. In the 
 | logic_reset | outputs unknown after reset, in Icarus | 0 | 0 | | RTL | met |
 | flow_route | route violations, stock OpenROAD flow | 0 | 0 | | layout of calsar | met |
 | flow setup and hold | worst slack at slow and fast, 5 % derate | at least 0 ns | hold 0.391 ns at slow, 0.111 ns at fast; setup 2998.8 ns at slow | | layout of calsar | met |
-| trim_bits_up | project: worst single upward bit against a fitted LSB | at most 10 % | 0.508 % | fast | extracted core | met |
-| trim_bits_down | project: worst single downward bit against a fitted LSB | at most 10 % | 0.972 % | fast | extracted core | met |
+| trim_bits_up | project: worst single upward bit against a fitted LSB | at most 10 % | 0.451 % | slow | extracted core, block record | met |
+| trim_bits_down | project: worst single downward bit against a fitted LSB | at most 10 % | 0.395 % | slow | extracted core, block record | met |
 | pm_vcmi | project: phase margin of the VCMI buffer on its switched loads | at least 60 deg | 68.04 deg | fast | extracted core | met |
 | comp_sigma | project: comparator offset sigma over 30 seeds at tt | at most 1.5 mV | 0.577 mV | tt | schematic | met |
 
-The power-up records read an untrimmed offset of -5.53 to +1.23 mV (final codes -1 to +5) over the five mismatch samples at tt, and each passed the check of its own calibration trajectory (each trial step within 20 % of its weight, each answer and each keep or drop as calsar's rule says). The model's residual over its 30 samples has a mean of 0.58, 0.58 and 0.56 mV at tt, slow and fast. The trim LSB fitted by the trim testbench is 1.109 to 1.120 mV over the corners. The noise estimate splits at fast into 111, 332, 379 and 128 uVrms (kT/C, VCMI, OTA thermal, OTA flicker); three recorded attempts on the OTA, in `doc/failures.md`, brought it to 469 uVrms at best, and VCMI's part alone is above the row. The four planted faults (the Miller capacitor at half, the bias start-up cut, the SAR keeping a bit on the wrong sense and a comparator input device at a quarter of its twin's width) each failed their row in the same run.
+The power-up records read an untrimmed offset of -5.53 to +1.23 mV (final codes 0 to +4) over the five mismatch samples at tt, and each passed the check of its own calibration trajectory (each trial step within 20 % of its weight, each answer and each keep or drop as calsar's rule says). The model's residual over its 30 samples has a mean of 0.58, 0.62 and 0.56 mV at tt, slow and fast. The trim LSB, the full range over 31, is 1.110 to 1.121 mV over the corners, and the single bits come from `trimbits`, a record of the first integrator with the trim array and its real load (15 periods, one code each). The noise estimate splits at fast into 111, 332, 379 and 128 uVrms (kT/C, VCMI, OTA thermal, OTA flicker); three recorded attempts on the OTA, in `doc/failures.md`, brought it to 469 uVrms at best, and VCMI's part alone is above the row. The four planted faults (the Miller capacitor at half, the bias start-up cut, the SAR keeping a bit on the wrong sense and a comparator input device at a quarter of its twin's width) each failed their row in the same run.
 
 The drawn core, from `signoff run signoff/core.toml` in the same run, is listed below.
 
@@ -73,26 +73,28 @@ The drawn core, from `signoff run signoff/core.toml` in the same run, is listed 
 
 ### 2.1 Cost of the check
 
-The records are sized to what their figures need. The table below gives each testbench of `make check`, its records, its periods of whole-filter transient, the seconds a period of its slowest record with eight simulations at once, and its CPU-minutes, from the same run.
+The records are sized to what their figures need. The table below gives each testbench of `make check`, its records, its periods of whole-filter transient, the seconds a period of its slowest record with eight simulations at once, now and in the run of commit 51e416f (before the trim array of fewer transistors, the shorter trim record and `trimbits`), and the sum of its runs' wall times, from the run named above (commit 2b32a1e). Every run is one ngspice thread.
 
-| testbench | what runs | records | periods each | s a period, slowest | CPU-minutes |
-|---|---|---|---|---|---|
-| powerup | whole circuit, logic co-simulated | 8 | 97 | 8.91 | 109.6 |
-| trim | whole filter, code steps | 3 | 258 | 4.97 | 59.4 |
-| calmodel | the fit's block simulations (11 periods of the three integrators and the trim array, OTA gains, comparator search) and the model with calsar | 90 | 11 | | 32.9 |
-| thd | whole filter, 5 kHz | 3 | 56 | 5.00 | 13.0 |
-| tones | whole filter, 1, 5 and 30 kHz | 3 | 70 | 3.13 | 9.5 |
-| agree | the fit, the model's tones and a transistor tone | 3 | 40 | | 6.1 |
-| comp_offset | comparator, 10 strobes | 30 | | | 2.6 |
-| flow | stock OpenROAD flow of calsar, 2 threads | 1 | | | 1.4 wall |
-| noise | held loops, .noise | 3 | | | 1.6 |
-| power | whole filter, tone | 1 | 30 | 2.70 | 1.3 |
-| stab | held loops, AC | 3 | | | 1.1 |
-| startup, logic | bias, 160 us; Icarus | 4 | | | 0.3 |
-| the rest | pytest, builds, the drawn core's configuration, the faults' reruns, and CPU time beyond each run's wall time | | | | 15.7 |
-| make check, measured | | | | | 254.5 |
+| testbench | what runs | records | periods each | s a period, slowest | before (51e416f) | minutes, sum of runs |
+|---|---|---|---|---|---|---|
+| powerup | whole circuit, logic co-simulated | 8 | 97 | 6.40 | 8.91 | 79.0 |
+| trim | whole filter, codes 0, +31 and -31 | 3 | 90 | 4.01 | 4.97 (258 periods) | 17.3 |
+| calmodel | the fit's block simulations (11 periods of the three integrators and the trim array, OTA gains, comparator search) and the model with calsar | 90 | 11 | | | 17.0 |
+| thd | whole filter, 5 kHz | 3 | 56 | 3.80 | 5.00 | 10.0 |
+| noise | held loops, .noise, and the estimate | 3 | | | | 8.0 |
+| tones | whole filter, 1, 5 and 30 kHz | 3 | 70 | 2.14 | 3.13 | 6.6 |
+| agree | the fit, the model's tones and a transistor tone | 3 | 40 | | | 4.5 |
+| comp_offset | comparator, 10 strobes | 30 | | | | 2.4 |
+| flow | stock OpenROAD flow of calsar, 2 threads | 1 | | | | 1.3 |
+| stab | held loops, AC | 3 | | | | 1.2 |
+| power | whole filter, tone | 1 | 30 | 2.20 | 2.70 | 1.1 |
+| trimbits | the first integrator with the trim array, one code a period | 3 | 15 | | | 0.3 |
+| startup, logic | bias, 160 us; Icarus | 4 | | | | 0.2 |
+| make check, measured CPU time | | | | | | 129.7 |
 
-`make check` took 2246 s of wall time and 15163 s user plus 106 s system CPU time, 254.5 CPU-minutes. That is over the 200 CPU-minutes that keep CI within 120 minutes on 2 cores. The same power-up and trim records took 7.00 and 3.82 s a period in the run of commit 9b72e07 a day earlier, so this machine ran them about 25 % slower here, but even at that speed the sum would be near 200. The power-up records, eight of them by the locked rows, run at trtol 1 because ngspice sets it for XSPICE devices, and putting it back stopped records (`doc/failures.md`, entries 30 and 37). The trim array takes a third of every whole-filter record's time (entry 39), and it is the next lever on the cost. A second `bash .ci/run`, on a clean clone of commit b0a62fa (the comparator search's retry and its tests added, documents updated), gave the same figures to every printed digit and SIGNOFF PASS for both configurations in 1923 s of wall time and 13038 s user plus 91 s system CPU time, 218.8 CPU-minutes: power-up 92.6, trim 51.3, calmodel 27.8, THD 11.6, tones 8.3 and agree 5.7. The cost is still over 200.
+`make check` took 1225 s of wall time and 7698 s user plus 83 s system CPU time, 129.7 CPU-minutes, within the 200 that keep CI within 120 minutes on 2 cores. The sum of the runs' wall times (149 minutes) is above the CPU time because the testbench posts and the faults' reruns shared the eight cores with running records at times. The run of commit 51e416f took 254.5 CPU-minutes, and a second run on commit b0a62fa 218.8.
+
+The saving comes from the changes below, the first two recorded in `doc/failures.md`. The trim array switches two phase lines and holds each bit with a static gate, 37 transistors in place of 80, and its zero bits stay on VSS without switching. The tones deck cut to 15 periods at tt took 27.6 s of CPU against 35.8 s with the earlier array, side by side on one machine, 23 % less, and the whole-filter records of this run took 19 to 32 % less a period than in the run of 51e416f, whose machine ran about a quarter slower than on other days. The trim record keeps code zero and the full range of each sign (90 periods in place of 258), and the single bits come from `trimbits` instead. The noise estimate's reading of the .noise listings went from 127 s to 1 s a corner after this run, with the same figures. The power-up records, eight of them by the locked rows, stay at trtol 1, since ngspice sets it for XSPICE devices and putting it back stopped records (entries 30, 37 and 47).
 
 ## 3. Use
 
