@@ -12,14 +12,26 @@
 * the top plates that hang on VCMI at the end of one phase: integrators 1 and
 * 3 and the trim array in phase 1, integrator 2 in phase 2. Their bottom
 * plates sit on low-impedance nodes.
-xtp11   vcmib1 0 c1in
-xtp12   vcmib1 0 c12
-xtp13   vcmib1 0 c1d
-xtp14   vcmib1 0 c32
-xtp15   vcmib1 0 c3d
-ctp16   vcmib1 0 67f
-xtp21   vcmib2 0 c21
-xtp22   vcmib2 0 c23
+* Each plate hangs on its switch, a noiseless 650 ohm (ron_top of tg_ron at
+* tt), and VCMI's noise is read on the plate of c1in and of c21. The MOS
+* capacitor's channel noise then divides between its channel and the switch
+* as it does in the filter, where the kT/C part already counts it.
+xtp11   tp11   0 c1in
+xtp12   tp12   0 c12
+xtp13   tp13   0 c1d
+xtp14   tp14   0 c32
+xtp15   tp15   0 c3d
+ctp16   tp16   0 67f
+xtp21   tp21   0 c21
+xtp22   tp22   0 c23
+rtp11   vcmib1 tp11 650 noisy=0
+rtp12   vcmib1 tp12 650 noisy=0
+rtp13   vcmib1 tp13 650 noisy=0
+rtp14   vcmib1 tp14 650 noisy=0
+rtp15   vcmib1 tp15 650 noisy=0
+rtp16   vcmib1 tp16 650 noisy=0
+rtp21   vcmib2 tp21 650 noisy=0
+rtp22   vcmib2 tp22 650 noisy=0
 
 * The extracted OTA's nulling resistor has a body node that only parasitic
 * capacitors reach, and with the top-plate loads above the operating point at
@@ -65,9 +77,18 @@ noise v(y3i) vcm dec 20 100 1g 1
 print all > noise_3i.txt
 noise v(y3h) vcm dec 20 100 1g 1
 print all > noise_3h.txt
-noise v(vcmib1) vcm dec 20 100 1g 1
+
+* ---- VCMI on each phase's load, with its spectrum
+* The divider and the buffer's pair move VCMI slowly, and the estimate reads
+* how much of that survives between two samples from the spectrum, so these
+* two runs start at 1 Hz. setplot previous returns to each run's spectrum.
+noise v(tp11) vcm dec 20 1 1g 1
 print all > noise_vcmi1.txt
-noise v(vcmib2) vcm dec 20 100 1g 1
+setplot previous
+wrdata spectrum_vcmi1.txt onoise_spectrum
+noise v(tp21) vcm dec 20 1 1g 1
 print all > noise_vcmi2.txt
+setplot previous
+wrdata spectrum_vcmi2.txt onoise_spectrum
 .endc
 .end

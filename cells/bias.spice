@@ -67,39 +67,53 @@ cw13 omid3   VSS 5f
 * ============================================================================
 * VCMI reference and buffer
 * ============================================================================
-* A two-stage Miller buffer with a 10 pF output capacitor. Every switched
-* capacitor dumps its charge into VCMI, so the divider alone cannot hold it.
+* A single-stage buffer whose bandwidth is set by a large MOS capacitor on
+* VCMI. It returns each phase's top-plate charge within the phase.
 * FB is the feedback input, tied to VCMI in the bias block; the stability
 * bench opens the loop there.
 .subckt vcmi_buffer VCM VCMI FB pgate VDD VSS
 
-* ---- divider on VCM, under 1 uA
-* cref keeps the divider's noise near kT/C and filters VCM.
-xrtop   VCM    vref   VSS    rhigh w=0.5u l=250u
-xrbot   vref   VSS    VSS    rhigh w=0.5u l=250u
-xcref   vref   VSS           cap_cmim w=52u l=52u
+* ---- divider on VCM, 0.9 uA
+* corlap has no reset pin, so the divider is filtered by its own capacitor and
+* not by a switched Mohm filter. A bypass timer would have to outlast the
+* slowest VCM ramp. Here about 15 us settles within the clock periods that
+* every record discards, and the top plates see little of the divider's
+* kT/C because it moves slowly between two samples.
+xrtop   VCM    vref   VSS    rhigh w=0.5u l=130u
+xrbot   vref   VSS    VSS    rhigh w=0.5u l=130u
+xcref   vref   VSS           cap_cmim w=200u l=200u
 
-* ---- first stage, PMOS pair at VCM/2, 1.2 uA
-xmtail  tail   pgate  VDD    VDD sg13_lv_pmos w=5u   l=0.5u ng=2
-xmina   out1   vref   tail   VDD sg13_lv_pmos w=40u  l=2u   ng=8
-xminb   diode  FB     tail   VDD sg13_lv_pmos w=40u  l=2u   ng=8
-xmload  diode  diode  VSS    VSS sg13_lv_nmos w=4u   l=4u
-xmmirr  out1   diode  VSS    VSS sg13_lv_nmos w=4u   l=4u
+* ---- PMOS pair at VCM/2, 15 uA tail
+* The pair runs in weak inversion for the most gm per current, near 170 uS
+* a side, which sets a 1.2 us time constant on the output capacitor.
+xmtail  tail   pgate  VDD    VDD sg13_lv_pmos w=60u  l=0.5u ng=24
+xmina   diode  vref   tail   VDD sg13_lv_pmos w=160u l=2u   ng=16
+xminb   VCMI   FB     tail   VDD sg13_lv_pmos w=160u l=2u   ng=16
 
-* ---- second stage, 8.7 uA
-* In phase 1 the top plates double the load, and the output pole falls to
-* near the 1 MHz crossover. A 42 kohm rzero puts the Miller zero in the left
-* half plane near 2 MHz, just above the crossover, to win the phase back.
-xmdrv   VCMI   out1   VSS    VSS sg13_lv_nmos w=16u  l=2u   ng=4
-xmsrc   VCMI   pgate  VDD    VDD sg13_lv_pmos w=35u  l=0.5u ng=14
-xrzero  VCMI   comp   VSS    rppd w=1u l=160u
-xcmill  comp   out1          cap_cmim w=40u l=40u
-xcdec   VCMI   VSS           cap_cmim w=80u l=80u
+* ---- NMOS mirror
+* Long and near strong inversion, so its gm and noise stay under a third of
+* the pair's. VCMI at 0.3 V still leaves the output device saturated.
+xmload  diode  diode  VSS    VSS sg13_lv_nmos w=32u  l=8u   ng=4
+xmmirr  VCMI   diode  VSS    VSS sg13_lv_nmos w=32u  l=8u   ng=4
+
+* ---- output capacitor, about 190 pF
+* A PMOS with its gate on VCMI and its well on VDD is inverted by 0.8 V or
+* more at every corner, while an NMOS on 0.3 V would sit near threshold. VDD
+* ripple above the buffer's bandwidth reaches VCMI through it.
+xcdec   VDD    VCMI   VDD    VDD sg13_lv_pmos w=1600u l=10u ng=160
+
+* ---- gate leakage return
+* The capacitor's gate leakage flows into VCMI, 2.6 uA at fast, and the pair
+* would need 15 mV of error to sink it. A tenth-size replica leaks the same
+* per area into a diode, and its mirror sinks ten times that. The diode is
+* narrow and long, so it holds the replica's gate near VCMI at fast.
+xcrep   VDD    leak   VDD    VDD sg13_lv_pmos w=160u  l=10u ng=16
+xmlkd   leak   leak   VSS    VSS sg13_lv_nmos w=0.3u  l=20u
+xmlks   VCMI   leak   VSS    VSS sg13_lv_nmos w=3u    l=20u ng=10
 
 * ---- wire loads
 cw14 vref    VSS 5f
 cw15 tail    VSS 5f
-cw16 out1    VSS 5f
-cw17 diode   VSS 5f
-cw18 comp    VSS 5f
+cw16 diode   VSS 5f
+cw17 leak    VSS 5f
 .ends vcmi_buffer

@@ -25,6 +25,12 @@ LEVEL_WINDOW_V = 0.05     # OTA outputs about VCM, VCMI about VCM/2
 OTA_FLOOR_V = 40e-6       # least OTA noise of a live loop, rms
 DIVIDER_FLOOR_V = 5e-6    # least rhigh noise at VCMI, rms
 SUM_TOLERANCE = 0.01      # parts against the total
+AREA_TOLERANCE = 0.05     # VCMI spectrum's area against its total
+
+# ---- VCMI spectrum
+SPECTRUM_POINTS = 100     # least rows of a VCMI spectrum
+FOLD_STEPS = 400          # grid points a clock period in frequency
+FOLD_LIMIT_PERIODS = 100  # harmonics folded on the grid
 
 PART = re.compile(r"(?m)^onoise_total(?:_(.+?))?\s*=\s*(\S+)\s*$")
 FLICKER = re.compile(r"(_flicker|_1overf|1/f noise)$")
@@ -52,7 +58,8 @@ def read_parts(text, where):
     if not named or not math.isfinite(total) or total <= 0:
         raise waveform.MeasureError(f"{where} holds no noise sources")
     names = {name for name, _ in named}
-    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    prefixes = {name[:index] for name in names for index, letter in enumerate(name) if letter == "_"}
+    devices = names & prefixes
     parts = [(name, value) for name, value in named if name not in devices]
     if not all(math.isfinite(value) and value >= 0 for _, value in parts):
         raise waveform.MeasureError(f"{where} holds a source that is not a finite rms value")
@@ -123,6 +130,76 @@ def vcmi_matrices(caps, trim_pf=0.0):
     return a_matrix, b_matrix, read
 
 
+def read_spectrum(text, where):
+    """Frequency (Hz) and output density (V/sqrt(Hz)) from a wrdata listing of onoise_spectrum."""
+    if not text.strip():
+        raise waveform.MeasureError(f"{where} is empty")
+    try:
+        data = np.loadtxt(text.splitlines(), ndmin=2)
+    except ValueError as error:
+        raise waveform.MeasureError(f"{where} is not a table of numbers: {error}") from None
+    if data.shape[0] < SPECTRUM_POINTS or data.shape[1] != 2:
+        raise waveform.MeasureError(f"{where} holds {data.shape[0]} rows of {data.shape[1]} columns,"
+                                    f" not {SPECTRUM_POINTS} or more of 2")
+    frequency, density = data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data)) or np.any(density < 0) or frequency[0] <= 0:
+        raise waveform.MeasureError(f"{where} holds a frequency or density that is not usable")
+    if np.any(np.diff(frequency) <= 0):
+        raise waveform.MeasureError(f"{where}: frequency does not increase")
+    return frequency, density
+
+
+def vcmi_responses(caps, frequency, clock_hz, trim_pf=0.0):
+    """Output sample's response to VCMI at each frequency, through the phase-1 and phase-2 samples.
+
+    A tone exp(j w t) gives a[n] = exp(j w n T) at the end of phase 1 and b[n] =
+    a[n] exp(j w T / 2) at the end of phase 2, half a period later.
+    """
+    a_matrix, b_matrix, read = vcmi_matrices(caps, trim_pf)
+    period = 1 / clock_hz
+    z = np.exp(2j * math.pi * np.asarray(frequency, dtype=float) * period)
+    systems = np.eye(5)[None, :, :] - a_matrix[None, :, :] / z[:, None, None]
+    phase1 = np.linalg.solve(systems, np.broadcast_to(b_matrix[:, 0], (z.size, 5))[..., None])[..., 0]
+    phase2 = np.linalg.solve(systems, np.broadcast_to(b_matrix[:, 1], (z.size, 5))[..., None])[..., 0]
+    half = np.exp(1j * math.pi * np.asarray(frequency, dtype=float) * period)
+    return phase1 @ read + z, (phase2 @ read) * half
+
+
+def vcmi_spectrum_noise_vrms(caps, frequency, density1, density2, clock_hz, trim_pf=0.0):
+    """Output noise of VCMI from its spectrum on each phase's load.
+
+    Every VCMI source is the same device on both loads, so the two spectra are
+    taken as coherent with no phase between them. Noise far below the clock
+    then leaves the output as a VCMI step does, and noise far above it adds as
+    two uncorrelated samples. The clock's harmonics fold through a fine grid to
+    FOLD_LIMIT; the spectrum beyond it adds with the response's average over
+    two periods, where the cross term averages to zero.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    log_frequency = np.log(frequency)
+
+    def interpolate(density, at):
+        floor = np.log(np.maximum(density, 1e-30))
+        return np.exp(np.interp(np.log(at), log_frequency, floor))
+
+    limit = min(FOLD_LIMIT_PERIODS * clock_hz, frequency[-1])
+    low = frequency[frequency < clock_hz / FOLD_STEPS]
+    grid = np.unique(np.concatenate([low, np.arange(clock_hz / FOLD_STEPS, limit, clock_hz / FOLD_STEPS), [limit]]))
+    grid = grid[(grid >= frequency[0]) & (grid <= limit)]
+    response1, response2 = vcmi_responses(caps, grid, clock_hz, trim_pf)
+    folded = np.abs(interpolate(density1, grid) * response1 + interpolate(density2, grid) * response2) ** 2
+    variance = float(np.trapezoid(folded, grid))
+
+    above = frequency > limit
+    if np.any(above):
+        tail = np.concatenate([[limit], frequency[above]])
+        gain1 = vcmi_noise_vrms(caps, 1.0, 0.0, trim_pf) ** 2
+        gain2 = vcmi_noise_vrms(caps, 0.0, 1.0, trim_pf) ** 2
+        variance += gain1 * float(np.trapezoid(interpolate(density1, tail) ** 2, tail))
+        variance += gain2 * float(np.trapezoid(interpolate(density2, tail) ** 2, tail))
+    return math.sqrt(variance)
+
+
 def vcmi_noise_vrms(caps, phase1, phase2, trim_pf=0.0):
     """Output noise of VCMI from its variance (V^2) at the end of each phase.
 
@@ -139,8 +216,13 @@ def vcmi_noise_vrms(caps, phase1, phase2, trim_pf=0.0):
 # Estimate
 # ----------------------------------------------------------------------------
 
-def estimate(log_text, parts_texts, temperature_c, capacitor_corner, caps_path=leapfrog.CAPS):
-    """Figures in uVrms from the deck's log and its noise listings by run name."""
+def estimate(log_text, parts_texts, temperature_c, capacitor_corner, caps_path=leapfrog.CAPS,
+             spectra=None, spec_path=leapfrog.SPEC):
+    """Figures in uVrms from the deck's log and its noise listings by run name.
+
+    With spectra ({phase: (frequency, density)}) VCMI's part follows its
+    spectrum, and without them VCMI's samples are taken as uncorrelated.
+    """
     if capacitor_corner not in CAPACITOR_CORNER:
         raise waveform.MeasureError(f"capacitor corner {capacitor_corner!r} is unknown")
     scale = CAPACITOR_CORNER[capacitor_corner]
@@ -186,6 +268,24 @@ def estimate(log_text, parts_texts, temperature_c, capacitor_corner, caps_path=l
             raise waveform.MeasureError(f"the rhigh divider gives {divider * 1e6:.2f} uVrms at VCMI in {phase},"
                                         " so its noise is not modelled")
         vcmi[phase] = total ** 2
+        if spectra is not None:
+            if phase not in spectra:
+                raise waveform.MeasureError(f"the VCMI spectrum of {phase} is missing")
+            frequency, density = spectra[phase]
+            area = math.sqrt(float(np.trapezoid(np.asarray(density) ** 2, frequency)))
+            if abs(area - total) > AREA_TOLERANCE * total:
+                raise waveform.MeasureError(f"the VCMI spectrum of {phase} holds {area * 1e6:.2f} uVrms,"
+                                            f" its listing {total * 1e6:.2f} uVrms")
+
+    if spectra is None:
+        vcmi_part = vcmi_noise_vrms(caps, vcmi["vcmi1"], vcmi["vcmi2"], TRIM_PF)
+    else:
+        frequency = np.asarray(spectra["vcmi1"][0], dtype=float)
+        if not np.array_equal(frequency, np.asarray(spectra["vcmi2"][0], dtype=float)):
+            raise waveform.MeasureError("the two VCMI spectra are on different frequencies")
+        clock = leapfrog.read_spec(spec_path)["clock_hz"]
+        vcmi_part = vcmi_spectrum_noise_vrms(caps, frequency, spectra["vcmi1"][1], spectra["vcmi2"][1],
+                                             clock, TRIM_PF)
 
     ktc = leapfrog.ktc_noise_vrms(caps, temperature_c, scale, TRIM_PF)
 
@@ -195,7 +295,7 @@ def estimate(log_text, parts_texts, temperature_c, capacitor_corner, caps_path=l
 
     figures = {
         "vn_ktc_uvrms": ktc,
-        "vn_vcmi_uvrms": vcmi_noise_vrms(caps, vcmi["vcmi1"], vcmi["vcmi2"], TRIM_PF),
+        "vn_vcmi_uvrms": vcmi_part,
         "vn_ota_thermal_uvrms": ota_part(thermal),
         "vn_ota_flicker_uvrms": ota_part(flicker),
     }
@@ -214,7 +314,13 @@ def main():
         if not log.is_file():
             raise waveform.MeasureError(f"{log} is missing")
         listings = {path.stem: path.read_text() for path in folder.glob("noise_*.txt")}
-        figures = estimate(log.read_text(), listings, float(temperature), capacitor_corner)
+        spectra = {}
+        for phase in PHASES:
+            path = folder / f"spectrum_{phase}.txt"
+            if not path.is_file():
+                raise waveform.MeasureError(f"{path} is missing")
+            spectra[phase] = read_spectrum(path.read_text(), path.name)
+        figures = estimate(log.read_text(), listings, float(temperature), capacitor_corner, spectra=spectra)
     except (waveform.MeasureError, leapfrog.SpecError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,8 @@ CASES = ROOT / "tests" / "cases"
 LIVE_LOG = (CASES / "noise_live.log").read_text()
 DEAD_LOG = (CASES / "noise_dead_ota.log").read_text()
 CAPS = leapfrog.read_caps()
+CLOCK = leapfrog.read_spec()["clock_hz"]
+FREQUENCY = np.logspace(0, 9, 181)
 
 
 # ----------------------------------------------------------------------------
@@ -65,8 +67,17 @@ def listings(**changes):
     return texts
 
 
-def run(texts=None, log=LIVE_LOG, temperature=27.0, corner="typ"):
-    return noise.estimate(log, listings() if texts is None else texts, temperature, corner)
+def run(texts=None, log=LIVE_LOG, temperature=27.0, corner="typ", spectra=None):
+    return noise.estimate(log, listings() if texts is None else texts, temperature, corner, spectra=spectra)
+
+
+def lorentzian(rms, corner_hz, frequency=FREQUENCY):
+    """One-sided density (V/sqrt(Hz)) of a first-order low-pass noise of the given rms."""
+    return rms * np.sqrt(2 / (math.pi * corner_hz) / (1 + (frequency / corner_hz) ** 2))
+
+
+def spectrum_text(density, frequency=FREQUENCY):
+    return "".join(f" {f:.10e}  {d:.10e} \n" for f, d in zip(frequency, density))
 
 
 # ----------------------------------------------------------------------------
@@ -139,9 +150,82 @@ def test_vcmi_against_a_sample_by_sample_run():
     assert np.std(out[100:]) == pytest.approx(expected, rel=0.03)
 
 
+def test_wideband_spectrum_matches_uncorrelated_samples():
+    wide = lorentzian(1.0, 1e8)
+    rms = math.sqrt(np.trapezoid(wide ** 2, FREQUENCY))
+    expected = noise.vcmi_noise_vrms(CAPS, rms ** 2, rms ** 2, noise.TRIM_PF)
+    assert noise.vcmi_spectrum_noise_vrms(CAPS, FREQUENCY, wide, wide, CLOCK, noise.TRIM_PF) == pytest.approx(
+        expected, rel=0.02)
+
+
+def test_slow_noise_mostly_leaves_the_output():
+    # only the 1/f^2 skirt of a 10 Hz corner reaches the band
+    slow = lorentzian(1.0, 10.0)
+    uncorrelated = noise.vcmi_noise_vrms(CAPS, 1.0, 1.0, noise.TRIM_PF)
+    assert noise.vcmi_spectrum_noise_vrms(CAPS, FREQUENCY, slow, slow, CLOCK, noise.TRIM_PF) < 0.05 * uncorrelated
+
+
+def test_spectrum_against_a_sample_by_sample_run():
+    # first-order noise, 20 us correlation time, sampled at both phase ends
+    rng = np.random.default_rng(11)
+    cycles = 40000
+    period = 1 / CLOCK
+    tau = 20e-6
+    decay = math.exp(-period / 2 / tau)
+    a_matrix, b_matrix, read = noise.vcmi_matrices(CAPS, noise.TRIM_PF)
+    level = rng.standard_normal()
+    samples = np.zeros((cycles + 1, 2))
+    for n in range(cycles + 1):
+        for phase in range(2):
+            level = decay * level + math.sqrt(1 - decay ** 2) * rng.standard_normal()
+            samples[n, phase] = level
+    state = np.zeros(5)
+    out = np.zeros(cycles)
+    for n in range(cycles):
+        state = a_matrix @ state + b_matrix @ samples[n]
+        out[n] = read @ state + samples[n + 1, 0]
+    density = lorentzian(1.0, 1 / (2 * math.pi * tau))
+    expected = noise.vcmi_spectrum_noise_vrms(CAPS, FREQUENCY, density, density, CLOCK, noise.TRIM_PF)
+    assert np.std(out[100:]) == pytest.approx(expected, rel=0.03)
+
+
+def test_estimate_takes_the_spectra():
+    rms = math.hypot(22e-6, 22e-6, 90e-6)
+    slow = lorentzian(rms, 1e3)
+    figures = run(spectra={phase: (FREQUENCY, slow) for phase in noise.PHASES})
+    direct = noise.vcmi_spectrum_noise_vrms(CAPS, FREQUENCY, slow, slow, CLOCK, noise.TRIM_PF)
+    assert figures["vn_vcmi_uvrms"] == pytest.approx(direct * 1e6)
+    assert figures["vn_vcmi_uvrms"] < run()["vn_vcmi_uvrms"]
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
+
+def test_spectrum_off_its_listing_fails():
+    rms = math.hypot(22e-6, 22e-6, 90e-6)
+    spectra = {phase: (FREQUENCY, lorentzian(rms, 1e3)) for phase in noise.PHASES}
+    spectra["vcmi2"] = (FREQUENCY, lorentzian(2 * rms, 1e3))
+    with pytest.raises(waveform.MeasureError, match="spectrum of vcmi2"):
+        run(spectra=spectra)
+
+
+def test_missing_spectrum_fails():
+    rms = math.hypot(22e-6, 22e-6, 90e-6)
+    with pytest.raises(waveform.MeasureError, match="missing"):
+        run(spectra={"vcmi1": (FREQUENCY, lorentzian(rms, 1e3))})
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: "",
+    lambda text: text.replace("e+00", "x+00", 1),
+    lambda text: "\n".join(text.splitlines()[:50]),
+    lambda text: "\n".join(reversed(text.splitlines())),
+])
+def test_garbled_spectrum_fails(garble):
+    with pytest.raises(waveform.MeasureError):
+        noise.read_spectrum(garble(spectrum_text(lorentzian(1e-5, 1e3))), "spectrum_vcmi1.txt")
+
 
 def test_dead_ota_withholds_the_estimate():
     with pytest.raises(waveform.MeasureError, match="off VCM"):
@@ -199,6 +283,8 @@ def test_unset_corner_variable_fails(unset, tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(LIVE_LOG)
     for name, text in listings().items():
         (tmp_path / f"{name}.txt").write_text(text)
+    for phase in noise.PHASES:
+        (tmp_path / f"spectrum_{phase}.txt").write_text(spectrum_text(lorentzian(math.hypot(22e-6, 22e-6, 90e-6), 1e3)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CAP", "typ")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
@@ -207,3 +293,14 @@ def test_unset_corner_variable_fails(unset, tmp_path, monkeypatch, capsys):
     monkeypatch.delenv(unset)
     assert noise.main() == 1
     assert "vn_uvrms" not in capsys.readouterr().out
+
+
+def test_missing_spectrum_file_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(LIVE_LOG)
+    for name, text in listings().items():
+        (tmp_path / f"{name}.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CAP", "typ")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main() == 1
+    assert "spectrum_vcmi1.txt is missing" in capsys.readouterr().err
