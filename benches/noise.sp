@@ -13,9 +13,8 @@
 * 3 and the trim array in phase 1, integrator 2 in phase 2. Their bottom
 * plates sit on low-impedance nodes.
 * Each plate hangs on its switch, a noiseless 650 ohm (ron_top of tg_ron at
-* tt), and VCMI's noise is read on the plate of c1in and of c21. The MOS
-* capacitor's channel noise then divides between its channel and the switch
-* as it does in the filter, where the kT/C part already counts it.
+* tt), since the kT/C part counts the switches' own noise. VCMI's noise is
+* read on the plates of c1in and c21, as they sample it.
 xtp11   tp11   0 c1in
 xtp12   tp12   0 c12
 xtp13   tp13   0 c1d

@@ -73,26 +73,26 @@ cw13 omid3   VSS 5f
 * bench opens the loop there.
 .subckt vcmi_buffer VCM VCMI FB pgate VDD VSS
 
-* ---- divider on VCM, 0.9 uA
+* ---- divider on VCM, 1.2 uA, filtered by 60 pF
 * corlap has no reset pin, so the divider is filtered by its own capacitor and
-* not by a switched Mohm filter. A bypass timer would have to outlast the
-* slowest VCM ramp. Here about 15 us settles within the clock periods that
-* every record discards, and the top plates see little of the divider's
-* kT/C because it moves slowly between two samples.
-xrtop   VCM    vref   VSS    rhigh w=0.5u l=130u
-xrbot   vref   VSS    VSS    rhigh w=0.5u l=130u
+* not by a Mohm filter with a bypass, whose timer would have to outlast the
+* slowest VCM ramp. A time constant of 5 to 10 us still settles within the
+* periods that every record discards, and the top plates see little of the
+* divider's kT/C because it moves slowly between two samples.
+xrtop   VCM    vref   VSS    rhigh w=0.5u l=90u
+xrbot   vref   VSS    VSS    rhigh w=0.5u l=90u
 xcref   vref   VSS           cap_cmim w=200u l=200u
 
-* ---- PMOS pair at VCM/2, 15 uA tail
-* The pair runs in weak inversion for the most gm per current, near 170 uS
-* a side, which sets a 1.2 us time constant on the output capacitor.
+* ---- PMOS pair at VCM/2, 14 uA tail at tt
+* The pair runs in weak inversion for the most gm per current, near 175 uS
+* a side, which sets a 1.1 us time constant on the output capacitor.
 xmtail  tail   pgate  VDD    VDD sg13_lv_pmos w=60u  l=0.5u ng=24
 xmina   diode  vref   tail   VDD sg13_lv_pmos w=160u l=2u   ng=16
 xminb   VCMI   FB     tail   VDD sg13_lv_pmos w=160u l=2u   ng=16
 
 * ---- NMOS mirror
-* Long and near strong inversion, so its gm and noise stay under a third of
-* the pair's. VCMI at 0.3 V still leaves the output device saturated.
+* Long against flicker noise. VCMI at 0.27 V (slow) still leaves the output
+* device 0.16 V above its saturation voltage.
 xmload  diode  diode  VSS    VSS sg13_lv_nmos w=32u  l=8u   ng=4
 xmmirr  VCMI   diode  VSS    VSS sg13_lv_nmos w=32u  l=8u   ng=4
 
@@ -106,7 +106,9 @@ xcdec   VDD    VCMI   VDD    VDD sg13_lv_pmos w=1600u l=10u ng=160
 * The capacitor's gate leakage flows into VCMI, 2.6 uA at fast, and the pair
 * would need 15 mV of error to sink it. A tenth-size replica leaks the same
 * per area into a diode, and its mirror sinks ten times that. The diode is
-* narrow and long, so it holds the replica's gate near VCMI at fast.
+* narrow and long, so it holds the replica's gate near VCMI at fast. The
+* supply ramp lifts that gate and the diode drains it slowly, so VCMI takes
+* about 120 us at tt to come within 0.1 mV of its level.
 xcrep   VDD    leak   VDD    VDD sg13_lv_pmos w=160u  l=10u ng=16
 xmlkd   leak   leak   VSS    VSS sg13_lv_nmos w=0.3u  l=20u
 xmlks   VCMI   leak   VSS    VSS sg13_lv_nmos w=3u    l=20u ng=10

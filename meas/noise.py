@@ -171,16 +171,16 @@ def vcmi_spectrum_noise_vrms(caps, frequency, density1, density2, clock_hz, trim
     Every VCMI source is the same device on both loads, so the two spectra are
     taken as coherent with no phase between them. Noise far below the clock
     then leaves the output as a VCMI step does, and noise far above it adds as
-    two uncorrelated samples. The clock's harmonics fold through a fine grid to
-    FOLD_LIMIT; the spectrum beyond it adds with the response's average over
-    two periods, where the cross term averages to zero.
+    two uncorrelated samples. The spectrum folds through a fine grid up to
+    FOLD_LIMIT_PERIODS clock harmonics, and beyond that it adds with the
+    response's average over two periods, where the cross term is zero.
     """
     frequency = np.asarray(frequency, dtype=float)
     log_frequency = np.log(frequency)
 
     def interpolate(density, at):
-        floor = np.log(np.maximum(density, 1e-30))
-        return np.exp(np.interp(np.log(at), log_frequency, floor))
+        logarithm = np.log(np.maximum(density, 1e-30))
+        return np.exp(np.interp(np.log(at), log_frequency, logarithm))
 
     limit = min(FOLD_LIMIT_PERIODS * clock_hz, frequency[-1])
     low = frequency[frequency < clock_hz / FOLD_STEPS]
