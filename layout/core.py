@@ -20,14 +20,15 @@ OTA_DEVICES = {
     "xmb":  ("pmos", "IB IB VDD VDD",         2.0,  2.0, 1),
     "xm5":  ("pmos", "TAIL IB VDD VDD",       6.0,  2.0, 3),
     "xm7":  ("pmos", "OUT IB VDD VDD",        16.0, 2.0, 8),
-    "xm1":  ("pmos", "MIR INN TAIL TAIL",     10.0, 2.0, 2),
-    "xm2":  ("pmos", "FIRST INP TAIL TAIL",   10.0, 2.0, 2),
+    "xm1":  ("pmos", "MIR INN TAIL TAIL",     20.0, 1.0, 4),
+    "xm2":  ("pmos", "FIRST INP TAIL TAIL",   20.0, 1.0, 4),
     "xm3":  ("nmos", "MIR MIR VSS VSS",       4.0,  8.0, 1),
     "xm4":  ("nmos", "FIRST MIR VSS VSS",     4.0,  8.0, 1),
     "xm6":  ("nmos", "OUT FIRST VSS VSS",     8.0,  3.0, 2),
 }
-OTA_RZ = ("FIRST", "ZERO", 0.5, 38.0)          # rppd w, l
-OTA_CC = ("ZERO", "OUT", 38.2, 38.2)           # cap_cmim top, bottom, w, l
+OTA_RZ = ("FIRST", "ZERO", 0.5, 25.0)          # rppd w, l
+OTA_CC = ("ZERO", "OUT", 57.7, 57.7)           # cap_cmim top, bottom, w, l
+OTA_CB = ("IB", "VDD", 54.0, 54.0)
 
 SC_DEVICES = {
     "xtop1": ("nmos", "TOP P1 VCMI VSS",       2.0, 0.13, 1),
@@ -322,6 +323,7 @@ def ota_requests():
     found = [request for _, items in ota_plan() for request in row_requests(items)]
     found.append(rppd_request())
     found.append(cmim_request(OTA_CC[2], OTA_CC[3]))
+    found.append(cmim_request(OTA_CB[2], OTA_CB[3]))
     return found
 
 
@@ -347,15 +349,20 @@ def draw_ota(sheet):
     sheet.pins.append(("rz", first, 0.15, y + 0.25, 1))
     sheet.pins.append(("rz", zero, length + 0.71, y + 0.25, 1))
 
-    # Miller capacitor, top plate on ZERO
-    top, bottom, width, length = OTA_CC
+    # Miller capacitor and bias line filter, side by side
     y += 9.7
-    sheet.place(cmim_request(width, length)[0], 0.0, y)
     channel(sheet, "cc", y - 5.0, -PITCH)
-    sheet.rect(METAL[5], 1.5, y - 1.6, 3.5, y - 0.6)
-    sheet.pins.append(("cc", bottom, 2.5, y - 1.1, 5))
-    sheet.rect(METAL[6], 6.0, y - 3.2, 7.64, y + 1.0)
-    sheet.pins.append(("cc", top, 6.82, y - 2.4, 6))
+    mim(sheet, OTA_CC, 0.0, y)
+    mim(sheet, OTA_CB, OTA_CC[2] + 4.0, y)
+
+
+def mim(sheet, device, x, y):
+    top, bottom, width, length = device
+    sheet.place(cmim_request(width, length)[0], x, y)
+    sheet.rect(METAL[5], x + 1.5, y - 1.6, x + 3.5, y - 0.6)
+    sheet.pins.append(("cc", bottom, x + 2.5, y - 1.1, 5))
+    sheet.rect(METAL[6], x + 6.0, y - 3.2, x + 7.64, y + 1.0)
+    sheet.pins.append(("cc", top, x + 6.82, y - 2.4, 6))
 
 
 # ----------------------------------------------------------------------------
