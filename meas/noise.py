@@ -52,7 +52,9 @@ def read_parts(text, where):
     if not named or not math.isfinite(total) or total <= 0:
         raise waveform.MeasureError(f"{where} holds no noise sources")
     names = {name for name, _ in named}
-    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    # a name that heads another name and an underscore is a device's own total
+    heads = {other[:index] for other in names for index, char in enumerate(other) if char == "_"}
+    devices = names & heads
     parts = [(name, value) for name, value in named if name not in devices]
     if not all(math.isfinite(value) and value >= 0 for _, value in parts):
         raise waveform.MeasureError(f"{where} holds a source that is not a finite rms value")
