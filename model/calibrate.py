@@ -5,6 +5,7 @@
 import argparse
 import re
 import sys
+import zlib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -16,13 +17,13 @@ from powerup import code_after  # noqa: E402
 BENCH = icarus.BENCHES / "calibrate_tb.sv"
 FIGURES = (("residual_mv", float), ("residual_signed_mv", float), ("code", int), ("cal_cycles", int))
 DECISIONS = 6
-DECISION = re.compile(r"^decision cmp=([01]) vout_mv=(\S+)$", re.M)
+DECISION = re.compile(r"^decision cmp=([01]) vout_mv=(\S+) noise_mv=(\S+)$", re.M)
 CLEAR_MV = 2.0           # an answer must match VOUT's side beyond this
 
 
 def check_decisions(output, code, threshold_mv=0.0):
-    """The six answers, each on VOUT's side of the comparator's threshold where
-    that is clear, leading to the final code.
+    """The six answers, each on the side of the comparator's threshold where VOUT
+    and the decision's noise sample lie, where that is clear, leading to the final code.
 
     An idle or broken calibration gives no residual, since a small untrimmed
     offset would leave one under the limit anyway.
@@ -31,11 +32,12 @@ def check_decisions(output, code, threshold_mv=0.0):
     if len(found) != DECISIONS:
         raise icarus.RunError(f"the calibration made {len(found)} decisions, not {DECISIONS}")
     answers = []
-    for number, (answer, level) in enumerate(found, 1):
-        level = float(level)
-        above = level - threshold_mv
+    for number, (answer, level, noise) in enumerate(found, 1):
+        level, noise = float(level), float(noise)
+        above = level + noise - threshold_mv
         if abs(above) > CLEAR_MV and (above > 0) != (answer == "1"):
-            raise icarus.RunError(f"decision {number} answered {answer} with VOUT {level:+.3f} mV from VCM")
+            raise icarus.RunError(f"decision {number} answered {answer} with VOUT {level:+.3f} mV from VCM"
+                                  f" and noise {noise:+.3f} mV")
         answers.append(answer == "1")
     wanted = code_after(answers)
     if code != wanted:
@@ -43,12 +45,21 @@ def check_decisions(output, code, threshold_mv=0.0):
     return answers
 
 
-def run(params, folder):
-    """Residual output offset after release (mV, magnitude and signed), signed code and cycles to DONE."""
+def noise_seed(corner, sample):
+    """Seed of the decision noise, fixed by the corner and the mismatch sample."""
+    return zlib.crc32(f"{corner} {sample}".encode()) & 0x7FFFFFFF
+
+
+def run(params, folder, seed=None):
+    """Residual output offset after release (mV, magnitude and signed), signed code and cycles to DONE.
+
+    seed is that of the decision noise, needed when the parameters hold any.
+    """
     folder = icarus.run_folder(folder)
     image = icarus.compile_bench("calibrate_tb", [icarus.MODEL, icarus.CALSAR, BENCH], folder)
     parameters = Path(params).resolve()
-    output = icarus.run_bench(image, {"params": parameters}, folder, "calibrate.log")
+    plusargs = {"params": parameters} if seed is None else {"params": parameters, "seed": int(seed)}
+    output = icarus.run_bench(image, plusargs, folder, "calibrate.log")
     figures = {name: icarus.figure(output, name, kind) for name, kind in FIGURES}
     check_decisions(output, figures["code"], model_params.read(parameters)["vcmp"] * 1e3)
     return figures
@@ -58,9 +69,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Calibration of the real-number model by calsar")
     parser.add_argument("params", help="parameter file of the model")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--seed", type=int, help="seed of the decision noise")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.params, args.out)
+        figures = run(args.params, args.out, args.seed)
     except (icarus.RunError, model_params.ParamError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1

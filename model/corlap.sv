@@ -19,8 +19,9 @@ module corlap (
     input  logic    STROBE
 );
 
-    localparam int COUNT = 30;
-    localparam int BITS  = 5;
+    localparam int  COUNT = 31;
+    localparam int  BITS  = 5;
+    localparam real UNIT  = 1.0e6;     // $dist_normal's integer sigma
 
     // ---- parameters, named as in the parameter file
     real c1in, c12, c1d, c1i, c21, c23, c2i, c32, c3d, c3i;
@@ -30,6 +31,7 @@ module corlap (
     real vcmp;
     real qup   [BITS];
     real qdown [BITS];
+    real vnoise;
     bit  ready = 1'b0;
 
     // ---- state, in volts from VCM
@@ -39,6 +41,10 @@ module corlap (
     real        vin;
     logic [5:0] code = 6'd0;
     logic       shorted = 1'b1;
+
+    // ---- decision noise
+    integer seed;
+    real    draw = 0.0;
 
     // ---- parameter file
     function automatic string name_of(input int index);
@@ -73,6 +79,7 @@ module corlap (
             27:      return "qdown2";
             28:      return "qdown3";
             29:      return "qdown4";
+            30:      return "vnoise";
             default: return "";
         endcase
     endfunction
@@ -162,6 +169,7 @@ module corlap (
             qup[k]   = values[index_of($sformatf("qup%0d", k))];
             qdown[k] = values[index_of($sformatf("qdown%0d", k))];
         end
+        vnoise = values[index_of("vnoise")];
 
         if (c1in <= 0.0 || c12 <= 0.0 || c1d <= 0.0 || c1i <= 0.0 || c21 <= 0.0
                 || c23 <= 0.0 || c2i <= 0.0 || c32 <= 0.0 || c3d <= 0.0 || c3i <= 0.0)
@@ -170,6 +178,10 @@ module corlap (
             $fatal(1, "corlap: %s: an OTA gain is not above zero", path);
         if (left1 < 0.0 || left1 >= 1.0 || left2 < 0.0 || left2 >= 1.0 || left3 < 0.0 || left3 >= 1.0)
             $fatal(1, "corlap: %s: an unsettled share lies outside 0 to 1", path);
+        if (vnoise < 0.0)
+            $fatal(1, "corlap: %s: vnoise, the decision noise, is below zero", path);
+        if (vnoise > 0.0 && !$value$plusargs("seed=%d", seed))
+            $fatal(1, "corlap: vnoise is above zero, so give the noise seed as +seed=N");
         ready = 1'b1;
     endtask
 
@@ -266,10 +278,17 @@ module corlap (
     assign VOUT = VCM + v3;
 
     // ---- comparator
-    // The latch powers up low, and a NaN output leaves it unknown.
+    // The latch powers up low, and a NaN output leaves it unknown. Each
+    // decision adds a fresh Gaussian sample of the output noise to VOUT.
     initial CMP = 1'b0;
 
-    always @(posedge STROBE)
-        CMP <= v3 == v3 ? v3 > vcmp : 1'bx;
+    function automatic real normal();
+        return $dist_normal(seed, 0, int'(UNIT)) / UNIT;
+    endfunction
+
+    always @(posedge STROBE) begin
+        draw = vnoise > 0.0 ? vnoise * normal() : 0.0;
+        CMP <= v3 == v3 ? v3 + draw > vcmp : 1'bx;
+    end
 
 endmodule

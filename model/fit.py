@@ -30,6 +30,7 @@ HERE = ROOT / "model"
 sys.path.insert(0, str(ROOT / "design"))
 sys.path.insert(0, str(ROOT / "meas"))
 sys.path.insert(0, str(HERE))
+import decision_noise  # noqa: E402
 import leapfrog  # noqa: E402
 import params  # noqa: E402
 import trim  # noqa: E402
@@ -38,6 +39,7 @@ import waveform  # noqa: E402
 CORE_DECK = HERE / "fit_core.sp"
 COMP_DECK = HERE / "fit_comp.sp"
 GAIN_DECK = HERE / "fit_gain.sp"
+NOISE_DECK = HERE / "fit_noise.sp"
 CELL_FILES = [ROOT / "cells" / name for name in ("caps.spice", "integ1.spice", "integ2.spice", "integ3.spice")]
 STANDARD_CELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 CAPACITOR_CORNER = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
@@ -645,6 +647,17 @@ def fit(run):
     values["vcmp"] = trip
     precision["vcmp"] = bracket / 2
 
+    # ---- decision noise
+    # The listings are removed once read, since each holds near 2 MB and
+    # calmodel runs 90 times in a check.
+    before = child_seconds()
+    log = ngspice(compose(NOISE_DECK, run, decision_noise.start_points()), "fit_noise", run.folder)
+    seconds["noise"] = child_seconds() - before
+    noise = decision_noise.estimate(log, run.folder, run.temp, run.cap)
+    for name in (decision_noise.LOOP_RUN, decision_noise.VCMI_RUN):
+        (run.folder / f"{name}.txt").unlink()
+    values["vnoise"] = noise["vn_uvrms"] * 1e-6
+
     values.update(caps)
     sample = f"mismatch sample seed {run.seed}" if run.seed else "no mismatch"
     codes = " ".join(f"{code:+d}" if code else "0" for code in CODES)
@@ -660,6 +673,9 @@ def fit(run):
         "  gains: each OTA in its integrating phase, AC at 0.1 Hz",
         f"  comparator: bisection of its trip point, {int(strobes)} strobes, to +-{bracket / 2 * 1e6:.0f} uV",
         f"  capacitors: cap_cmim units and wiring of the netlist, MIM at {scale:g} of typical, no MIM mismatch",
+        f"  noise: .noise of the held loops and VCMI at 5 points a decade, the noise testbench's estimate, "
+        f"{noise['vn_uvrms']:.1f} uVrms (kT/C {noise['vn_ktc_uvrms']:.1f}, VCMI {noise['vn_vcmi_uvrms']:.1f}, "
+        f"OTA thermal {noise['vn_ota_thermal_uvrms']:.1f}, OTA flicker {noise['vn_ota_flicker_uvrms']:.1f})",
         f"  VIN and V2 of the first integrator sat {levels['vin'] * 1e6:+.0f} and {levels['v2h'] * 1e6:+.0f} uV "
         "from VCM, taken out of vos1",
         "standard errors from the spread over the record's periods: " + ", ".join(errors),

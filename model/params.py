@@ -29,6 +29,7 @@ NAMES = {
     "vcmp": "V, comparator offset: CMP is high when VOUT - VCM exceeds it",
     **{f"qup{k}": "C, charge of upward trim bit k into integrator 1 each period" for k in range(BITS)},
     **{f"qdown{k}": "C, charge of downward trim bit k into integrator 1 each period" for k in range(BITS)},
+    "vnoise": "V, rms output noise that each comparator decision sees",
 }
 
 
@@ -79,7 +80,7 @@ def write(path, values, heading=()):
 
 
 def ideal(caps_pf=None, spec=None):
-    """Parameters of an ideal circuit with the built capacitors: no offset, full gain and settling."""
+    """Parameters of an ideal circuit with the built capacitors: no offset or noise, full gain and settling."""
     caps_pf = leapfrog.read_caps() if caps_pf is None else caps_pf
     spec = leapfrog.read_spec() if spec is None else spec
     unit_ff = leapfrog.square_capacitance_ff(spec["trim_side_um"], spec["mim_area_ff_um2"],
@@ -92,6 +93,7 @@ def ideal(caps_pf=None, spec=None):
     values["vcmp"] = 0.0
     values.update({f"qup{k}": -charge * 2 ** k for k in range(BITS)})
     values.update({f"qdown{k}": charge * 2 ** k for k in range(BITS)})
+    values["vnoise"] = 0.0
     return values
 
 

@@ -58,10 +58,11 @@ module calibrate_tb;
     endfunction
 
     // ---- each decision, as the comparator gives it
-    // CMP settles at the strobe's rising edge and VOUT holds through phase 1
+    // CMP settles at the strobe's rising edge and VOUT holds through phase 1.
+    // The model's noise sample of the decision is printed beside VOUT.
     always @(posedge strobe) begin
         #1;
-        $display("decision cmp=%b vout_mv=%.6f", cmp, (vout - vcm) * 1e3);
+        $display("decision cmp=%b vout_mv=%.6f noise_mv=%.6f", cmp, (vout - vcm) * 1e3, dut.draw * 1e3);
     end
 
     // ---- reset from time zero, released half a cycle before a rising edge

@@ -105,6 +105,8 @@ def test_reader_takes_back_what_was_written(tmp_path, ideal):
     ("params_bad_number.txt", "gain2 has no number"),
     ("params_garbled.txt", "expected 'name value'"),
     ("params_unknown.txt", "unknown parameter vcmp1"),
+    ("params_no_noise.txt", "missing vnoise"),
+    ("params_noise_garbled.txt", "vnoise has no number"),
 ])
 def test_reader_refuses_a_bad_file(case, message):
     with pytest.raises(params.ParamError, match=message):
@@ -118,6 +120,9 @@ def test_reader_refuses_a_bad_file(case, message):
     ("params_repeated.txt", "c12 is given twice"),
     ("params_bad_number.txt", "gain2 has no finite number"),
     ("params_unknown.txt", "unknown parameter vcmp1"),
+    ("params_no_noise.txt", "missing vnoise"),
+    ("params_noise_garbled.txt", "vnoise has no finite number"),
+    ("params_noise_negative.txt", "vnoise, the decision noise, is below zero"),
 ])
 def test_model_stops_on_a_bad_file(tmp_path, case, message):
     with pytest.raises(icarus.RunError, match=message):
@@ -176,6 +181,67 @@ def test_calibration_reaches_the_code_that_nulls_the_offset(tmp_path, caps, idea
     assert figures["cal_cycles"] == 85
 
 
+# ----------------------------------------------------------------------------
+# Decision noise
+# ----------------------------------------------------------------------------
+
+SEEDS = range(1, 61)
+
+
+def final_codes(folder, values, seeds=SEEDS):
+    """Final code of a calibration for each noise seed, one compile for them all."""
+    image = icarus.compile_bench("calibrate_tb", [icarus.MODEL, icarus.CALSAR, calibrate.BENCH], folder)
+    path = parameter_file(folder, values)
+    codes = []
+    for seed in seeds:
+        output = icarus.run_bench(image, {"params": path, "seed": seed}, folder, "calibrate.log")
+        codes.append(icarus.figure(output, "code", int))
+        calibrate.check_decisions(output, codes[-1])
+    return np.array(codes)
+
+
+def nulling_offset(values, caps, offset_lsb):
+    return dict(values, vos1=offset_lsb * lsb_v(values, caps) / leapfrog.offset_gains(caps)[0])
+
+
+def test_noiseless_decisions_give_one_code(tmp_path, caps, ideal):
+    codes = final_codes(tmp_path, nulling_offset(ideal, caps, 10.4))
+    assert set(codes) == {-10}
+
+
+def test_noise_of_one_lsb_spreads_the_code_about_the_nulling_one(tmp_path, caps, ideal):
+    values = nulling_offset(ideal, caps, 10.4)
+    codes = final_codes(tmp_path, dict(values, vnoise=lsb_v(ideal, caps)))
+    assert len(set(codes)) >= 3
+    assert np.all(np.abs(codes + 10) <= 3)
+    assert np.mean(codes) == pytest.approx(-10, abs=0.5)
+    assert 0.5 <= np.std(codes) <= 1.5
+
+    # a tenth of the noise leaves the nulling code nearly everywhere
+    quiet = final_codes(tmp_path, dict(values, vnoise=0.1 * lsb_v(ideal, caps)))
+    assert np.mean(quiet == -10) >= 0.9
+    assert np.std(quiet) < np.std(codes) / 2
+
+
+def test_a_seed_repeats_its_codes(tmp_path, caps, ideal):
+    values = dict(nulling_offset(ideal, caps, 10.4), vnoise=lsb_v(ideal, caps))
+    first = final_codes(tmp_path, values, range(1, 11))
+    assert np.array_equal(first, final_codes(tmp_path, values, range(1, 11)))
+    assert not np.array_equal(first, final_codes(tmp_path, values, range(11, 21)))
+
+
+def test_noise_without_a_seed_is_refused(tmp_path, ideal):
+    path = parameter_file(tmp_path, dict(ideal, vnoise=1e-3))
+    with pytest.raises(icarus.RunError, match=r"give the noise seed as \+seed=N"):
+        calibrate.run(path, tmp_path)
+
+
+def test_noise_seed_follows_the_corner_and_the_sample():
+    assert calibrate.noise_seed("tt", "3") == calibrate.noise_seed("tt", "3")
+    assert len({calibrate.noise_seed(corner, sample) for corner in ("tt", "slow", "fast")
+                for sample in ("", "1", "2")}) == 9
+
+
 def test_logic_bench_and_reset_test_pass(tmp_path):
     _, _, figures = logic.run(tmp_path)
     assert figures == {"failures": 0, "unknown_outputs": 0}
@@ -195,8 +261,10 @@ def test_reset_test_counts_a_register_left_unreset(tmp_path):
 # decisions of the calibration runner
 # ----------------------------------------------------------------------------
 
-def decisions(pairs):
-    return "\n".join(f"decision cmp={answer} vout_mv={level:.6f}" for answer, level in pairs) + "\n"
+def decisions(pairs, noise=None):
+    noise = noise or [0.0] * len(pairs)
+    return "\n".join(f"decision cmp={answer} vout_mv={level:.6f} noise_mv={sample:.6f}"
+                     for (answer, level), sample in zip(pairs, noise)) + "\n"
 
 
 # An offset of -5.5 mV and a 1.1 mV LSB: sign 0 (upward), B4 and B3 over,
@@ -228,3 +296,19 @@ def test_answer_is_judged_against_the_threshold():
     # a comparator offset of -15 mV makes every answer high near VCM
     high = [(1, -5.5), (1, -10.0), (1, -7.0), (1, -6.0), (1, -5.8), (1, -5.6)]
     assert calibrate.check_decisions(decisions(high), -31, threshold_mv=-15.0) == [True] * 6
+
+
+def test_answer_that_the_noise_explains_is_taken():
+    # VOUT 2.5 mV high and a noise sample 3 mV low: the comparator saw -0.5 mV
+    noisy = [(0, 2.5)] + TRAJECTORY[1:]
+    with pytest.raises(icarus.RunError, match="decision 1"):
+        calibrate.check_decisions(decisions(noisy), 5)
+    assert calibrate.check_decisions(decisions(noisy, [-3.0] + [0.0] * 5), 5)[0] is False
+
+
+def test_answer_against_vout_and_noise_is_refused():
+    # VOUT 1 mV low alone is too close to judge; with 4 mV of noise it is clear
+    wrong = [(0, -1.0)] + TRAJECTORY[1:]
+    assert calibrate.check_decisions(decisions(wrong), 5)[0] is False
+    with pytest.raises(icarus.RunError, match="decision 1 .* noise"):
+        calibrate.check_decisions(decisions(wrong, [4.0] + [0.0] * 5), 5)
