@@ -5,8 +5,9 @@
 """Parameters of the real-number model at one corner and mismatch sample.
 
 A sign-off command bench runs it from the project's root. It reads the
-integrators' capacitors from the netlist, simulates three short decks through
+integrators' capacitors from the netlist, simulates four short decks through
 the corner's header and netlist, and writes model.params in the run folder.
+The fourth sizes the output noise that each comparator decision sees.
 
 The model's V1 and VOUT are the held levels at the end of phase 1, where the
 comparator and the benches read VOUT, and V2 the held level at the end of
