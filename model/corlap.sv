@@ -44,6 +44,7 @@ module corlap (
 
     // ---- decision noise
     integer seed;
+    bit     seeded = 1'b0;
     real    draw = 0.0;
 
     // ---- parameter file
@@ -180,8 +181,7 @@ module corlap (
             $fatal(1, "corlap: %s: an unsettled share lies outside 0 to 1", path);
         if (vnoise < 0.0)
             $fatal(1, "corlap: %s: vnoise, the decision noise, is below zero", path);
-        if (vnoise > 0.0 && !$value$plusargs("seed=%d", seed))
-            $fatal(1, "corlap: vnoise is above zero, so give the noise seed as +seed=N");
+        seeded = $value$plusargs("seed=%d", seed);
         ready = 1'b1;
     endtask
 
@@ -280,6 +280,8 @@ module corlap (
     // ---- comparator
     // The latch powers up low, and a NaN output leaves it unknown. Each
     // decision adds a fresh Gaussian sample of the output noise to VOUT.
+    // The seed is needed only once a noisy decision is made, so that
+    // benches without strobes run on fitted parameters as they are.
     initial CMP = 1'b0;
 
     function automatic real normal();
@@ -287,6 +289,8 @@ module corlap (
     endfunction
 
     always @(posedge STROBE) begin
+        if (vnoise > 0.0 && !seeded)
+            $fatal(1, "corlap: vnoise is above zero, so give the noise seed as +seed=N");
         draw = vnoise > 0.0 ? vnoise * normal() : 0.0;
         CMP <= v3 == v3 ? v3 + draw > vcmp : 1'bx;
     end

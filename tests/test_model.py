@@ -236,6 +236,11 @@ def test_noise_without_a_seed_is_refused(tmp_path, ideal):
         calibrate.run(path, tmp_path)
 
 
+def test_tones_need_no_seed(tmp_path, ideal):
+    [row] = response.run(parameter_file(tmp_path, dict(ideal, vnoise=1e-3)), tmp_path, [1e3])
+    assert row["level_v"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_noise_seed_follows_the_corner_and_the_sample():
     assert calibrate.noise_seed("tt", "3") == calibrate.noise_seed("tt", "3")
     assert len({calibrate.noise_seed(corner, sample) for corner in ("tt", "slow", "fast")
