@@ -23,8 +23,9 @@ bsum    ysum 0 v=v(y1i)+v(y1h)+v(y2i)+v(y2h)+v(y3i)+v(y3h)
 
 * ---- starting point of the comparators, CLK low
 * Without it the idle latches send every operating point into dynamic gmin
-* stepping, which then takes most of the deck's time. model/fit.py adds the
-* bias blocks' points.
+* stepping, which then takes most of the deck's time. A few mismatch samples
+* still step, since the output latch has no preferred state with both of its
+* inputs idle. model/fit.py adds the bias blocks' points.
 .nodeset v(xcmp3i.d1)={vdd} v(xcmp3i.d2)=0 v(xcmp3i.d3)={vdd} v(xcmp3i.clkd)=0 v(xcmp3i.t1)={vdd}
 .nodeset v(xcmp3i.track)={vdd} v(xcmp3i.hold)=0 v(xcmp3i.fireb)={vdd} v(xcmp3i.rstb)={vdd} v(xcmp3i.endb)={vdd}
 .nodeset v(xcmp3i.e1)={vdd} v(xcmp3i.e2)=0 v(xcmp3i.e3)={vdd} v(xcmp3i.e4)=0 v(xcmp3i.e5)={vdd} v(xcmp3i.e6)=0
