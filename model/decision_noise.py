@@ -26,7 +26,6 @@ START = HERE / "fit_start.inc"
 LOOP_RUN = "noise_loops"
 VCMI_RUN = "noise_vcmi"
 PHASE2 = {"xbias2", "xtp21", "xtp22"}     # instances of the phase-2 VCMI copy
-KEPT_VCMI = {"xbias1", "xbias2"}
 
 
 def start_points():
@@ -44,39 +43,11 @@ def instance(name):
     return path[1] if len(path) >= 3 else name
 
 
-def compact(text, kept, where):
-    """The listing with the sources of every instance outside kept summed into one line.
-
-    noise.read_parts compares every name with every other, which takes minutes
-    on a listing of the whole deck. Device totals are found here the way it
-    finds them, and left out of the sums.
-    """
-    rows = noise.PART.findall(text)
-    names = {name for name, _ in rows if name}
-    devices = {name[:position] for name in names for position, letter in enumerate(name)
-               if letter == "_" and name[:position] in names}
-    lines, summed = [], {}
-    for name, value in rows:
-        if not name:
-            lines.append(f"onoise_total = {value}")
-        elif name in devices:
-            continue
-        elif instance(name) in kept or instance(name) == name:
-            lines.append(f"onoise_total_{name} = {value}")
-        else:
-            try:
-                summed[instance(name)] = summed.get(instance(name), 0.0) + float(value) ** 2
-            except ValueError:
-                raise waveform.MeasureError(f"{where}: {name} is {value!r}, not a number") from None
-    lines += [f"onoise_total_all.{name} = {math.sqrt(variance):.10e}" for name, variance in summed.items()]
-    return "\n".join(lines) + "\n"
-
-
-def read_run(folder, name, kept):
+def read_run(folder, name):
     path = Path(folder) / f"{name}.txt"
     if not path.is_file():
         raise waveform.MeasureError(f"{path} is missing")
-    return noise.read_parts(compact(path.read_text(), kept, name), name)
+    return noise.read_parts(path.read_text(), name)
 
 
 # ----------------------------------------------------------------------------
@@ -100,7 +71,7 @@ def estimate(log_text, folder, temperature_c, capacitor_corner, caps_path=leapfr
             raise waveform.MeasureError(f"{phase} sits at {level[f'{phase}_v']:.3f} V, off VCM/2")
 
     # ---- OTA devices of each loop
-    _, parts = read_run(folder, LOOP_RUN, {f"xota{loop}" for loop in noise.LOOPS})
+    _, parts = read_run(folder, LOOP_RUN)
     thermal, flicker = {}, {}
     for loop in noise.LOOPS:
         thermal[loop], flicker[loop] = noise.instance_variance(parts, f"xota{loop}")
@@ -108,11 +79,11 @@ def estimate(log_text, folder, temperature_c, capacitor_corner, caps_path=leapfr
             raise waveform.MeasureError(f"OTA noise in loop {loop} is below that of a live OTA")
 
     # ---- VCMI at the end of each phase, with the divider shown to make noise
-    _, parts = read_run(folder, VCMI_RUN, KEPT_VCMI)
+    _, parts = read_run(folder, VCMI_RUN)
     vcmi = {"vcmi1": 0.0, "vcmi2": 0.0}
     for name, value in parts:
-        vcmi["vcmi2" if instance(name).removeprefix("all.") in PHASE2 else "vcmi1"] += value ** 2
-    for copy in KEPT_VCMI:
+        vcmi["vcmi2" if instance(name) in PHASE2 else "vcmi1"] += value ** 2
+    for copy in ("xbias1", "xbias2"):
         divider = math.sqrt(sum(value ** 2 for name, value in parts if instance(name) == copy
                                 and {"xrtop", "xrbot"} & set(name.split(".")[2:])))
         if divider < noise.DIVIDER_FLOOR_V:

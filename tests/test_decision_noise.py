@@ -86,15 +86,11 @@ def test_reduced_runs_give_the_testbench_estimate(tmp_path, temperature, corner)
     assert reduced == pytest.approx(bench, rel=1e-6)
 
 
-def test_compact_sums_the_instances_left_out():
-    sources = loop_sources("1i") + loop_sources("2i")
-    text = decision_noise.compact(listing(sources, device_totals(sources)), {"xota1i"}, "test")
-    total, parts = noise.read_parts(text, "test")
-    assert total == pytest.approx(math.sqrt(sum(value ** 2 for _, value in sources)), rel=1e-9)
-    kept = [name for name, _ in parts if "xota1i" in name]
-    assert len(kept) == 5 and "n.xota1i.xm1.nsg13_lv_pmos" not in kept
-    summed = dict(parts)["all.xota2i"]
-    assert summed ** 2 == pytest.approx(sum(value ** 2 for name, value in sources if "xota2i" in name), rel=1e-9)
+def test_device_totals_stay_out(tmp_path):
+    base = decision_noise.estimate(LIVE_LOG, reduced_folder(tmp_path), 27.0, "typ")
+    loops = [source for loop in noise.LOOPS for source in loop_sources(loop)]
+    (tmp_path / "noise_loops.txt").write_text(listing(loops))
+    assert decision_noise.estimate(LIVE_LOG, tmp_path, 27.0, "typ") == pytest.approx(base)
 
 
 def test_bias_sources_stay_out_of_the_ota_part(tmp_path):
@@ -144,7 +140,7 @@ def test_garbled_value_fails(tmp_path):
     text = (tmp_path / "noise_loops.txt").read_text()
     (tmp_path / "noise_loops.txt").write_text(text.replace("n.xsc2i.xtop1.nsg13_lv_nmos_idid = 6",
                                                            "n.xsc2i.xtop1.nsg13_lv_nmos_idid = x6"))
-    with pytest.raises(waveform.MeasureError, match="xsc2i"):
+    with pytest.raises(waveform.MeasureError, match="noise_loops"):
         decision_noise.estimate(LIVE_LOG, tmp_path, 27.0, "typ")
 
 
