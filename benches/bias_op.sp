@@ -24,10 +24,11 @@ xload2 ib2 ib2 load2 load2 sg13_lv_pmos w=2u l=1u
 xload3 ib3 ib3 load3 load3 sg13_lv_pmos w=2u l=1u
 
 * ---- charge steps into VCMI
-* 50 uA for 20 ns is 1 pC, the sign alternating every 5 us phase from 50 us.
+* 50 uA for 20 ns is 1 pC, the sign alternating every 5 us phase from 250 us,
+* once VCMI has settled on its slow divider.
 * iac and iacload feed the small-signal sweeps and are idle in the transient.
-istep_up   0 vcmi pulse(0  50u 50u 2n 2n 18n 10u)
-istep_down 0 vcmi pulse(0 -50u 55u 2n 2n 18n 10u)
+istep_up   0 vcmi pulse(0  50u 250u 2n 2n 18n 10u)
+istep_down 0 vcmi pulse(0 -50u 255u 2n 2n 18n 10u)
 iac        0 vcmi dc 0 ac 1
 iacload    0 ib1  dc 0 ac 0
 
@@ -45,22 +46,22 @@ save vcmi vcm ib1 vdd#branch vprobe1#branch vprobe2#branch vprobe3#branch vref#b
 * ============================================================================
 * Operating point and charge steps
 * ============================================================================
-tran 5n 70u 0 20n
+tran 5n 270u 0 20n
 
-meas tran ib1_avg  avg vprobe1#branch from=45u to=50u > /dev/null
-meas tran ib2_avg  avg vprobe2#branch from=45u to=50u > /dev/null
-meas tran ib3_avg  avg vprobe3#branch from=45u to=50u > /dev/null
-meas tran idd_avg  avg vdd#branch     from=45u to=50u > /dev/null
-meas tran icm_avg  avg vref#branch    from=45u to=50u > /dev/null
-meas tran vcmi_dc  avg vcmi           from=45u to=50u > /dev/null
-meas tran vcm_dc   avg vcm            from=45u to=50u > /dev/null
+meas tran ib1_avg  avg vprobe1#branch from=245u to=250u > /dev/null
+meas tran ib2_avg  avg vprobe2#branch from=245u to=250u > /dev/null
+meas tran ib3_avg  avg vprobe3#branch from=245u to=250u > /dev/null
+meas tran idd_avg  avg vdd#branch     from=245u to=250u > /dev/null
+meas tran icm_avg  avg vref#branch    from=245u to=250u > /dev/null
+meas tran vcmi_dc  avg vcmi           from=245u to=250u > /dev/null
+meas tran vcm_dc   avg vcm            from=245u to=250u > /dev/null
 
 * ---- level 20 ns before each phase ends, against the level before the steps
-meas tran vcmi_end1 find vcmi at=54.98u > /dev/null
-meas tran vcmi_end2 find vcmi at=59.98u > /dev/null
-meas tran vcmi_end3 find vcmi at=64.98u > /dev/null
-meas tran vcmi_end4 find vcmi at=69.98u > /dev/null
-meas tran vcmi_peak max vcmi from=60u to=61u > /dev/null
+meas tran vcmi_end1 find vcmi at=254.98u > /dev/null
+meas tran vcmi_end2 find vcmi at=259.98u > /dev/null
+meas tran vcmi_end3 find vcmi at=264.98u > /dev/null
+meas tran vcmi_end4 find vcmi at=269.98u > /dev/null
+meas tran vcmi_peak max vcmi from=260u to=261u > /dev/null
 
 let ib1_ua = ib1_avg * 1e6
 let ib2_ua = ib2_avg * 1e6

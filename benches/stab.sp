@@ -7,6 +7,11 @@
 .include loops.inc
 .include vcmi_loop.inc
 
+* The extracted OTA's floating wiring nets lost the operating point at slow
+* in gmin and source stepping. 1 Tohm from each node to ground, as in the
+* noise deck, lets it converge.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op

@@ -29,8 +29,9 @@ set num_threads=1
 * under 0.002 dB with it, while the THD and trim records need 1e-4.
 option reltol=3e-4
 * The trapezoidal rule slightly damped, as in the trim record: the plain
-* rule stopped at fast on 'timestep too small' 15 ns after a clock edge.
-option xmu=0.45
+* rule stopped at fast on 'timestep too small' 15 ns after a clock edge, and
+* xmu 0.45 did at 252 us with the OTA of 5 pF Cc.
+option xmu=0.4
 * Twelve digits, since the default eight cannot tell apart time steps of
 * under 10 ps after 1 ms.
 set numdgt=12

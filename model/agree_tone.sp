@@ -27,7 +27,7 @@ set num_threads=1
 option reltol=3e-4
 * and its slightly damped trapezoidal rule: the plain rule stopped at fast on
 * 'timestep too small' 15 ns after a clock edge, as the tone record did.
-option xmu=0.45
+option xmu=0.4
 set numdgt=12
 save v(vout) v(clk) v(src)
 tran 100n 402u

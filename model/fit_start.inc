@@ -17,7 +17,7 @@
 .nodeset v(xbias.xcore.omid3)={0.193+0.00091*(celsius-27)}
 .nodeset v(xbias.xcore.pullup)={vdd-0.222-0.00078*(celsius-27)}
 .nodeset v(xbias.xcore.kick)=0.015 v(xbias.xcore.kickmid)=0.025
-.nodeset v(xbias.xbuf.out1)={0.277-0.00082*(celsius-27)}
-.nodeset v(xbias.xbuf.diode)={0.232-0.00085*(celsius-27)}
-.nodeset v(xbias.xbuf.tail)={vcm/2+0.391-0.00086*(celsius-27)}
-.nodeset v(xbias.xbuf.vref)={vcm/2} v(xbias.xbuf.comp)={vcm/2}
+.nodeset v(xbias.xbuf.diode)={0.264-0.00052*(celsius-27)}
+.nodeset v(xbias.xbuf.tail)={vcm/2+0.428-0.00073*(celsius-27)}
+.nodeset v(xbias.xbuf.leak)={0.296+0.00072*(celsius-27)}
+.nodeset v(xbias.xbuf.vref)={vcm/2}

@@ -95,7 +95,22 @@ Every figure below comes from one run, `bash .ci/run` on a clean clone of commit
 | calsar worst setup slack, 5 % derate | at least 0 ns | 2998.8 ns at slow, 2999.4 ns at fast | slow | 2998.8 ns | layout of calsar |
 | calsar worst hold slack, 5 % derate | at least 0 ns | 0.391 ns at slow, 0.111 ns at fast | fast | 0.111 ns | layout of calsar |
 
-The noise figure is an estimate from .noise of each held loop and of VCMI, with the capacitors' kT/C, since ngspice has no periodic noise analysis. It misses the stretch row at every corner, and three recorded attempts are in `doc/failures.md`.
+### 5.1 Noise
+
+The output noise is an estimate from .noise of each held loop and of VCMI, with the capacitors' kT/C, since ngspice has no periodic noise analysis. VCMI's part is taken from its spectrum through the sampled response of the filter, with the two phases' spectra coherent. The table below gives each part at each corner from the run named above, with the law that sets it. A project row holds the total at every corner at or below 367 uVrms, 1.2 times the worst corner's figure, so that a change that brings the noise back fails CI.
+
+| part | law | tt | slow | fast |
+|---|---|---|---|---|
+| capacitors, kT/C | kT/C of each sampling capacitor, taken to VOUT through the branch gains | 91 uVrms | 77 uVrms | 111 uVrms |
+| VCMI, buffer and divider | Nf kT/C of the 190 pF output capacitor and kT/C of the divider's 60 pF filter | 36 uVrms | 31 uVrms | 42 uVrms |
+| OTAs, thermal, sampled | Nf kT / (beta Cc) of each loop, Nf about 2 (1 + gm_load / gm_in), Cc = 5.0 pF | 225 uVrms | 274 uVrms | 259 uVrms |
+| OTAs, flicker | 1 / (W L) of the input pair and the mirror | 95 uVrms | 84 uVrms | 111 uVrms |
+| total | root sum of squares | 264 uVrms | 298 uVrms | 306 uVrms |
+
+The estimate was 446, 435 and 531 uVrms before the VCMI buffer became a single stage on a large capacitor and the OTA's Cc went from 2.2 to 5.0 pF with a 20/1 um pair and a filtered bias line. It still misses the 150 uVrms stretch row at every corner after six recorded attempts (`doc/failures.md`, entries 33 to 35, 52 and 55).
+
+The rest of the way is set by power. For 150 uVrms at fast with this topology, a budget of 80 uVrms of kT/C, 42 of VCMI, 60 of flicker and 104 of OTA thermal noise would take the capacitor arrays 1.9 times larger, the input pairs and mirrors 3.4 times larger in area, and Cc 6.2 times larger (31 pF in each OTA, some 62,000 um2 of MIM over the three). The gm of each OTA must then grow by the same 6.2 times to keep the loops settled, and with the input pair already at gm/Id 28 at slow the current grows as much, from about 75 uA to 465 uA for the three OTAs, 560 uW at 1.2 V against the 180 uW limit. The row therefore stays a missed stretch row. This is an estimate by scaling from the figures above, not a simulated design.
+
 
 ## 6. Calibration
 

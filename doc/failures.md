@@ -451,3 +451,55 @@ With the array of entry 50, the tones record at fast stopped on 'timestep too sm
 Cause: the same deck run by hand with all nodes saved shows the last accepted step 3.7 ns long, across which the gap delay's receiver, its two following inverters, the early driver and P1 all switched at once; the header's trtol of 20 lets a step that long through, and Newton's method then found no solution from that point at any step. Run to a different stop time (so with a different largest step), the same record went through the instant. The array's lighter load on the phase lines moved the clock generator's edges, and with them the instant at which a long step meets a fast edge.
 
 Fix: both tone records run at xmu 0.45, as the trim record does since entry 49. The tones record then finished at every corner, with a 5 kHz gain error of -0.0027, -0.0010 and -0.0037 dB and 17.241, 17.215 and 17.262 dB at 30 kHz (tt, slow, fast), and the agree testbench at fast gave -0.0035 dB. The power-up records run at trtol 1 and keep the plain rule.
+
+## 52. Noise attempt 4: a single-stage VCMI buffer, first cut
+
+VCMI's buffer was replaced by a single-stage PMOS-input buffer whose output capacitor, a PMOS of 16,000 um2 of gate (190 pF) with its gate on VCMI and its well on VDD, sets its bandwidth, and the divider was filtered on 40 pF. With an 80/1 um pair and a 16/4 um mirror the VCMI part of the estimate read 40.0, 33.7 and 49.1 uVrms at tt, slow and fast (`signoff sim signoff/corlap.toml noise --corner C`, 24 December 2026, schematic), at its limit of 50 at fast.
+
+Cause: the pair's and the mirror's flicker noise, and the divider.
+
+Fix: a 160/2 um pair, a 32/8 um mirror and 60 pF on the divider, which gave 33.9 at tt and 42.4 at fast.
+
+## 53. VCMI off VCM/2 by the MOS capacitor's gate leakage
+
+With the buffer of entry 52, the stab bench at fast printed no VCMI margin and the startup bench no start time, since VCMI sat at 0.341 V, 11 mV off VCM/2 (`signoff sim signoff/corlap.toml stab startup --corner fast`, 24 December 2026, schematic).
+
+Cause: the output capacitor's gate leaks 2.45 uA into VCMI at fast (0.39 uA at tt), and a single-stage buffer needs about 14 mV of error at its pair to sink it.
+
+Fix: a replica capacitor of a tenth of the area feeds a 0.3/20 um diode that is mirrored ten times onto VCMI, and returns 0.40, 0.06 and 1.80 uA at tt, slow and fast. A first 1/4 um diode over-corrected to -10.3 mV at fast, since the replica's gate sat at 0.204 V. The error at the startup figure is now -1.18, -0.96 and +1.37 mV.
+
+## 54. VCMI lagged the supply ramp at slow
+
+With 200 um divider resistors on 60 pF, the startup bench at slow gave no start time, with VCMI 11.8 mV under VCM/2 (`signoff sim signoff/corlap.toml startup --corner slow`, 24 December 2026, schematic). A stab run at slow on the first cut also found no operating point (OTA outputs at 0.09 to 0.37 V, VCMI at 0.195 V), which went away with this fix and that of entry 53, for a cause not found.
+
+Cause: a 25 us time constant behind a 100 us ramp of VCM.
+
+Fix: 130 um resistors gave -3.6 mV and 90 um give -0.96 mV. corlap has no reset pin, so the divider has no bypass, and VCMI comes within 0.1 mV of its final level 117, 199 and 64 us after a 0.5 us supply ramp at tt, slow and fast, against a few microseconds before. That is inside every whole-filter record's discarded start (200 us for tones), with 1 us to spare at slow, and the power-up record at tt had VCMI within 0.1 mV from 122 us, with the first decision at 287 us.
+
+## 55. Noise attempts 5 and 6: the OTA's pair, Miller capacitor and bias line
+
+Attempt 5 took Cc to 5.0 pF and the input pair to 40/2 um. The OTA thermal part at fast read 328 uVrms (hand runs of the deck that `signoff sim signoff/corlap.toml noise --corner fast` wrote, 24 December 2026, schematic OTA). Cause: the 80 um2 pair's induced gate noise into the summing node, and the bias diode's noise, multiplied by 8 through the second stage's source. A 4.4 pF filter on the bias line brought it to 299.8.
+
+Attempt 6 took the pair to 20/1 um without the filter, with the 38 um nulling resistor, and read 306.8 uVrms, again from the bias diode.
+
+Fix: the 20/1 um pair with the 4.4 pF filter and a 25 um nulling resistor, which read 262.2 on the schematic and 259.2 extracted. The OTA's area went from 4,019 to 12,797 um2, and its currents are unchanged.
+
+## 56. Stab lost its operating point at slow with the larger OTA
+
+With the OTA of entry 55 drawn, `signoff sim signoff/corlap.toml stab --corner slow` printed no OTA margin, since gmin and source stepping failed and the operating point fell back on a transient. The schematic OTA converged in the same deck, and so did the extracted one without its wiring capacitors.
+
+Cause: numerical. The extracted wiring leaves nets that only capacitors reach.
+
+Fix: 1 Tohm from every node to ground (rshunt), as the noise deck has. The margins at slow were then 93.0, 89.1 and 88.2 deg.
+
+## 57. The tone record stopped at fast again
+
+With the OTA of entry 55, the tones record at fast stopped on 'timestep too small' at 252 us at xmu 0.45. Hand runs at xmu 0.40 and 0.35 went through, with -0.0025 dB at 5 kHz and 17.237 dB at 30 kHz at 0.40. Both tone records, the tones testbench and the agree testbench's transistor tone, run at xmu 0.40.
+
+## 58. The decision-noise deck fell into gmin stepping
+
+The fit's noise deck for the decision noise (two .noise runs of the held loops) took 23.6 s with itl1 at 1000, still in gmin stepping (hand runs, 24 December 2026).
+
+Cause: the idle comparator latches, found by removing parts of the circuit.
+
+Fix: starting points for the comparators and both bias copies, which bring the operating point to 0.25 s. Five of 90 mismatch samples (tt 8, slow 13, 14, 21 and 24) still step gmin and take 9 to 11 s. Starting points on the latch outputs and other itl1 and gmin settings did not help, and this is still open.
