@@ -79,7 +79,7 @@ The table lists every finding in the order of the review.
      - Breaks the planted fault and the extracted check
      - The fault aims at pm_ota3; the OTA is drawn as its own cell so every
        stab loop uses its extraction.
-     - The planted fault miller_half on pm_ota3, and every stab loop on
+     - The planted fault miller_quarter on pm_ota3, and every stab loop on
        the drawn OTA's extraction.
    * - 8
      - A beta multiplier on rhigh moves 0.53 to 2.2 times typical, and the
@@ -269,8 +269,8 @@ review.
      - That OTA was not adopted. With the drawn OTA (2.2 pF) the halved Cc
        still fails, and had the third attempt been kept the slip would
        have become a quarter of Cc (50.5 degrees at tt, 43.6 at fast).
-     - The planted fault miller_half on pm_ota3, which also redraws the
-       layout: 49.3 degrees at fast and 56.5 at tt, extracted.
+     - The planted fault miller_quarter on pm_ota3 since the OTA went to
+       5.0 pF, which also redraws the layout (finding 25).
    * - 23
      - The residual over mismatch comes with the model, after the core is
        drawn, and the only lever on the LSB lies inside the drawn cell.
@@ -289,6 +289,65 @@ review.
        estimate is withheld when the rhigh divider makes no noise.
      - The noise bench's ``vn_vcmi_uvrms`` at every corner, and
        ``tests/test_noise.py``.
+   * - 25
+     - Three Miller OTAs within 180 uW cannot reach the 150 uVrms stretch
+       row, since their sampled noise is about Nf kT / (beta Cc) whatever
+       their current; the first budget also summed wrongly.
+     - A stretch row budgeted as reachable
+     - Cc from 2.2 to 5.0 pF at fixed currents, the input pair at 20/1 um
+       (gm/Id 28.5 at slow) and a 4.4 pF filter on the OTA's bias line:
+       the OTA thermal part fell from 379 to 259 uVrms at fast. The
+       datasheet's noise section gives the analysis of what 150 uVrms
+       would take, and the stretch row stays on ``signoff/pending``. The
+       Miller fault is a quarter of Cc, since half of 5.0 pF is above
+       today's 2.2 pF.
+     - The noise bench at every corner, the project row noise_hold (at
+       most 367 uVrms, 1.2 times the 306 reached), and miller_quarter on
+       pm_ota3 (47.0 degrees at tt, 40.1 at fast; 62.5 at slow).
+   * - 26
+     - The divider's 4 pF alone exceeds VCMI's noise line, and a buffer
+       too slow for the kicks cannot hold 1.5 pC to 0.1 mV.
+     - The VCMI line cannot be met
+     - A single-stage buffer on a 190 pF PMOS capacitor (gate on VCMI,
+       well on VDD) with a replica that returns its gate leakage, and the
+       divider on 60 pF. There is no reset pin, so the divider has no
+       bypass and settles on its own, 117 to 199 us after a supply ramp.
+       VCMI's part is 31 to 42 uVrms, and taken with the earlier treatment
+       of uncorrelated samples it would be 38 to 48.
+     - The noise bench's ``vn_vcmi_uvrms`` at every corner (at most 50 by
+       the design, not by a row), pm_vcmi (90.3 degrees or more), the
+       startup bench's VCMI condition, and the power-up records.
+   * - 27
+     - Every decision sees the output noise, and neither the model nor
+       the transient records show it.
+     - The residual row could read met while a chip misses it
+     - The model adds a seeded Gaussian sample of the same corner's
+       noise estimate to VOUT at each strobe, sized by a two-run .noise
+       deck inside calmodel's own command; the seed comes from the corner
+       and the sample.
+     - The residual row over 90 runs with decision noise;
+       ``tests/test_model.py`` on the spread of final codes at a known
+       noise size, and ``tests/test_decision_noise.py`` on the deck's
+       reading.
+   * - 28
+     - A 10 % error on B4 alone passes the bit rows yet leaves a 2.6 LSB
+       step at the major carry; a sigma over extracted comparator seeds
+       hides a layout's systematic offset.
+     - Drawn cells pass their rows while the filter fails
+     - The step at every major carry of both signs, from the single-bit
+       charges of ``trimbits``, within 0.5 LSB. The comparator's mean
+       offset enters the residual budget beside its sigma.
+     - The project row trim_carry and ``tests/test_trimbits.py`` (a heavy
+       top bit of each sign fails it). The comparator's and the trim
+       cell's own configurations come with their drawings, which are not
+       built yet.
+   * - 29
+     - The elliptic variant's five OTAs cannot share the bias's three
+       outputs.
+     - Breaks the variant's settling
+     - Two more output branches when the variant is built.
+     - Not covered. The variant lies beyond the specification and is not
+       built.
 
 3. Residual budget
 ------------------
@@ -311,12 +370,18 @@ of squares. The table gives each term from the figure named.
      - 0.576 mV sigma over 30 seeds at tt (comp_offset, 2026-12-23,
        schematic)
    * - Output noise at a decision, 3 sigma
-     - 1.59
-     - 531 uVrms at fast, the noise bench's estimate with the drawn core
-       extracted (2026-12-24)
+     - 0.92
+     - 306 uVrms at fast, the noise bench's estimate with the quiet VCMI
+       and the OTA of 5.0 pF Cc, OTA and ``integ1_sc`` extracted
+       (``signoff sim signoff/corlap.toml noise``, 2026-12-24)
    * - Both, root sum of squares
-     - 2.35
+     - 1.96
      -
+   * - Comparator mean offset
+     - 0.11
+     - -0.112 mV over the same 30 seeds (comp_offset in the CI run of
+       commit 2b32a1e, schematic); the drawn comparator's mean replaces it
+       once the cell is drawn
    * - One LSB
      - 1.14
      - 1.135 mV from the design script; the trim bench fits 1.129 to 1.144
@@ -328,10 +393,11 @@ of squares. The table gives each term from the figure named.
      - 0.11
      - comp bench, every corner
    * - Total
-     - 3.70
-     - 1.30 mV under the 5 mV limit
+     - 3.42
+     - 1.58 mV under the 5 mV limit
 
-Added linearly, the same terms give 4.67 mV. The five seeds of the power-up
+Added linearly, the same terms give 3.99 mV. The residual row now draws
+the decision noise in the model at each strobe, so its 90 runs carry it. The five seeds of the power-up
 record at tt, which carry no noise, ended at 0.10 to 1.26 mV (powerup,
 2026-12-24, drawn core extracted), and four seeds at slow, with the first
 waits of calsar, at 0.18 to 1.28 mV (2026-12-23, schematic). The first
