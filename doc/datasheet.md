@@ -27,7 +27,7 @@ The signal path and its blocks are shown below.
   VOUT, VCM --> comp --> CMP --> calsar (SystemVerilog) --> TRIM[5:0] CAL STROBE DONE
 ```
 
-Each integrator is a two-stage Miller OTA with parasitic-insensitive branches of cap_cmim units and transmission-gate switches. The bias block is a beta multiplier on a kit rppd resistor with a start-up path, and it also buffers VCMI, half of VCM, for the integrators' summing nodes.
+Each integrator is a two-stage Miller OTA with parasitic-insensitive branches of cap_cmim units and transmission-gate switches. The bias block is a beta multiplier on a kit rppd resistor with a start-up path, and it also buffers VCMI, half of VCM, for the integrators' summing nodes. The VCMI buffer is a single stage whose bandwidth is set by a 190 pF MOS capacitor on VCMI, and it follows a divider filtered on 60 pF.
 
 ## 3. Pins
 
@@ -114,7 +114,7 @@ The rest of the way is set by power. For 150 uVrms at fast with this topology, a
 
 ## 6. Calibration
 
-Reset clears the code and asserts CAL. After 26 cycles for the bias and the integrators to settle, the first decision sets the sign, and bits B4 to B0 follow, each kept only while VOUT stays on the same side of VCM. Each bit waits until its own code step has settled below 0.1 LSB at the slowest corner (14, 12, 11, 10 and 6 cycles). CAL is then released and DONE asserted, 85 cycles after the reset release. The residual is the comparator's offset plus at most one LSB, on the side of the untrimmed offset.
+Reset clears the code and asserts CAL. After 26 cycles for the bias and the integrators to settle, the first decision sets the sign, and bits B4 to B0 follow, each kept only while VOUT stays on the same side of VCM. Each bit waits until its own code step has settled below 0.1 LSB at the slowest corner (14, 12, 11, 10 and 6 cycles). CAL is then released and DONE asserted, 85 cycles after the reset release. The residual is the comparator's offset plus at most one LSB, on the side of the untrimmed offset, moved by the output noise that each decision sees. VCMI's divider has no bypass, and VCMI comes within 0.1 mV of its level 117, 199 and 64 us after a supply ramp at tt, slow and fast, before the first decision at 287 us.
 
 The calibration figures of the same run are listed below.
 
@@ -153,7 +153,7 @@ The OTA and the first integrator's switched-capacitor network are drawn by `layo
 
 | cell | contents | area | DRC | LVS | extracted wiring |
 |---|---|---|---|---|---|
-| `ota` | common-centroid input pair, matched mirror, Miller capacitor and nulling resistor | 4018.8 um2 | clean | match | 110 fF |
+| `ota` | common-centroid input pair, matched mirror, 5.0 pF Miller capacitor, nulling resistor and 4.4 pF bias-line filter | 4018.8 um2 | clean | match | 110 fF |
 | `integ1_sc` | unit capacitors in common-centroid arrays with dummies, transmission gates, top-plate and input-short switches | 19071 um2 | clean | match | 922 fF |
 
 The core's own configuration holds OTA 1's phase margin on these two cells alone at 81.0 deg at fast and 91.5 deg at slow, and a via left out between the OUT metal and the integrating capacitor fails its LVS.
@@ -162,4 +162,4 @@ The core's own configuration holds OTA 1's phase margin on these two cells alone
 
 ## 9. Scope of the figures
 
-The wire that joins the OTA and `integ1_sc` inside the first integrator is not extracted. The bias block, the clock generator, the trim array, the comparator, the switches and capacitors of integrators 2 and 3 and the switches outside `integ1_sc` are simulated from their schematics with estimated wire loads (5 fF on each inner net, 20 fF on each net between blocks). The noise figure is an estimate. The model takes no capacitor mismatch, and its comparator is that of the comparator testbench at the same sample. The calibration over 300 mismatch samples and the crossings of the corners are recorded outside CI, in `doc/records.md` and `doc/crossings.md`.
+The wire that joins the OTA and `integ1_sc` inside the first integrator is not extracted. The bias block, the clock generator, the trim array, the comparator, the switches and capacitors of integrators 2 and 3 and the switches outside `integ1_sc` are simulated from their schematics with estimated wire loads (5 fF on each inner net, 20 fF on each net between blocks). The noise figure is an estimate. The model takes no capacitor mismatch, and its comparator is that of the comparator testbench at the same sample. At each decision the model adds a seeded Gaussian sample of the same corner's noise estimate to VOUT, sized by its own .noise deck. The power-up records carry no noise. The calibration over 300 mismatch samples and the crossings of the corners are recorded outside CI, in `doc/records.md` and `doc/crossings.md`.
