@@ -114,7 +114,7 @@ The rest of the way is set by power. For 150 uVrms at fast with this topology, a
 
 ## 6. Calibration
 
-Reset clears the code and asserts CAL. After 26 cycles for the bias and the integrators to settle, the first decision sets the sign, and bits B4 to B0 follow, each kept only while VOUT stays on the same side of VCM. Each bit waits until its own code step has settled below 0.1 LSB at the slowest corner (14, 12, 11, 10 and 6 cycles). CAL is then released and DONE asserted, 85 cycles after the reset release. The residual is the comparator's offset plus at most one LSB, on the side of the untrimmed offset, moved by the output noise that each decision sees. VCMI's divider has no bypass, and VCMI comes within 0.1 mV of its level 117, 199 and 64 us after a 0.5 us supply ramp at tt, slow and fast, before the first decision at 287 us (VCMI saved from the power-up and whole-filter decks in runs of `signoff sim signoff/corlap.toml` on 24 December 2026, outside the run of section 5, bias from its schematic).
+Reset clears the code and asserts CAL. After 26 cycles for the bias and the integrators to settle, the first decision sets the sign, and bits B4 to B0 follow, each kept only while VOUT stays on the same side of VCM. Each bit waits until its own code step has settled below 0.1 LSB at the slowest corner (14, 12, 11, 10 and 6 cycles). CAL is then released and DONE asserted, 85 cycles after the reset release. The residual is the comparator's offset plus at most one LSB, on the side of the untrimmed offset, moved by the output noise that each decision sees. VCMI's divider has no bypass, and VCMI comes within 0.1 mV of its level 117, 199 and 64 us after a 0.5 us supply ramp at tt, slow and fast, before the first decision at 287 us (hand runs of the decks that `signoff sim signoff/corlap.toml` wrote, with VCMI saved, on 24 December 2026, outside the run of section 5, bias from its schematic).
 
 The calibration figures of the same run are listed below.
 
