@@ -66,29 +66,31 @@ The conditions below are those over which every figure of section 5 is given.
 
 ## 5. Performance
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 2b32a1e on 24 December 2026 (8 cores). Its `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. A source of "extracted core" means transistors with the OTA and `integ1_sc` drawn and extracted for capacitance and every other block from its schematic; "schematic" means the blocks' SPICE netlists with estimated wire loads; "model" means the real-number model, fitted to block simulations on the extracted core at the same corner and sample. The worst figure is taken over the corners, and over the mismatch samples where the row has them. The margin is the distance from the worst figure to the limit.
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 94a5983 on 24 December 2026 (8 cores). Its `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. A source of "extracted core" means transistors with the OTA and `integ1_sc` drawn and extracted for capacitance and every other block from its schematic; "schematic" means the blocks' SPICE netlists with estimated wire loads; "model" means the real-number model, fitted to block simulations on the extracted core at the same corner and sample. The worst figure is taken over the corners, and over the mismatch samples where the row has them. The margin is the distance from the worst figure to the limit.
 
 | parameter | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| gain at 5 kHz against 1 kHz, minus the design value (-0.091 dB) | within +-0.5 dB | -0.0037 dB | fast | 0.496 dB | extracted core |
-| attenuation at 30 kHz | at least 15 dB | 17.22 dB | slow | 2.22 dB | extracted core |
-| THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.90 dBc | slow | 19.9 dB | extracted core |
-| phase margin, OTA 1 (integrating and hold loads) | at least 60 deg | 81.0 deg | fast | 21.0 deg | extracted core |
-| phase margin, OTA 2 | at least 60 deg | 68.5 deg | fast | 8.5 deg | extracted core |
-| phase margin, OTA 3 | at least 60 deg | 70.2 deg | fast | 10.2 deg | extracted core |
-| phase margin, VCMI buffer (project row) | at least 60 deg | 68.0 deg | fast | 8.0 deg | extracted core |
-| bias start after 1 us and 100 us supply ramps | at most 20 us | 1.77 us | slow | 18.2 us | extracted core |
-| trim range upward, code +31 | at least 25 mV | 34.41 mV | slow | 9.41 mV | extracted core |
-| trim range downward, code -31 | at least 25 mV | 34.40 mV | slow | 9.40 mV | extracted core |
-| worst single trim bit against a fitted LSB, upward and downward (project rows) | at most 10 % | 0.45 %, 0.40 % | slow | 9.5 % | extracted core, block record |
-| residual offset after calibration, 30 mismatch samples at each corner, comparator offset included | at most 5 mV | 2.36 mV | slow sample 30 | 2.64 mV | model |
-| residual offset after power-up, whole circuit with calsar co-simulated, 5 mismatch samples at tt | at most 5 mV | 1.33 mV | tt sample 4 | 3.67 mV | extracted core |
-| residual offset after power-up, each corner without mismatch | at most 5 mV | 0.40 mV | slow | 4.60 mV | extracted core |
+| gain at 5 kHz against 1 kHz, minus the design value (-0.091 dB) | within +-0.5 dB | +0.0022 dB | slow | 0.498 dB | extracted core |
+| attenuation at 30 kHz | at least 15 dB | 17.15 dB | slow | 2.15 dB | extracted core |
+| THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.79 dBc | slow | 19.8 dB | extracted core |
+| phase margin, OTA 1 (integrating and hold loads) | at least 60 deg | 84.9 deg | fast | 24.9 deg | extracted core |
+| phase margin, OTA 2 | at least 60 deg | 76.1 deg | fast | 16.1 deg | extracted core |
+| phase margin, OTA 3 | at least 60 deg | 77.0 deg | fast | 17.0 deg | extracted core |
+| phase margin, VCMI buffer (project row) | at least 60 deg | 90.3 deg | slow | 30.3 deg | extracted core |
+| bias start after 1 us and 100 us supply ramps | at most 20 us | 1.94 us | tt | 18.1 us | extracted core |
+| trim range upward, code +31 | at least 25 mV | 34.44 mV | slow | 9.44 mV | extracted core |
+| trim range downward, code -31 | at least 25 mV | 34.41 mV | slow | 9.41 mV | extracted core |
+| worst single trim bit against a fitted LSB, upward and downward (project rows) | at most 10 % | 0.81 %, 0.82 % | slow | 9.2 % | extracted core, block record |
+| worst trim step at a major carry, both signs, against one LSB (project row) | within 0.5 LSB | 0.033 LSB | slow | 0.467 LSB | extracted core, block record |
+| residual offset after calibration, 30 mismatch samples at each corner, comparator offset and decision noise included | at most 5 mV | 1.77 mV | fast sample 30 | 3.23 mV | model |
+| residual offset after power-up, whole circuit with calsar co-simulated, 5 mismatch samples at tt | at most 5 mV | 0.70 mV | tt sample 1 | 4.30 mV | extracted core |
+| residual offset after power-up, each corner without mismatch | at most 5 mV | 0.42 mV | fast | 4.58 mV | extracted core |
 | comparator offset sigma, 30 samples at tt (project row) | at most 1.5 mV | 0.58 mV | tt | 0.92 mV | schematic |
-| supply power while filtering | at most 180 uW | 102.3 uW | tt | 77.7 uW | extracted core |
-| 5 kHz gain, model minus transistors | within +-0.3 dB | -0.0042 dB | slow | 0.296 dB | model, extracted core |
+| supply power while filtering | at most 180 uW | 108.2 uW | tt | 71.8 uW | extracted core |
+| 5 kHz gain, model minus transistors | within +-0.3 dB | -0.0070 dB | slow | 0.293 dB | model, extracted core |
 | calibration time from reset release (stretch) | at most 200 cycles | 85 cycles | every corner | 115 cycles | extracted core |
-| output noise (stretch), an estimate | at most 150 uVrms | 531 uVrms | fast | missed by 381 uVrms | extracted core, estimate |
+| output noise (stretch), an estimate | at most 150 uVrms | 306 uVrms | fast | missed by 156 uVrms | extracted core, estimate |
+| output noise, held at 1.2 times the best figure (project row) | at most 367 uVrms | 306 uVrms | fast | 61 uVrms | extracted core, estimate |
 | calsar bench around the model, failed checks | 0 | 0 | | | model |
 | calsar outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
 | calsar route violations, stock OpenROAD flow | 0 | 0 | | | layout of calsar |
@@ -120,12 +122,12 @@ The calibration figures of the same run are listed below.
 
 | figure | value | source |
 |---|---|---|
-| untrimmed output offset, power-up records at tt over 5 mismatch samples | -5.53 to +1.23 mV | extracted core |
-| final codes of those records | 0 to +4 | extracted core |
+| untrimmed output offset, power-up records at tt over 5 mismatch samples | -5.73 to -0.08 mV | extracted core |
+| final codes of those records | 0 to +5 | extracted core |
 | trim LSB at VOUT, the full range over 31 | 1.110 to 1.121 mV | extracted core |
-| trim range | +-34.40 mV or more | extracted core |
+| trim range | +-34.41 mV or more | extracted core |
 | comparator offset sigma | 0.58 mV | schematic |
-| residual over 30 samples, mean at tt, slow and fast | 0.58, 0.62 and 0.56 mV | model |
+| residual over 30 samples with decision noise, mean at tt, slow and fast | 0.55, 0.54 and 0.68 mV | model |
 | cycles from reset release to DONE | 85 | extracted core |
 
 Each power-up record is read along its own trajectory: every trial bit must step VOUT by its weight within 20 %, every answer must have the sign of VOUT - VCM wherever that exceeds 2 mV, and every keep or drop must follow calsar's rule, or no residual is printed.
@@ -137,7 +139,7 @@ The curves below are made by `doc/plots.py` from the run named in section 5.
 | picture | what it shows | source |
 |---|---|---|
 | `response.png` | VOUT/VIN sampled once a period: the design script's response, the fitted model at each corner, and the transistors' 5 kHz gain | design script, model, extracted core |
-| `calibration.png` | VOUT - VCM at the end of phase 1 during the power-up calibration at tt, mismatch sample 3 (untrimmed -5.53 mV, final code +4) | extracted core |
+| `calibration.png` | VOUT - VCM at the end of phase 1 during the power-up calibration at tt, mismatch sample 3 (untrimmed -5.73 mV, final code +5) | extracted core |
 | `noise.png` | the parts of the noise estimate at each corner | extracted core, estimate |
 | `layout_ota.png`, `layout_integ1_sc.png` | the drawn core | layout |
 
@@ -153,10 +155,10 @@ The OTA and the first integrator's switched-capacitor network are drawn by `layo
 
 | cell | contents | area | DRC | LVS | extracted wiring |
 |---|---|---|---|---|---|
-| `ota` | common-centroid input pair, matched mirror, 5.0 pF Miller capacitor, nulling resistor and 4.4 pF bias-line filter | 4018.8 um2 | clean | match | 110 fF |
+| `ota` | common-centroid input pair, matched mirror, 5.0 pF Miller capacitor, nulling resistor and 4.4 pF bias-line filter | 12797 um2 | clean | match | 183 fF |
 | `integ1_sc` | unit capacitors in common-centroid arrays with dummies, transmission gates, top-plate and input-short switches | 19071 um2 | clean | match | 922 fF |
 
-The core's own configuration holds OTA 1's phase margin on these two cells alone at 81.0 deg at fast and 91.5 deg at slow, and a via left out between the OUT metal and the integrating capacitor fails its LVS.
+The core's own configuration holds OTA 1's phase margin on these two cells alone at 84.9 deg at fast and 93.0 deg at slow, and a via left out between the OUT metal and the integrating capacitor fails its LVS.
 
 ![ota](layout_ota.png) ![integ1_sc](layout_integ1_sc.png)
 
