@@ -1,5 +1,5 @@
 # ============================================================================
-# core.py : drawn OTA and first-integrator switched-capacitor network
+# core.py : drawn OTA and integrator switched-capacitor networks
 # ============================================================================
 import json
 import math
@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ----------------------------------------------------------------------------
 # Device tables
 # ----------------------------------------------------------------------------
-# These repeat cells/ota.spice and the switches of cells/integ1_sc.spice; LVS
+# These repeat cells/ota.spice and the switches of cells/integ*_sc.spice; LVS
 # holds the two together. Terminals are drain, gate, source, body.
 OTA_DEVICES = {
     "xmb":  ("pmos", "IB IB VDD VDD",         2.0,  2.0, 1),
@@ -30,29 +30,61 @@ OTA_RZ = ("FIRST", "ZERO", 0.5, 25.0)          # rppd w, l
 OTA_CC = ("ZERO", "OUT", 57.7, 57.7)           # cap_cmim top, bottom, w, l
 OTA_CB = ("IB", "VDD", 54.0, 54.0)
 
-SC_DEVICES = {
-    "xtop1": ("nmos", "TOP P1 VCMI VSS",       2.0, 0.13, 1),
-    "xtop2": ("nmos", "TOP P2 SUM VSS",        2.0, 0.13, 1),
-    "xcalp": ("pmos", "CALB CAL VDD VDD",      1.0, 0.13, 1),
-    "xcaln": ("nmos", "CALB CAL VSS VSS",      0.5, 0.13, 1),
-}
-SC_GATES = {                                   # tg A B EN ENB, 8u halves
-    "xbin2":  "BIN VINS P2D P2DB",
-    "xb122":  "B12 V2 P2D P2DB",
-    "xbd2":   "BD OUT P2D P2DB",
-    "xbin1":  "BIN VCM P1D P1DB",
-    "xb121":  "B12 VCM P1D P1DB",
-    "xbd1":   "BD VCM P1D P1DB",
-    "xpass":  "VIN VINS CALB CAL",
-    "xshort": "VINS VCM CAL CALB",
+NETWORKS = {
+    "integ1_sc": {
+        "devices": {
+            "xtop1": ("nmos", "TOP P1 VCMI VSS",       2.0, 0.13, 1),
+            "xtop2": ("nmos", "TOP P2 SUM VSS",        2.0, 0.13, 1),
+            "xcalp": ("pmos", "CALB CAL VDD VDD",      1.0, 0.13, 1),
+            "xcaln": ("nmos", "CALB CAL VSS VSS",      0.5, 0.13, 1),
+        },
+        "gates": {                             # tg A B EN ENB, 8u halves
+            "xbin2":  "BIN VINS P2D P2DB",
+            "xb122":  "B12 V2 P2D P2DB",
+            "xbd2":   "BD OUT P2D P2DB",
+            "xbin1":  "BIN VCM P1D P1DB",
+            "xb121":  "B12 VCM P1D P1DB",
+            "xbd1":   "BD VCM P1D P1DB",
+            "xpass":  "VIN VINS CALB CAL",
+            "xshort": "VINS VCM CAL CALB",
+        },
+        "caps": {"c1i": ("SUM", "OUT"), "c1in": ("TOP", "BIN"),
+                 "c12": ("TOP", "B12"), "c1d": ("TOP", "BD")},
+    },
+    "integ2_sc": {
+        "devices": {
+            "xtop2": ("nmos", "TOP P2 VCMI VSS",       2.0, 0.13, 1),
+            "xtop1": ("nmos", "TOP P1 SUM VSS",        2.0, 0.13, 1),
+        },
+        "gates": {
+            "xb212":  "B21 V1 P2D P2DB",
+            "xb232":  "B23 V3 P2D P2DB",
+            "xb211":  "B21 VCM P1D P1DB",
+            "xb231":  "B23 VCM P1D P1DB",
+        },
+        "caps": {"c2i": ("SUM", "OUT"), "c21": ("TOP", "B21"), "c23": ("TOP", "B23")},
+    },
+    "integ3_sc": {
+        "devices": {
+            "xtop1": ("nmos", "TOP P1 VCMI VSS",       2.0, 0.13, 1),
+            "xtop2": ("nmos", "TOP P2 SUM VSS",        2.0, 0.13, 1),
+        },
+        "gates": {
+            "xb322":  "B32 V2 P2D P2DB",
+            "xbd2":   "BD OUT P2D P2DB",
+            "xb321":  "B32 VCM P1D P1DB",
+            "xbd1":   "BD VCM P1D P1DB",
+        },
+        "caps": {"c3i": ("SUM", "OUT"), "c32": ("TOP", "B32"), "c3d": ("TOP", "BD")},
+    },
 }
 TG_WIDTH = 8.0
-SC_CAPS = {"c1i": ("SUM", "OUT"), "c1in": ("TOP", "BIN"),
-           "c12": ("TOP", "B12"), "c1d": ("TOP", "BD")}
 
 PORTS = {
     "ota": "INP INN OUT IB VDD VSS",
     "integ1_sc": "VIN V2 OUT SUM CAL VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
+    "integ2_sc": "V1 V3 OUT SUM VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
+    "integ3_sc": "V2 OUT SUM VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
 }
 
 # ----------------------------------------------------------------------------
@@ -366,9 +398,9 @@ def mim(sheet, device, x, y):
 
 
 # ----------------------------------------------------------------------------
-# First integrator's switched-capacitor network
+# Switched-capacitor networks
 # ----------------------------------------------------------------------------
-def read_caps():
+def read_caps(network):
     """Unit sizes of each capacitor, from the generated cells/caps.spice."""
     units, name = {}, None
     with open(os.path.join(ROOT, "cells", "caps.spice")) as handle:
@@ -380,18 +412,21 @@ def read_caps():
             elif name and words and words[0].startswith("x"):
                 size = dict(word.split("=") for word in words[4:])
                 units[name].append((float(size["w"].rstrip("u")), float(size["l"].rstrip("u"))))
-    missing = [name for name in SC_CAPS if not units.get(name)]
+    missing = [name for name in network["caps"] if not units.get(name)]
     if missing:
         raise SystemExit(f"core.py: cells/caps.spice has no {' '.join(missing)}")
-    return {name: units[name] for name in SC_CAPS}
+    return {name: units[name] for name in network["caps"]}
 
 
-def sc_plan():
+def integrating(network):
+    return next(name for name, nets in network["caps"].items() if nets == ("SUM", "OUT"))
+
+
+def sc_plan(network):
     nmos, pmos = [("tap", "ptap1", "VSS")], [("tap", "ntap1", "VDD")]
-    for name in ("xtop1", "xtop2", "xcaln"):
-        nmos.append(("mos",) + SC_DEVICES[name])
-    pmos.append(("mos",) + SC_DEVICES["xcalp"])
-    for name, nets in SC_GATES.items():
+    for device in network["devices"].values():
+        (nmos if device[0] == "nmos" else pmos).append(("mos",) + device)
+    for nets in network["gates"].values():
         a, b, enable, enable_bar = nets.split()
         nmos.append(("mos", "nmos", f"{a} {enable} {b} VSS", TG_WIDTH, 0.13, 1))
         pmos.append(("mos", "pmos", f"{a} {enable_bar} {b} VDD", TG_WIDTH, 0.13, 1))
@@ -399,20 +434,26 @@ def sc_plan():
 
 
 ARRAY_ROWS = 9                                 # rows inside the dummy ring
-UNIT_PITCH = 7.6
+UNIT_GAP = 1.74                                # beyond the widest unit, for the bottom plates
 ARRAY_TRACK = 1.1                              # bottom-plate track pitch under a row
-OUT_OFFSET = 2.0                               # c1i's Metal4 column beside the top-plate drop
+OUT_OFFSET = 2.0                               # integrating capacitor's Metal4 column beside the top-plate drop
 
 
-def array_plan(caps):
+def unit_pitch(caps):
+    widest = max(max(size) for units in caps.values() for size in units)
+    return math.ceil(round((widest + UNIT_GAP) * 10, 6)) / 10
+
+
+def array_plan(caps, network):
     """Slots of a common-centroid array: (row, column) -> (capacitor, (w, l)).
 
     Columns carry one top plate each, SUM or TOP, placed in mirrored pairs.
     Units are dealt in pairs of slots mirrored through the centre, from the
     centre outwards, so that spare slots join the ring of dummies.
     """
-    top_caps = [name for name in SC_CAPS if name != "c1i"]
-    sum_columns = -(-len(caps["c1i"]) // ARRAY_ROWS)
+    held = integrating(network)
+    top_caps = [name for name in network["caps"] if name != held]
+    sum_columns = -(-len(caps[held]) // ARRAY_ROWS)
     top_columns = -(-sum(len(caps[name]) for name in top_caps) // ARRAY_ROWS)
     columns = sum_columns + top_columns
     if columns % 2 == 0:
@@ -459,37 +500,39 @@ def array_plan(caps):
 
     slots = {}
     found, centre = pairs(sum_set)
-    slots.update(deal({"c1i": caps["c1i"]}, found, centre))
+    slots.update(deal({held: caps[held]}, found, centre))
     found, centre = pairs(set(range(columns)) - sum_set)
     slots.update(deal({name: caps[name] for name in top_caps}, found, centre))
-    placed = {name: sum(1 for value in slots.values() if value[0] == name) for name in SC_CAPS}
-    for name in SC_CAPS:
+    placed = {name: sum(1 for value in slots.values() if value[0] == name) for name in network["caps"]}
+    for name in network["caps"]:
         if placed[name] != len(caps[name]):
             raise SystemExit(f"core.py: {name} has {len(caps[name])} units and {placed[name]} were placed")
     return slots, columns, sum_set
 
 
-def draw_array(sheet, caps, y0):
-    slots, columns, sum_set = array_plan(caps)
-    unit = caps["c1i"][0]
+def draw_array(sheet, caps, network, y0):
+    slots, columns, sum_set = array_plan(caps, network)
+    held = integrating(network)
+    unit = caps[held][0]
+    pitch = unit_pitch(caps)
     column_net = ["VSS"] + ["SUM" if c in sum_set else "TOP" for c in range(columns)] + ["VSS"]
     grid_rows, grid_columns = ARRAY_ROWS + 2, columns + 2
     y_base = y0 + 5.0
-    top = y_base + grid_rows * UNIT_PITCH
+    top = y_base + grid_rows * pitch
 
     for row in range(grid_rows):
-        y_centre = y_base + (row + 0.5) * UNIT_PITCH
+        y_centre = y_base + (row + 0.5) * pitch
         cells = []
         for column in range(grid_columns):
             inner = (row - 1, column - 1)
             name, size = slots.get(inner, ("dummy", None))
-            bottom = SC_CAPS[name][1] if name in SC_CAPS else column_net[column]
+            bottom = network["caps"][name][1] if name in network["caps"] else column_net[column]
             cells.append((column, name, size or unit, bottom))
-        nets = sorted({cell[3] for cell in cells if cell[1] != "c1i"})
+        nets = sorted({cell[3] for cell in cells if cell[1] != held})
         for column, name, (width, length), bottom in cells:
-            x_centre = (column + 0.5) * UNIT_PITCH
+            x_centre = (column + 0.5) * pitch
             sheet.place(cmim_request(width, length)[0], x_centre - width / 2, y_centre - length / 2)
-            if name == "c1i":
+            if name == held:
                 sheet.stack(x_centre + OUT_OFFSET, y_centre, 4, 5)
                 continue
             track = y_centre + ARRAY_TRACK * (nets.index(bottom) - (len(nets) - 1) / 2)
@@ -500,29 +543,29 @@ def draw_array(sheet, caps, y0):
     channel(sheet, "array_below", y0 + 1.0, -PITCH)
     channel(sheet, "array_above", top + 3.5, PITCH)
     for column in range(grid_columns):
-        x_centre = (column + 0.5) * UNIT_PITCH
+        x_centre = (column + 0.5) * pitch
         net = column_net[column]
         if net == "SUM":
             sheet.rect(METAL[6], x_centre - 0.82, y_base + 1.0, x_centre + 0.82, top + 2.0)
             sheet.pins.append(("array_above", net, x_centre, top + 1.6, 6))
             x_out = x_centre + OUT_OFFSET
-            sheet.rect(METAL[4], x_out - WIRE / 2, y_base + UNIT_PITCH, x_out + WIRE / 2, top + 1.8)
+            sheet.rect(METAL[4], x_out - WIRE / 2, y_base + pitch, x_out + WIRE / 2, top + 1.8)
             sheet.pins.append(("array_above", "OUT", x_out, top + 1.6, 4))
         else:
             sheet.rect(METAL[6], x_centre - 0.82, y_base - 2.0, x_centre + 0.82, top - 1.0)
             sheet.pins.append(("array_below", net, x_centre, y_base - 1.6, 6))
 
 
-def sc_requests(caps):
-    found = [request for _, items in sc_plan() for request in row_requests(items)]
+def sc_requests(caps, network):
+    found = [request for _, items in sc_plan(network) for request in row_requests(items)]
     sizes = {size for units in caps.values() for size in units}
     found += [cmim_request(*size) for size in sorted(sizes)]
     return found
 
 
-def draw_sc(sheet, caps):
-    y = rows(sheet, sc_plan(), 0.0)
-    draw_array(sheet, caps, y + 1.5)
+def draw_sc(sheet, caps, network):
+    y = rows(sheet, sc_plan(network), 0.0)
+    draw_array(sheet, caps, network, y + 1.5)
 
 
 # ----------------------------------------------------------------------------
@@ -532,6 +575,8 @@ SPINES = {
     "ota": "ZERO OUT FIRST MIR TAIL INP INN IB VDD VSS",
     "integ1_sc": "SUM VSS OUT TOP BIN B12 BD VINS VCM V2 VIN CALB CAL VCMI "
                  "P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
+    "integ2_sc": "SUM VSS OUT TOP B21 B23 VCM V1 V3 VCMI P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
+    "integ3_sc": "SUM VSS OUT TOP B32 BD VCM V2 VCMI P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
 }
 PICTURE = [(31, "#d8d8a0"), (1, "#40a040"), (5, "#d04040"), (8, "#4060d0"), (10, "#a060c0"),
            (30, "#40b0b0"), (50, "#c08040"), (67, "#909090"), (36, "#f0c0c0"), (126, "#e0a020")]
@@ -561,12 +606,18 @@ def picture(cell, path):
 def main():
     import gdstk
 
-    caps = read_caps()
-    requests = {request[0]: request for request in ota_requests() + sc_requests(caps)}
+    caps = {name: read_caps(network) for name, network in NETWORKS.items()}
+    requests = {request[0]: request for request in ota_requests()}
+    for name, network in NETWORKS.items():
+        requests.update({request[0]: request for request in sc_requests(caps[name], network)})
     kit = load_kit_cells(list(requests.values()), gdstk)
 
+    draws = [("ota", draw_ota)]
+    for name, network in NETWORKS.items():
+        draws.append((name, lambda sheet, name=name, network=network: draw_sc(sheet, caps[name], network)))
+
     os.makedirs(os.path.join(ROOT, "build", "layout"), exist_ok=True)
-    for name, draw in (("ota", draw_ota), ("integ1_sc", lambda s: draw_sc(s, caps))):
+    for name, draw in draws:
         sheet = Sheet(gdstk, name, kit)
         draw(sheet)
         order = SPINES[name].split()
