@@ -41,7 +41,8 @@ CORE_DECK = HERE / "fit_core.sp"
 COMP_DECK = HERE / "fit_comp.sp"
 GAIN_DECK = HERE / "fit_gain.sp"
 NOISE_DECK = HERE / "fit_noise.sp"
-CELL_FILES = [ROOT / "cells" / name for name in ("caps.spice", "integ1.spice", "integ2.spice", "integ3.spice")]
+CELL_FILES = [ROOT / "cells" / name for name in ("caps.spice", "integ1.spice", "integ2.spice", "integ3.spice",
+                                                   "integ2_sc.spice", "integ3_sc.spice")]
 STANDARD_CELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 CAPACITOR_CORNER = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
