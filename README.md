@@ -29,9 +29,9 @@ The signal path and its blocks are shown below.
 
 ## 2. Results
 
-The OTA and the first integrator's switched-capacitor network (`integ1_sc`: its capacitor arrays, transmission gates, top-plate and input-short switches) are drawn by `layout/core.py`, clean in the kit's KLayout DRC, matched by LVS and extracted for capacitance. Every testbench that holds them simulates their extraction: all three OTAs, so every whole-filter figure, the stability margins, the start-up and the model's fit. The wire that joins the OTA and `integ1_sc` inside `integ1` is not extracted. The bias block, the clock generator, the trim array, the comparator, the other integrators' switches and capacitors and the switches outside `integ1_sc` are simulated from their SPICE netlists with estimated wire loads, which is why the tool's own table reads "met on the schematic". All figures come from one run, `bash .ci/run` on a clean clone of commit 94a5983 on 2026-12-24 (8 cores), whose `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. Corners are tt (1.20 V, 27 C), slow (ss, worst-case resistors and capacitors, 1.08 V, -40 C) and fast (ff, best-case resistors and capacitors, 1.32 V, 125 C), and 'worst' is the worst over the corners, or over the mismatch samples where so stated. The datasheet, `doc/datasheet.md`, gives the same figures with their margins, pins and curves.
+The OTA and the three integrators' switched-capacitor networks (`integ1_sc`, `integ2_sc` and `integ3_sc`: their capacitor arrays, transmission gates and top-plate switches, and the first one's input-short switches) are drawn by `layout/core.py`, clean in the kit's KLayout DRC, matched by LVS and extracted for capacitance. Every testbench that holds them simulates their extraction: all three OTAs and all three networks, so every whole-filter figure, the stability margins, the start-up and the model's fit. The wires that join each OTA to its network inside `integ1`, `integ2` and `integ3` are not extracted. The bias block, the clock generator, the trim array, the comparator and the switches outside the networks are simulated from their SPICE netlists with estimated wire loads, which is why the tool's own table reads "met on the schematic". All figures come from one run, `bash .ci/run` on a clean clone of commit 94a5983 on 2026-12-24 (8 cores), whose `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. Corners are tt (1.20 V, 27 C), slow (ss, worst-case resistors and capacitors, 1.08 V, -40 C) and fast (ff, best-case resistors and capacitors, 1.32 V, 125 C), and 'worst' is the worst over the corners, or over the mismatch samples where so stated. The datasheet, `doc/datasheet.md`, gives the same figures with their margins, pins and curves.
 
-The table below gives every row of the specification and of the project. In the source column, "extracted core" means transistors with the OTA and `integ1_sc` extracted and every other block from its schematic, and "model" means the real-number model fitted to block simulations of the extracted core at the same corner and sample.
+The table below gives every row of the specification and of the project. In the source column, "extracted core" means transistors with the OTA and the three networks extracted and every other block from its schematic, and "model" means the real-number model fitted to block simulations of the extracted core at the same corner and sample.
 
 | row | what | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|

@@ -66,7 +66,7 @@ The conditions below are those over which every figure of section 5 is given.
 
 ## 5. Performance
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 94a5983 on 24 December 2026 (8 cores). Its `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. A source of "extracted core" means transistors with the OTA and `integ1_sc` drawn and extracted for capacitance and every other block from its schematic; "schematic" means the blocks' SPICE netlists with estimated wire loads; "model" means the real-number model, fitted to block simulations on the extracted core at the same corner and sample. The worst figure is taken over the corners, and over the mismatch samples where the row has them. The margin is the distance from the worst figure to the limit.
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 94a5983 on 24 December 2026 (8 cores). Its `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. A source of "extracted core" means transistors with the OTA and the three integrators' networks (`integ1_sc`, `integ2_sc`, `integ3_sc`) drawn and extracted for capacitance and every other block from its schematic; "schematic" means the blocks' SPICE netlists with estimated wire loads; "model" means the real-number model, fitted to block simulations on the extracted core at the same corner and sample. The worst figure is taken over the corners, and over the mismatch samples where the row has them. The margin is the distance from the worst figure to the limit.
 
 | parameter | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
@@ -151,7 +151,7 @@ The curves below are made by `doc/plots.py` from the run named in section 5.
 
 ## 8. Drawn core
 
-The OTA and the first integrator's switched-capacitor network are drawn by `layout/core.py` with the kit's PCells and checked in the same run.
+The OTA and the three integrators' switched-capacitor networks are drawn by `layout/core.py` with the kit's PCells and checked in the same run.
 
 | cell | contents | area | DRC | LVS | extracted wiring |
 |---|---|---|---|---|---|
@@ -164,4 +164,4 @@ The core's own configuration holds OTA 1's phase margin on these two cells alone
 
 ## 9. Scope of the figures
 
-The wire that joins the OTA and `integ1_sc` inside the first integrator is not extracted. The bias block, the clock generator, the trim array, the comparator, the switches and capacitors of integrators 2 and 3 and the switches outside `integ1_sc` are simulated from their schematics with estimated wire loads (5 fF on each inner net, 20 fF on each net between blocks). The noise figure is an estimate. The model takes no capacitor mismatch, and its comparator is that of the comparator testbench at the same sample. At each decision the model adds a seeded Gaussian sample of the same corner's noise estimate to VOUT, sized by its own .noise deck. The power-up records carry no noise. The calibration over 300 mismatch samples and the crossings of the corners are recorded outside CI, in `doc/records.md` and `doc/crossings.md`.
+The wires that join each OTA to its network inside the three integrators are not extracted. The bias block, the clock generator, the trim array, the comparator and the switches outside the networks are simulated from their schematics with estimated wire loads (5 fF on each inner net, 20 fF on each net between blocks). The noise figure is an estimate. The model takes no capacitor mismatch, and its comparator is that of the comparator testbench at the same sample. At each decision the model adds a seeded Gaussian sample of the same corner's noise estimate to VOUT, sized by its own .noise deck. The power-up records carry no noise. The calibration over 300 mismatch samples and the crossings of the corners are recorded outside CI, in `doc/records.md` and `doc/crossings.md`.

@@ -503,3 +503,9 @@ The fit's noise deck for the decision noise (two .noise runs of the held loops) 
 Cause: the idle comparator latches, found by removing parts of the circuit.
 
 Fix: starting points for the comparators and both bias copies, which bring the operating point to 0.25 s. Five of 90 mismatch samples (tt 8, slow 13, 14, 21 and 24) still step gmin and take 9 to 11 s. Starting points on the latch outputs and other itl1 and gmin settings did not help, and this is still open.
+
+## 59. The missing-via fault no longer applied after the networks were drawn from one table
+
+When `layout/core.py` was changed to draw all three networks from one table per cell, the first `signoff run signoff/core.toml` ended in SIGNOFF FAIL on faults, since the missing_via patch no longer applied to the script (24 December 2026).
+
+Fix: the patch was rebuilt on the new code. It still leaves out the via between integ1_sc's OUT metal and its integrating capacitor, and LVS still catches it.
