@@ -296,14 +296,14 @@ review.
      - A stretch row budgeted as reachable
      - Cc from 2.2 to 5.0 pF at fixed currents, the input pair at 20/1 um
        (gm/Id 28.5 at slow) and a 4.4 pF filter on the OTA's bias line:
-       the OTA thermal part fell from 379 to 259 uVrms at fast. The
+       the OTA thermal part fell from 379 to 252 uVrms at fast. The
        datasheet's noise section gives the analysis of what 150 uVrms
        would take, and the stretch row stays on ``signoff/pending``. The
        Miller fault is a quarter of Cc, since half of 5.0 pF is above
        today's 2.2 pF.
      - The noise bench at every corner, the project row noise_hold (at
-       most 367 uVrms, 1.2 times the 306 reached), and miller_quarter on
-       pm_ota3 (47.0 degrees at tt, 40.1 at fast; 62.5 at slow).
+       most 360 uVrms, 1.2 times the 300 reached), and miller_quarter on
+       pm_ota3 (46.2 degrees at tt, 39.5 at fast; 61.5 at slow).
    * - 26
      - The divider's 4 pF alone exceeds VCMI's noise line, and a buffer
        too slow for the kicks cannot hold 1.5 pC to 0.1 mV.
@@ -370,12 +370,12 @@ of squares. The table gives each term from the figure named.
      - 0.576 mV sigma over 30 seeds at tt (comp_offset, 2026-12-23,
        schematic)
    * - Output noise at a decision, 3 sigma
-     - 0.92
-     - 306 uVrms at fast, the noise bench's estimate with the quiet VCMI
-       and the OTA of 5.0 pF Cc, OTA and ``integ1_sc`` extracted
-       (``signoff sim signoff/corlap.toml noise``, 2026-12-24)
+     - 0.90
+     - 300 uVrms at fast, the noise bench's estimate with the quiet VCMI
+       and the OTA of 5.0 pF Cc, OTA and the three networks extracted
+       (CI on commit 12fbf69, 2026-12-24)
    * - Both, root sum of squares
-     - 1.96
+     - 1.95
      -
    * - Comparator mean offset
      - 0.11
@@ -393,10 +393,10 @@ of squares. The table gives each term from the figure named.
      - 0.11
      - comp bench, every corner
    * - Total
-     - 3.42
-     - 1.58 mV under the 5 mV limit
+     - 3.41
+     - 1.59 mV under the 5 mV limit
 
-Added linearly, the same terms give 3.99 mV. The residual row now draws
+Added linearly, the same terms give 4.09 mV. The residual row now draws
 the decision noise in the model at each strobe, so its 90 runs carry it. The five seeds of the power-up
 record at tt, which carry no noise, ended at 0.10 to 1.26 mV (powerup,
 2026-12-24, drawn core extracted), and four seeds at slow, with the first

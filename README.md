@@ -29,72 +29,74 @@ The signal path and its blocks are shown below.
 
 ## 2. Results
 
-The OTA and the three integrators' switched-capacitor networks (`integ1_sc`, `integ2_sc` and `integ3_sc`: their capacitor arrays, transmission gates and top-plate switches, and the first one's input-short switches) are drawn by `layout/core.py`, clean in the kit's KLayout DRC, matched by LVS and extracted for capacitance. Every testbench that holds them simulates their extraction: all three OTAs and all three networks, so every whole-filter figure, the stability margins, the start-up and the model's fit. The wires that join each OTA to its network inside `integ1`, `integ2` and `integ3` are not extracted. The bias block, the clock generator, the trim array, the comparator and the switches outside the networks are simulated from their SPICE netlists with estimated wire loads, which is why the tool's own table reads "met on the schematic". All figures come from one run, `bash .ci/run` on a clean clone of commit 94a5983 on 2026-12-24 (8 cores), whose `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. Corners are tt (1.20 V, 27 C), slow (ss, worst-case resistors and capacitors, 1.08 V, -40 C) and fast (ff, best-case resistors and capacitors, 1.32 V, 125 C), and 'worst' is the worst over the corners, or over the mismatch samples where so stated. The datasheet, `doc/datasheet.md`, gives the same figures with their margins, pins and curves.
+The OTA and the three integrators' switched-capacitor networks (`integ1_sc`, `integ2_sc` and `integ3_sc`: their capacitor arrays, transmission gates and top-plate switches, and the first one's input-short switches) are drawn by `layout/core.py`, clean in the kit's KLayout DRC, matched by LVS and extracted for capacitance. Every testbench that holds them simulates their extraction: all three OTAs and all three networks, so every whole-filter figure, the stability margins, the start-up and the model's fit. The wires that join each OTA to its network inside `integ1`, `integ2` and `integ3` are not extracted. The bias block, the clock generator, the trim array, the comparator and the switches outside the networks are simulated from their SPICE netlists with estimated wire loads, which is why the tool's own table reads "met on the schematic". All figures come from one run, `bash .ci/run` on a clean clone of commit 12fbf69 on 2026-12-24 (8 cores), whose `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. Corners are tt (1.20 V, 27 C), slow (ss, worst-case resistors and capacitors, 1.08 V, -40 C) and fast (ff, best-case resistors and capacitors, 1.32 V, 125 C), and 'worst' is the worst over the corners, or over the mismatch samples where so stated. The datasheet, `doc/datasheet.md`, gives the same figures with their margins, pins and curves.
 
 The table below gives every row of the specification and of the project. In the source column, "extracted core" means transistors with the OTA and the three networks extracted and every other block from its schematic, and "model" means the real-number model fitted to block simulations of the extracted core at the same corner and sample.
 
 | row | what | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|
-| gain_5k | gain at 5 kHz against 1 kHz, minus the design value | within +-0.5 dB | +0.0022 dB | slow | extracted core | met |
-| atten_30k | attenuation at 30 kHz | at least 15 dB | 17.15 dB | slow | extracted core | met |
-| thd_5k | THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.79 dBc | slow | extracted core | met |
-| pm_ota1 | phase margin of OTA 1, integrating and hold loads | at least 60 deg | 84.89 deg | fast | extracted core | met |
-| pm_ota2 | phase margin of OTA 2 | at least 60 deg | 76.10 deg | fast | extracted core | met |
-| pm_ota3 | phase margin of OTA 3 | at least 60 deg | 77.05 deg | fast | extracted core | met |
+| gain_5k | gain at 5 kHz against 1 kHz, minus the design value | within +-0.5 dB | +0.0032 dB | slow | extracted core | met |
+| atten_30k | attenuation at 30 kHz | at least 15 dB | 17.17 dB | slow | extracted core | met |
+| thd_5k | THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.91 dBc | slow | extracted core | met |
+| pm_ota1 | phase margin of OTA 1, integrating and hold loads | at least 60 deg | 84.49 deg | fast | extracted core | met |
+| pm_ota2 | phase margin of OTA 2 | at least 60 deg | 74.82 deg | fast | extracted core | met |
+| pm_ota3 | phase margin of OTA 3 | at least 60 deg | 76.23 deg | fast | extracted core | met |
 | bias_startup | bias at 90 % after 1 us and 100 us supply ramps | at most 20 us | 1.936 us | tt | extracted core | met |
-| trim_up | output shift at code +31 | at least 25 mV | 34.44 mV | slow | extracted core | met |
-| trim_down | output shift at code -31 | at least 25 mV | 34.41 mV | slow | extracted core | met |
-| residual | offset after calibration, 30 mismatch samples at each corner, with the output noise at each decision | at most 5 mV | 1.766 mV | fast sample 30 | model | met |
+| trim_up | output shift at code +31 | at least 25 mV | 34.60 mV | slow | extracted core | met |
+| trim_down | output shift at code -31 | at least 25 mV | 34.58 mV | slow | extracted core | met |
+| residual | offset after calibration, 30 mismatch samples at each corner, with the output noise at each decision | at most 5 mV | 1.945 mV | fast sample 8 | model | met |
 | power | supply power from VDD, at tt | at most 180 uW | 108.2 uW | tt | extracted core | met |
-| model_agree | 5 kHz gain, model minus transistors | within +-0.3 dB | -0.0070 dB | slow | model, extracted core | met |
-| main_tt | whole circuit from a supply ramp, calibration co-simulated, offset after release, 5 mismatch samples at tt | at most 5 mV | 0.700 mV | tt sample 1 | extracted core | met |
-| main_corners | the same record at each corner, no mismatch | at most 5 mV | 0.424 mV | fast | extracted core | met |
+| model_agree | 5 kHz gain, model minus transistors | within +-0.3 dB | -0.0079 dB | slow | model, extracted core | met |
+| main_tt | whole circuit from a supply ramp, calibration co-simulated, offset after release, 5 mismatch samples at tt | at most 5 mV | 1.021 mV | tt sample 3 | extracted core | met |
+| main_corners | the same record at each corner, no mismatch | at most 5 mV | 0.218 mV | slow | extracted core | met |
 | cal_cycles | stretch: clock cycles from reset release to done | at most 200 | 85 cycles | tt | extracted core | met (stretch) |
-| noise | stretch: output noise, an estimate from .noise and kT/C | at most 150 uVrms | 306.0 uVrms | fast | extracted core | missed (stretch), on `signoff/pending` |
+| noise | stretch: output noise, an estimate from .noise and kT/C | at most 150 uVrms | 300.1 uVrms | fast | extracted core | missed (stretch), on `signoff/pending` |
 | logic_bench | failed checks of calsar's bench around the model | 0 | 0 | | model | met |
 | logic_reset | outputs unknown after reset, in Icarus | 0 | 0 | | RTL | met |
 | flow_route | route violations, stock OpenROAD flow | 0 | 0 | | layout of calsar | met |
 | flow setup and hold | worst slack at slow and fast, 5 % derate | at least 0 ns | hold 0.391 ns at slow, 0.111 ns at fast; setup 2998.8 ns at slow | | layout of calsar | met |
-| trim_bits_up | project: worst single upward bit against a fitted LSB | at most 10 % | 0.808 % | slow | extracted core, block record | met |
-| trim_bits_down | project: worst single downward bit against a fitted LSB | at most 10 % | 0.817 % | slow | extracted core, block record | met |
-| trim_carry | project: worst step at a major carry, both signs, against one LSB | within 0.5 LSB | 0.033 LSB | slow | extracted core, block record | met |
-| noise_hold | project: output noise estimate at every corner, 1.2 times the best figure reached | at most 367 uVrms | 306.0 uVrms | fast | extracted core | met |
+| trim_bits_up | project: worst single upward bit against a fitted LSB | at most 10 % | 0.766 % | slow | extracted core, block record | met |
+| trim_bits_down | project: worst single downward bit against a fitted LSB | at most 10 % | 0.799 % | slow | extracted core, block record | met |
+| trim_carry | project: worst step at a major carry, both signs, against one LSB | within 0.5 LSB | 0.032 LSB | slow | extracted core, block record | met |
+| noise_hold | project: output noise estimate at every corner, 1.2 times the best figure reached | at most 360 uVrms | 300.1 uVrms | fast | extracted core | met |
 | pm_vcmi | project: phase margin of the VCMI buffer on its switched loads | at least 60 deg | 90.34 deg | slow | extracted core | met |
 | comp_sigma | project: comparator offset sigma over 30 seeds at tt | at most 1.5 mV | 0.577 mV | tt | schematic | met |
 
-The power-up records read an untrimmed offset of -5.73 to -0.08 mV (final codes 0 to +5) over the five mismatch samples at tt, and each passed the check of its own calibration trajectory (each trial step within 20 % of its weight, each answer and each keep or drop as calsar's rule says). These records carry no noise. The model's residual over its 30 samples, with a seeded noise sample of the same corner's estimate (264 to 306 uVrms) at each decision, has a mean of 0.55, 0.54 and 0.68 mV at tt, slow and fast. The trim LSB, the full range over 31, is 1.110 to 1.121 mV over the corners, and the single bits come from `trimbits`, a record of the first integrator with the trim array and its real load (15 periods, one code each). The noise estimate splits at fast into 111, 42, 259 and 111 uVrms (kT/C, VCMI, OTA thermal, OTA flicker), against 111, 332, 379 and 128 before the VCMI buffer became a single stage on a 190 pF MOS capacitor and the OTA's Cc went from 2.2 to 5.0 pF. Six recorded attempts, in `doc/failures.md`, leave it at twice the stretch row, and the datasheet's noise section gives what 150 uVrms would take. The four planted faults (the Miller capacitor at a quarter, the bias start-up cut, the SAR keeping a bit on the wrong sense and a comparator input device at a quarter of its twin's width) each failed their row in the same run. The quarter Miller capacitor gives pm_ota3 47.0 deg at tt and 40.1 deg at fast, and 62.5 deg at slow.
+The power-up records read an untrimmed offset of -6.15 to -0.53 mV (final codes 0 to +5) over the five mismatch samples at tt, and each passed the check of its own calibration trajectory (each trial step within 20 % of its weight, each answer and each keep or drop as calsar's rule says). These records carry no noise. The model's residual over its 30 samples, with a seeded noise sample of the same corner's estimate (255 to 300 uVrms) at each decision, has a mean of 0.64, 0.57 and 0.64 mV at tt, slow and fast. The trim LSB, the full range over 31, is 1.115 to 1.127 mV over the corners, and the single bits come from `trimbits`, a record of the first integrator with the trim array and its real load (15 periods, one code each). The noise estimate splits at fast into 111, 42, 252 and 112 uVrms (kT/C, VCMI, OTA thermal, OTA flicker), against 111, 332, 379 and 128 before the VCMI buffer became a single stage on a 190 pF MOS capacitor and the OTA's Cc went from 2.2 to 5.0 pF. Six recorded attempts, in `doc/failures.md`, leave it at twice the stretch row, and the datasheet's noise section gives what 150 uVrms would take. The four planted faults (the Miller capacitor at a quarter, the bias start-up cut, the SAR keeping a bit on the wrong sense and a comparator input device at a quarter of its twin's width) each failed their row in the same run. The quarter Miller capacitor gives pm_ota3 46.2 deg at tt and 39.5 deg at fast, and 61.5 deg at slow.
 
 The drawn core, from `signoff run signoff/core.toml` in the same run, is listed below.
 
-| cell | area | DRC | LVS | extracted wiring | pm_ota1, core configuration |
+| cell | area | DRC | LVS | extracted wiring | margin in the core configuration, worst |
 |---|---|---|---|---|---|
-| `ota` | 12797 um2 | clean | match | 183 fF | 84.9 deg at fast, 93.0 at slow |
-| `integ1_sc` | 19071 um2 | clean | match | 922 fF | |
+| `ota` | 12797 um2 | clean | match | 183 fF | |
+| `integ1_sc` | 19071 um2 | clean | match | 922 fF | pm_ota1 84.5 deg at fast |
+| `integ2_sc` | 25392 um2 | clean | match | 739 fF | pm_ota2 74.8 deg at fast |
+| `integ3_sc` | 23173 um2 | clean | match | 626 fF | pm_ota3 76.2 deg at fast |
 
-`doc/layout_ota.png` and `doc/layout_integ1_sc.png` show the two cells, drawn by `layout/core.py`. `doc/response.png`, `doc/calibration.png` and `doc/noise.png` are made by `doc/plots.py` from the same run. `doc/records.md` holds the longer records of the model, and `doc/crossings.md` every block testbench at the crossings of the corners (schematic, outside CI).
+`doc/layout_ota.png`, `doc/layout_integ1_sc.png`, `doc/layout_integ2_sc.png` and `doc/layout_integ3_sc.png` show the four cells, drawn by `layout/core.py`. `doc/response.png`, `doc/calibration.png` and `doc/noise.png` are made by `doc/plots.py` from the same run. `doc/records.md` holds the longer records of the model, and `doc/crossings.md` every block testbench at the crossings of the corners (schematic, outside CI).
 
 ### 2.1 Cost of the check
 
-The records are sized to what their figures need. The table below gives each testbench of `make check`, its records, its periods of whole-filter transient, the seconds a period of its slowest record with eight simulations at once, now and in the run of commit 51e416f (before the trim array of fewer transistors, the shorter trim record and `trimbits`), and the sum of its runs' wall times, from the run named above (commit 94a5983). Every run is one ngspice thread.
+The records are sized to what their figures need. The table below gives each testbench of `make check`, its records, its periods of whole-filter transient, the seconds a period of its slowest record with eight simulations at once, now and in the run of commit 51e416f (before the trim array of fewer transistors, the shorter trim record and `trimbits`), and the sum of its runs' wall times, from the run named above (commit 12fbf69). Every run is one ngspice thread.
 
 | testbench | what runs | records | periods each | s a period, slowest | before (51e416f) | minutes, sum of runs |
 |---|---|---|---|---|---|---|
-| powerup | whole circuit, logic co-simulated | 8 | 97 | 6.74 | 8.91 | 84.8 |
-| calmodel | the fit's block simulations (11 periods of the three integrators and the trim array, OTA gains, comparator search, two .noise runs of the held loops) and the model with calsar | 90 | 11 | | | 21.7 |
-| trim | whole filter, codes 0, +31 and -31 | 3 | 90 | 3.39 | 4.97 (258 periods) | 14.3 |
-| thd | whole filter, 5 kHz | 3 | 56 | 3.39 | 5.00 | 8.7 |
-| tones | whole filter, 1, 5 and 30 kHz | 3 | 70 | 1.77 | 3.13 | 5.4 |
-| agree | the fit, the model's tones and a transistor tone | 3 | 40 | | | 3.8 |
-| comp_offset | comparator, 10 strobes | 30 | | | | 2.4 |
-| noise | held loops, .noise, and the estimate | 3 | | | | 1.6 |
+| powerup | whole circuit, logic co-simulated | 8 | 97 | 6.11 | 8.91 | 76.8 |
+| calmodel | the fit's block simulations (11 periods of the three integrators and the trim array, OTA gains, comparator search, two .noise runs of the held loops) and the model with calsar | 90 | 11 | | | 19.3 |
+| trim | whole filter, codes 0, +31 and -31 | 3 | 90 | 3.02 | 4.97 (258 periods) | 12.0 |
+| thd | whole filter, 5 kHz | 3 | 56 | 2.91 | 5.00 | 7.5 |
+| tones | whole filter, 1, 5 and 30 kHz | 3 | 70 | 1.63 | 3.13 | 4.8 |
+| agree | the fit, the model's tones and a transistor tone | 3 | 40 | | | 3.1 |
+| comp_offset | comparator, 10 strobes | 30 | | | | 2.3 |
+| noise | held loops, .noise, and the estimate | 3 | | | | 1.9 |
 | flow | stock OpenROAD flow of calsar, 2 threads | 1 | | | | 1.3 |
-| power | whole filter, tone | 1 | 30 | 1.90 | 2.70 | 1.0 |
+| power | whole filter, tone | 1 | 30 | 1.43 | 2.70 | 0.7 |
 | stab | held loops, AC | 3 | | | | 1.0 |
 | trimbits | the first integrator with the trim array, one code a period | 3 | 15 | | | 0.4 |
 | startup, logic | bias, 160 us; Icarus | 4 | | | | 0.2 |
-| make check, measured CPU time | | | | | | 144.5 |
+| make check, measured CPU time | | | | | | 133.3 |
 
-`make check` took 1176 s of wall time and 8506 s user plus 162 s system CPU time, 144.5 CPU-minutes, within the 200 that keep CI within 120 minutes on 2 cores. The runs' wall times add to 146.6 minutes, close to the CPU time. The run of commit 2b32a1e, with the earlier VCMI buffer and OTA, took 129.7 CPU-minutes in 1225 s; the decision noise adds about 4 s to each of the 90 calmodel runs, and the noise testbench's reading of its .noise listings went from 127 s to 1 s a corner. The run of commit 51e416f took 254.5 CPU-minutes, and a second run on commit b0a62fa 218.8.
+`make check` took 1068 s of wall time and 7845 s user plus 153 s system CPU time, 133.3 CPU-minutes, within the 200 that keep CI within 120 minutes on 2 cores. The runs' wall times add to 132.3 minutes. The run of commit 94a5983, with only `integ1_sc` of the three networks drawn, took 144.5 CPU-minutes in 1176 s, so the extracted networks did not raise the cost in these two runs. The run of commit 2b32a1e, with the earlier VCMI buffer and OTA, took 129.7 CPU-minutes in 1225 s; the decision noise adds about 4 s to each of the 90 calmodel runs, and the noise testbench's reading of its .noise listings went from 127 s to 1 s a corner. The run of commit 51e416f took 254.5 CPU-minutes, and a second run on commit b0a62fa 218.8.
 
 The saving against 51e416f comes from the changes below, recorded in `doc/failures.md`. The trim array switches two phase lines and holds each bit with a static gate, 37 transistors in place of 80, and its zero bits stay on VSS without switching. The tones deck cut to 15 periods at tt took 27.6 s of CPU against 35.8 s with the earlier array, side by side on one machine, 23 % less. The trim record keeps code zero and the full range of each sign (90 periods in place of 258), and the single bits come from `trimbits` instead. The power-up records, eight of them by the locked rows, stay at trtol 1, since ngspice sets it for XSPICE devices and putting it back stopped records (entries 30, 37 and 47). Both tone records run at a slightly damped trapezoidal rule (xmu 0.4), after stops at fast (entries 51 and 57).
 

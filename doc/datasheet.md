@@ -66,31 +66,31 @@ The conditions below are those over which every figure of section 5 is given.
 
 ## 5. Performance
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 94a5983 on 24 December 2026 (8 cores). Its `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. A source of "extracted core" means transistors with the OTA and the three integrators' networks (`integ1_sc`, `integ2_sc`, `integ3_sc`) drawn and extracted for capacitance and every other block from its schematic; "schematic" means the blocks' SPICE netlists with estimated wire loads; "model" means the real-number model, fitted to block simulations on the extracted core at the same corner and sample. The worst figure is taken over the corners, and over the mismatch samples where the row has them. The margin is the distance from the worst figure to the limit.
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 12fbf69 on 24 December 2026 (8 cores). Its `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. A source of "extracted core" means transistors with the OTA and the three integrators' networks (`integ1_sc`, `integ2_sc`, `integ3_sc`) drawn and extracted for capacitance and every other block from its schematic; "schematic" means the blocks' SPICE netlists with estimated wire loads; "model" means the real-number model, fitted to block simulations on the extracted core at the same corner and sample. The worst figure is taken over the corners, and over the mismatch samples where the row has them. The margin is the distance from the worst figure to the limit.
 
 | parameter | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| gain at 5 kHz against 1 kHz, minus the design value (-0.091 dB) | within +-0.5 dB | +0.0022 dB | slow | 0.498 dB | extracted core |
-| attenuation at 30 kHz | at least 15 dB | 17.15 dB | slow | 2.15 dB | extracted core |
-| THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.79 dBc | slow | 19.8 dB | extracted core |
-| phase margin, OTA 1 (integrating and hold loads) | at least 60 deg | 84.9 deg | fast | 24.9 deg | extracted core |
-| phase margin, OTA 2 | at least 60 deg | 76.1 deg | fast | 16.1 deg | extracted core |
-| phase margin, OTA 3 | at least 60 deg | 77.0 deg | fast | 17.0 deg | extracted core |
+| gain at 5 kHz against 1 kHz, minus the design value (-0.091 dB) | within +-0.5 dB | +0.0032 dB | slow | 0.497 dB | extracted core |
+| attenuation at 30 kHz | at least 15 dB | 17.17 dB | slow | 2.17 dB | extracted core |
+| THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.91 dBc | slow | 19.9 dB | extracted core |
+| phase margin, OTA 1 (integrating and hold loads) | at least 60 deg | 84.5 deg | fast | 24.5 deg | extracted core |
+| phase margin, OTA 2 | at least 60 deg | 74.8 deg | fast | 14.8 deg | extracted core |
+| phase margin, OTA 3 | at least 60 deg | 76.2 deg | fast | 16.2 deg | extracted core |
 | phase margin, VCMI buffer (project row) | at least 60 deg | 90.3 deg | slow | 30.3 deg | extracted core |
 | bias start after 1 us and 100 us supply ramps | at most 20 us | 1.94 us | tt | 18.1 us | extracted core |
-| trim range upward, code +31 | at least 25 mV | 34.44 mV | slow | 9.44 mV | extracted core |
-| trim range downward, code -31 | at least 25 mV | 34.41 mV | slow | 9.41 mV | extracted core |
-| worst single trim bit against a fitted LSB, upward and downward (project rows) | at most 10 % | 0.81 %, 0.82 % | slow | 9.2 % | extracted core, block record |
-| worst trim step at a major carry, both signs, against one LSB (project row) | within 0.5 LSB | 0.033 LSB | slow | 0.467 LSB | extracted core, block record |
-| residual offset after calibration, 30 mismatch samples at each corner, comparator offset and decision noise included | at most 5 mV | 1.77 mV | fast sample 30 | 3.23 mV | model |
-| residual offset after power-up, whole circuit with calsar co-simulated, 5 mismatch samples at tt | at most 5 mV | 0.70 mV | tt sample 1 | 4.30 mV | extracted core |
-| residual offset after power-up, each corner without mismatch | at most 5 mV | 0.42 mV | fast | 4.58 mV | extracted core |
+| trim range upward, code +31 | at least 25 mV | 34.60 mV | slow | 9.60 mV | extracted core |
+| trim range downward, code -31 | at least 25 mV | 34.58 mV | slow | 9.58 mV | extracted core |
+| worst single trim bit against a fitted LSB, upward and downward (project rows) | at most 10 % | 0.77 %, 0.80 % | slow | 9.2 % | extracted core, block record |
+| worst trim step at a major carry, both signs, against one LSB (project row) | within 0.5 LSB | 0.032 LSB | slow | 0.468 LSB | extracted core, block record |
+| residual offset after calibration, 30 mismatch samples at each corner, comparator offset and decision noise included | at most 5 mV | 1.94 mV | fast sample 8 | 3.06 mV | model |
+| residual offset after power-up, whole circuit with calsar co-simulated, 5 mismatch samples at tt | at most 5 mV | 1.02 mV | tt sample 3 | 3.98 mV | extracted core |
+| residual offset after power-up, each corner without mismatch | at most 5 mV | 0.22 mV | slow | 4.78 mV | extracted core |
 | comparator offset sigma, 30 samples at tt (project row) | at most 1.5 mV | 0.58 mV | tt | 0.92 mV | schematic |
 | supply power while filtering | at most 180 uW | 108.2 uW | tt | 71.8 uW | extracted core |
-| 5 kHz gain, model minus transistors | within +-0.3 dB | -0.0070 dB | slow | 0.293 dB | model, extracted core |
+| 5 kHz gain, model minus transistors | within +-0.3 dB | -0.0079 dB | slow | 0.292 dB | model, extracted core |
 | calibration time from reset release (stretch) | at most 200 cycles | 85 cycles | every corner | 115 cycles | extracted core |
-| output noise (stretch), an estimate | at most 150 uVrms | 306 uVrms | fast | missed by 156 uVrms | extracted core, estimate |
-| output noise, held at 1.2 times the best figure (project row) | at most 367 uVrms | 306 uVrms | fast | 61 uVrms | extracted core, estimate |
+| output noise (stretch), an estimate | at most 150 uVrms | 300 uVrms | fast | missed by 150 uVrms | extracted core, estimate |
+| output noise, held at 1.2 times the best figure (project row) | at most 360 uVrms | 300 uVrms | fast | 60 uVrms | extracted core, estimate |
 | calsar bench around the model, failed checks | 0 | 0 | | | model |
 | calsar outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
 | calsar route violations, stock OpenROAD flow | 0 | 0 | | | layout of calsar |
@@ -99,19 +99,19 @@ Every figure below comes from one run, `bash .ci/run` on a clean clone of commit
 
 ### 5.1 Noise
 
-The output noise is an estimate from .noise of each held loop and of VCMI, with the capacitors' kT/C, since ngspice has no periodic noise analysis. VCMI's part is taken from its spectrum through the sampled response of the filter, with the two phases' spectra coherent. The table below gives each part at each corner from the run named above, with the law that sets it. A project row holds the total at every corner at or below 367 uVrms, 1.2 times the worst corner's figure, so that a change that brings the noise back fails CI.
+The output noise is an estimate from .noise of each held loop and of VCMI, with the capacitors' kT/C, since ngspice has no periodic noise analysis. VCMI's part is taken from its spectrum through the sampled response of the filter, with the two phases' spectra coherent. The table below gives each part at each corner from the run named above, with the law that sets it. A project row holds the total at every corner at or below 360 uVrms, 1.2 times the worst corner's figure, so that a change that brings the noise back fails CI.
 
 | part | law | tt | slow | fast |
 |---|---|---|---|---|
 | capacitors, kT/C | kT/C of each sampling capacitor, taken to VOUT through the branch gains | 91 uVrms | 77 uVrms | 111 uVrms |
 | VCMI, buffer and divider | Nf kT/C of the 190 pF output capacitor and kT/C of the divider's 60 pF filter | 36 uVrms | 31 uVrms | 42 uVrms |
-| OTAs, thermal, sampled | Nf kT / (beta Cc) of each loop, Nf about 2 (1 + gm_load / gm_in), Cc = 5.0 pF | 225 uVrms | 274 uVrms | 259 uVrms |
-| OTAs, flicker | 1 / (W L) of the input pair and the mirror | 95 uVrms | 84 uVrms | 111 uVrms |
-| total | root sum of squares | 264 uVrms | 298 uVrms | 306 uVrms |
+| OTAs, thermal, sampled | Nf kT / (beta Cc) of each loop, Nf about 2 (1 + gm_load / gm_in), Cc = 5.0 pF | 215 uVrms | 229 uVrms | 252 uVrms |
+| OTAs, flicker | 1 / (W L) of the input pair and the mirror | 96 uVrms | 84 uVrms | 112 uVrms |
+| total | root sum of squares | 255 uVrms | 258 uVrms | 300 uVrms |
 
 The estimate was 446, 435 and 531 uVrms before the VCMI buffer became a single stage on a large capacitor and the OTA's Cc went from 2.2 to 5.0 pF with a 20/1 um pair and a filtered bias line. It still misses the 150 uVrms stretch row at every corner after six recorded attempts (`doc/failures.md`, entries 33 to 35, 52 and 55).
 
-The rest of the way is set by power. For 150 uVrms at fast with this topology, a budget of 80 uVrms of kT/C, 42 of VCMI, 60 of flicker and 104 of OTA thermal noise would take the capacitor arrays 1.9 times larger, the input pairs and mirrors 3.4 times larger in area, and Cc 6.2 times larger (31 pF in each OTA, some 62,000 um2 of MIM over the three). The gm of each OTA must then grow by the same 6.2 times to keep the loops settled, and with the input pair already at gm/Id 28 at slow the current grows as much, from about 75 uA to 465 uA for the three OTAs, 560 uW at 1.2 V against the 180 uW limit. The row therefore stays a missed stretch row. This is an estimate by scaling from the figures above, not a simulated design.
+The rest of the way is set by power. For 150 uVrms at fast with this topology, a budget of 80 uVrms of kT/C, 42 of VCMI, 60 of flicker and 104 of OTA thermal noise would take the capacitor arrays 1.9 times larger, the input pairs and mirrors 3.5 times larger in area, and Cc 5.9 times larger (29.5 pF in each OTA, some 59,000 um2 of MIM over the three). The gm of each OTA must then grow by the same 5.9 times to keep the loops settled, and with the input pair already at gm/Id 28 at slow the current grows as much, from about 75 uA to 440 uA for the three OTAs, 530 uW at 1.2 V against the 180 uW limit. The row therefore stays a missed stretch row. This is an estimate by scaling from the figures above, not a simulated design.
 
 
 ## 6. Calibration
@@ -122,12 +122,12 @@ The calibration figures of the same run are listed below.
 
 | figure | value | source |
 |---|---|---|
-| untrimmed output offset, power-up records at tt over 5 mismatch samples | -5.73 to -0.08 mV | extracted core |
+| untrimmed output offset, power-up records at tt over 5 mismatch samples | -6.15 to -0.53 mV | extracted core |
 | final codes of those records | 0 to +5 | extracted core |
-| trim LSB at VOUT, the full range over 31 | 1.110 to 1.121 mV | extracted core |
-| trim range | +-34.41 mV or more | extracted core |
+| trim LSB at VOUT, the full range over 31 | 1.115 to 1.127 mV | extracted core |
+| trim range | +-34.58 mV or more | extracted core |
 | comparator offset sigma | 0.58 mV | schematic |
-| residual over 30 samples with decision noise, mean at tt, slow and fast | 0.55, 0.54 and 0.68 mV | model |
+| residual over 30 samples with decision noise, mean at tt, slow and fast | 0.64, 0.57 and 0.64 mV | model |
 | cycles from reset release to DONE | 85 | extracted core |
 
 Each power-up record is read along its own trajectory: every trial bit must step VOUT by its weight within 20 %, every answer must have the sign of VOUT - VCM wherever that exceeds 2 mV, and every keep or drop must follow calsar's rule, or no residual is printed.
@@ -139,9 +139,9 @@ The curves below are made by `doc/plots.py` from the run named in section 5.
 | picture | what it shows | source |
 |---|---|---|
 | `response.png` | VOUT/VIN sampled once a period: the design script's response, the fitted model at each corner, and the transistors' 5 kHz gain | design script, model, extracted core |
-| `calibration.png` | VOUT - VCM at the end of phase 1 during the power-up calibration at tt, mismatch sample 3 (untrimmed -5.73 mV, final code +5) | extracted core |
+| `calibration.png` | VOUT - VCM at the end of phase 1 during the power-up calibration at tt, mismatch sample 3 (untrimmed -3.41 mV, final code +2) | extracted core |
 | `noise.png` | the parts of the noise estimate at each corner | extracted core, estimate |
-| `layout_ota.png`, `layout_integ1_sc.png` | the drawn core | layout |
+| `layout_ota.png`, `layout_integ1_sc.png`, `layout_integ2_sc.png`, `layout_integ3_sc.png` | the drawn core | layout |
 
 ![response](response.png)
 
@@ -157,10 +157,12 @@ The OTA and the three integrators' switched-capacitor networks are drawn by `lay
 |---|---|---|---|---|---|
 | `ota` | common-centroid input pair, matched mirror, 5.0 pF Miller capacitor, nulling resistor and 4.4 pF bias-line filter | 12797 um2 | clean | match | 183 fF |
 | `integ1_sc` | unit capacitors in common-centroid arrays with dummies, transmission gates, top-plate and input-short switches | 19071 um2 | clean | match | 922 fF |
+| `integ2_sc` | the same for the second integrator | 25392 um2 | clean | match | 739 fF |
+| `integ3_sc` | the same for the third integrator | 23173 um2 | clean | match | 626 fF |
 
-The core's own configuration holds OTA 1's phase margin on these two cells alone at 84.9 deg at fast and 93.0 deg at slow, and a via left out between the OUT metal and the integrating capacitor fails its LVS.
+The core's own configuration holds each OTA's phase margin on its own network with the drawn OTA, at worst 84.5, 74.8 and 76.2 deg at fast for OTAs 1, 2 and 3, and a via left out between the OUT metal and the integrating capacitor of `integ1_sc` fails its LVS.
 
-![ota](layout_ota.png) ![integ1_sc](layout_integ1_sc.png)
+![ota](layout_ota.png) ![integ1_sc](layout_integ1_sc.png) ![integ2_sc](layout_integ2_sc.png) ![integ3_sc](layout_integ3_sc.png)
 
 ## 9. Scope of the figures
 
