@@ -96,7 +96,7 @@ The records are sized to what their figures need. The table below gives each tes
 | startup, logic | bias, 160 us; Icarus | 4 | | | | 0.2 |
 | make check, measured CPU time | | | | | | 133.3 |
 
-`make check` took 1068 s of wall time and 7845 s user plus 153 s system CPU time, 133.3 CPU-minutes, within the 200 that keep CI within 120 minutes on 2 cores. The runs' wall times add to 132.3 minutes. The run of commit 94a5983, with only `integ1_sc` of the three networks drawn, took 144.5 CPU-minutes in 1176 s, so the extracted networks did not raise the cost in these two runs. The run of commit 2b32a1e, with the earlier VCMI buffer and OTA, took 129.7 CPU-minutes in 1225 s; the decision noise adds about 4 s to each of the 90 calmodel runs, and the noise testbench's reading of its .noise listings went from 127 s to 1 s a corner. The run of commit 51e416f took 254.5 CPU-minutes, and a second run on commit b0a62fa 218.8.
+`make check` took 1068 s of wall time and 7845 s user plus 153 s system CPU time, 133.3 CPU-minutes, within the 200 that keep CI within 120 minutes on 2 cores. The runs' wall times add to 131.3 minutes. The last `bash .ci/run`, on a clean clone of commit d039bc8 (documents, curves and the noise_hold limit lowered to 360 uVrms), ended in SIGNOFF PASS for both configurations with make check at 1096 s of wall time and 8073 s user plus 157 s system CPU time, 137.2 CPU-minutes. The run of commit 94a5983, with only `integ1_sc` of the three networks drawn, took 144.5 CPU-minutes in 1176 s, so the extracted networks did not raise the cost in these two runs. The run of commit 2b32a1e, with the earlier VCMI buffer and OTA, took 129.7 CPU-minutes in 1225 s; the decision noise adds about 4 s to each of the 90 calmodel runs, and the noise testbench's reading of its .noise listings went from 127 s to 1 s a corner. The run of commit 51e416f took 254.5 CPU-minutes, and a second run on commit b0a62fa 218.8.
 
 The saving against 51e416f comes from the changes below, recorded in `doc/failures.md`. The trim array switches two phase lines and holds each bit with a static gate, 37 transistors in place of 80, and its zero bits stay on VSS without switching. The tones deck cut to 15 periods at tt took 27.6 s of CPU against 35.8 s with the earlier array, side by side on one machine, 23 % less. The trim record keeps code zero and the full range of each sign (90 periods in place of 258), and the single bits come from `trimbits` instead. The power-up records, eight of them by the locked rows, stay at trtol 1, since ngspice sets it for XSPICE devices and putting it back stopped records (entries 30, 37 and 47). Both tone records run at a slightly damped trapezoidal rule (xmu 0.4), after stops at fast (entries 51 and 57).
 
