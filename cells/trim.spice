@@ -96,20 +96,4 @@ xlb0p  BOTB0 NB0   LINE   VDD  sg13_lv_pmos  w=0.5u   l=0.13u
 xzb0   BOTB0 NB0   VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u
 xcb0u1  TOP    BOTB0  cap_cmim  w=1.145u  l=1.145u
 
-* wire loads
-cw1   TOP    VSS  5f
-cw2   UP     VSS  5f
-cw3   DN     VSS  5f
-cw4   LINE   VSS  5f
-cw5   SGNB   VSS  5f
-cw6   NB4    VSS  5f
-cw7   BOTB4  VSS  5f
-cw8   NB3    VSS  5f
-cw9   BOTB3  VSS  5f
-cw10  NB2    VSS  5f
-cw11  BOTB2  VSS  5f
-cw12  NB1    VSS  5f
-cw13  BOTB1  VSS  5f
-cw14  NB0    VSS  5f
-cw15  BOTB0  VSS  5f
 .ends trim

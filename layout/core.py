@@ -1,5 +1,5 @@
 # ============================================================================
-# core.py : drawn OTA and integrator switched-capacitor networks
+# core.py : drawn OTA, integrator networks and trim array
 # ============================================================================
 import json
 import math
@@ -85,6 +85,7 @@ PORTS = {
     "integ1_sc": "VIN V2 OUT SUM CAL VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
     "integ2_sc": "V1 V3 OUT SUM VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
     "integ3_sc": "V2 OUT SUM VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
+    "trim": "SUM VCMI VTRIM SGN B4 B3 B2 B1 B0 P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
 }
 
 # ----------------------------------------------------------------------------
@@ -250,6 +251,11 @@ def row_nets(items):
     return sorted(set(below)), sorted(set(above))
 
 
+def tap_height(item, height):
+    """A tap item may carry its own height, for rows too short for its Via1."""
+    return item[3] if len(item) > 3 else height
+
+
 def row_requests(items):
     height = row_height(items)
     found = []
@@ -258,7 +264,7 @@ def row_requests(items):
             params = {"w": f"{item[3]:g}u", "l": f"{item[4]:g}u", "ng": item[5]}
             found.append((device_name(item[1], params), item[1], params))
         else:
-            params = {"w": "1u" if item[1] == "ntap1" else "0.78u", "l": f"{height:g}u"}
+            params = {"w": "1u" if item[1] == "ntap1" else "0.78u", "l": f"{tap_height(item, height):g}u"}
             found.append((device_name(item[1], params), item[1], params))
     return found
 
@@ -277,7 +283,7 @@ def rows(sheet, plan, y):
                 x = mos(sheet, item[1], item[2], item[3], item[4], item[5], x, y,
                         (number, "below"), (number, "above")) + 1.0
             else:
-                x = tap(sheet, item[1], item[2], height, x, y, (number, "below")) + 1.0
+                x = tap(sheet, item[1], item[2], tap_height(item, height), x, y, (number, "below")) + 1.0
         if well:
             sheet.rect(NWELL, -0.6, y - 0.6, x - 0.4, y + height + 0.6)
         y += height + 1.3 + PITCH * (len(above) - 1) + 1.0
@@ -569,6 +575,147 @@ def draw_sc(sheet, caps, network):
 
 
 # ----------------------------------------------------------------------------
+# Trim array
+# ----------------------------------------------------------------------------
+# These repeat the devices of cells/trim.spice; LVS holds the two together.
+TRIM_DEVICES = {
+    "xtop1": ("nmos", "TOP P1 VCMI VSS",       0.5,  0.13, 1),
+    "xtop2": ("nmos", "TOP P2 SUM VSS",        0.5,  0.13, 1),
+    "xupp":  ("pmos", "UP P2DB VTRIM VDD",     1.0,  0.13, 1),
+    "xupn":  ("nmos", "UP P1D VSS VSS",        0.5,  0.13, 1),
+    "xdnp":  ("pmos", "DN P1DB VTRIM VDD",     1.0,  0.13, 1),
+    "xdnn":  ("nmos", "DN P2D VSS VSS",        0.5,  0.13, 1),
+    "xsgnp": ("pmos", "SGNB SGN VDD VDD",      0.75, 0.13, 1),
+    "xsgnn": ("nmos", "SGNB SGN VSS VSS",      0.5,  0.13, 1),
+    "xsupn": ("nmos", "LINE SGNB UP VSS",      1.0,  0.13, 1),
+    "xsupp": ("pmos", "LINE SGN UP VDD",       1.0,  0.13, 1),
+    "xsdnn": ("nmos", "LINE SGN DN VSS",       1.0,  0.13, 1),
+    "xsdnp": ("pmos", "LINE SGNB DN VDD",      1.0,  0.13, 1),
+}
+TRIM_BITS = {"B4": 16, "B3": 8, "B2": 4, "B1": 2, "B0": 1}
+for _bit in TRIM_BITS:
+    TRIM_DEVICES.update({
+        f"xn{_bit.lower()}p": ("pmos", f"N{_bit} {_bit} VDD VDD",         0.75, 0.13, 1),
+        f"xn{_bit.lower()}n": ("nmos", f"N{_bit} {_bit} VSS VSS",         0.5,  0.13, 1),
+        f"xl{_bit.lower()}n": ("nmos", f"BOT{_bit} {_bit} LINE VSS",      0.5,  0.13, 1),
+        f"xl{_bit.lower()}p": ("pmos", f"BOT{_bit} N{_bit} LINE VDD",     0.5,  0.13, 1),
+        f"xz{_bit.lower()}":  ("nmos", f"BOT{_bit} N{_bit} VSS VSS",      0.5,  0.13, 1),
+    })
+TRIM_UNIT = (1.145, 1.145)
+TRIM_ROWS, TRIM_COLUMNS = 5, 7                 # inside the dummy ring
+TRIM_PITCH = 3.6                               # TopMetal1 straps 1.64 wide and 1.64 apart, with margin
+TRIM_TRACK = 0.6                               # bottom-plate track pitch under a row
+
+
+def trim_plan():
+    """Slots of the trim array: (row, column) -> bit or "dummy".
+
+    Pairs of slots mirrored through the centre are taken from the centre
+    outwards, row bands first, and dealt to the bits from B0 up, so each
+    bit keeps to few rows and has its centroid at the centre slot, which
+    holds B0's single unit. Spare pairs fall to the corners.
+    """
+    def mirror(slot):
+        return (TRIM_ROWS - 1 - slot[0], TRIM_COLUMNS - 1 - slot[1])
+
+    centre = (TRIM_ROWS // 2, TRIM_COLUMNS // 2)
+    seen, pairs = {centre}, []
+    for slot in [(r, c) for r in range(TRIM_ROWS) for c in range(TRIM_COLUMNS)]:
+        if slot not in seen:
+            seen |= {slot, mirror(slot)}
+            pairs.append((slot, mirror(slot)))
+    pairs.sort(key=lambda pair: (abs(2 * pair[0][0] + 1 - TRIM_ROWS), abs(2 * pair[0][1] + 1 - TRIM_COLUMNS)))
+
+    bits = sorted(TRIM_BITS, key=TRIM_BITS.get)
+    if TRIM_BITS[bits[0]] != 1 or any(TRIM_BITS[bit] % 2 for bit in bits[1:]):
+        raise SystemExit("core.py: the trim array needs one odd unit, for its centre")
+    slots = {centre: bits[0]}
+    queue = iter(pairs)
+    for bit in bits[1:]:
+        for _ in range(TRIM_BITS[bit] // 2):
+            pair = next(queue, None)
+            if pair is None:
+                raise SystemExit("core.py: the trim array has too few slots")
+            for slot in pair:
+                slots[slot] = bit
+    for pair in queue:
+        for slot in pair:
+            slots[slot] = "dummy"
+    return slots
+
+
+def trim_row_plan():
+    nmos = [("tap", "ptap1", "VSS")]
+    pmos = [("tap", "ntap1", "VDD")]
+    for name, device in TRIM_DEVICES.items():
+        if name.startswith("xtop"):
+            continue
+        (nmos if device[0] == "nmos" else pmos).append(("mos",) + device)
+    # The switches' row is too short for the tap's Via1 ends.
+    switches = [("tap", "ptap1", "VSS", 1.0), ("mos",) + TRIM_DEVICES["xtop1"], ("mos",) + TRIM_DEVICES["xtop2"],
+                ("tap", "ptap1", "VSS", 1.0)]
+    return [(False, nmos + [("tap", "ptap1", "VSS")]), (True, pmos + [("tap", "ntap1", "VDD")]), (False, switches)]
+
+
+def trim_requests():
+    found = [request for _, items in trim_row_plan() for request in row_requests(items)]
+    found.append(cmim_request(*TRIM_UNIT))
+    return found
+
+
+def draw_trim_array(sheet, y0):
+    """Units with a ring of dummies; TOP straps on the columns, bottom plates on Metal3 tracks.
+
+    The ring's side columns have both plates on VSS. Its top and bottom
+    rows, and the spare slots, sit under the TOP straps, so both of their
+    plates are on TOP. The spares are joined to the ring below or above them
+    on Metal5, so that no TOP track runs under a row of units.
+    """
+    slots = trim_plan()
+    width, length = TRIM_UNIT
+    grid_rows, grid_columns = TRIM_ROWS + 2, TRIM_COLUMNS + 2
+    y_base = y0 + 5.0
+    top = y_base + grid_rows * TRIM_PITCH
+    column_net = ["VSS"] + ["TOP"] * TRIM_COLUMNS + ["VSS"]
+
+    def centre(row, column):
+        return (column + 0.5) * TRIM_PITCH, y_base + (row + 0.5) * TRIM_PITCH
+
+    # units and bottom plates
+    for row in range(grid_rows):
+        bottoms = []
+        for column in range(grid_columns):
+            name = slots.get((row - 1, column - 1), "dummy")
+            bottoms.append("BOT" + name if name in TRIM_BITS else column_net[column])
+        spare = [column for column in range(1, grid_columns - 1)
+                 if 0 < row < grid_rows - 1 and bottoms[column] == "TOP"]
+        nets = sorted({net for column, net in enumerate(bottoms) if column not in spare})
+        for column, bottom in enumerate(bottoms):
+            x_centre, y_centre = centre(row, column)
+            sheet.place(cmim_request(width, length)[0], x_centre - width / 2, y_centre - length / 2)
+            if column in spare:
+                ring = 0 if 2 * row < grid_rows else grid_rows - 1
+                y_ring = centre(ring, column)[1]
+                sheet.rect(METAL[5], x_centre - 0.5, min(y_centre, y_ring), x_centre + 0.5, max(y_centre, y_ring))
+                continue
+            track = y_centre + TRIM_TRACK * (nets.index(bottom) - (len(nets) - 1) / 2)
+            sheet.stack(x_centre, track, 3, 5)
+            sheet.stubs.append((bottom, track, x_centre))
+
+    # top-plate straps, one net a column, down to Metal2 below the array
+    channel(sheet, "array_below", y0 + 1.0, -PITCH)
+    for column in range(grid_columns):
+        x_centre = (column + 0.5) * TRIM_PITCH
+        sheet.rect(METAL[6], x_centre - 0.82, y_base - 2.0, x_centre + 0.82, top - 1.0)
+        sheet.pins.append(("array_below", column_net[column], x_centre, y_base - 1.6, 6))
+
+
+def draw_trim(sheet):
+    y = rows(sheet, trim_row_plan(), 0.0)
+    draw_trim_array(sheet, y + 1.5)
+
+
+# ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
 SPINES = {
@@ -577,6 +724,8 @@ SPINES = {
                  "P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
     "integ2_sc": "SUM VSS OUT TOP B21 B23 VCM V1 V3 VCMI P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
     "integ3_sc": "SUM VSS OUT TOP B32 BD VCM V2 VCMI P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
+    "trim": "BOTB4 BOTB3 BOTB2 BOTB1 BOTB0 LINE UP DN NB4 NB3 NB2 NB1 NB0 SGNB B4 B3 B2 B1 B0 SGN "
+            "VTRIM P1D P2D P1DB P2DB VDD P1B P2B P1 P2 SUM VCMI VSS TOP",
 }
 PICTURE = [(31, "#d8d8a0"), (1, "#40a040"), (5, "#d04040"), (8, "#4060d0"), (10, "#a060c0"),
            (30, "#40b0b0"), (50, "#c08040"), (67, "#909090"), (36, "#f0c0c0"), (126, "#e0a020")]
@@ -610,11 +759,13 @@ def main():
     requests = {request[0]: request for request in ota_requests()}
     for name, network in NETWORKS.items():
         requests.update({request[0]: request for request in sc_requests(caps[name], network)})
+    requests.update({request[0]: request for request in trim_requests()})
     kit = load_kit_cells(list(requests.values()), gdstk)
 
     draws = [("ota", draw_ota)]
     for name, network in NETWORKS.items():
         draws.append((name, lambda sheet, name=name, network=network: draw_sc(sheet, caps[name], network)))
+    draws.append(("trim", draw_trim))
 
     os.makedirs(os.path.join(ROOT, "build", "layout"), exist_ok=True)
     for name, draw in draws:
