@@ -603,18 +603,12 @@ for _bit in TRIM_BITS:
     })
 TRIM_UNIT = (1.145, 1.145)
 TRIM_ROWS, TRIM_COLUMNS = 5, 7                 # inside the dummy ring
-TRIM_PITCH = 3.6                               # TopMetal1 straps 1.64 wide and 1.64 apart, with margin
+TRIM_PITCH = 4.8                               # 2.4 um between bottom plates, against their coupling to TOP
 TRIM_TRACK = 0.6                               # bottom-plate track pitch under a row
 
 
-def trim_plan():
-    """Slots of the trim array: (row, column) -> bit or "dummy".
-
-    Pairs of slots mirrored through the centre are taken from the centre
-    outwards, row bands first, and dealt to the bits from B0 up, so each
-    bit keeps to few rows and has its centroid at the centre slot, which
-    holds B0's single unit. Spare pairs fall to the corners.
-    """
+def trim_pairs():
+    """Slot pairs mirrored through the centre slot, nearest the centre first."""
     def mirror(slot):
         return (TRIM_ROWS - 1 - slot[0], TRIM_COLUMNS - 1 - slot[1])
 
@@ -624,23 +618,81 @@ def trim_plan():
         if slot not in seen:
             seen |= {slot, mirror(slot)}
             pairs.append((slot, mirror(slot)))
-    pairs.sort(key=lambda pair: (abs(2 * pair[0][0] + 1 - TRIM_ROWS), abs(2 * pair[0][1] + 1 - TRIM_COLUMNS)))
+    pairs.sort(key=lambda pair: ((pair[0][0] - centre[0]) ** 2 + (pair[0][1] - centre[1]) ** 2,
+                                 abs(pair[0][0] - centre[0]), pair[0]))
+    return centre, pairs
 
+
+def trim_exposure(slot, spares):
+    """Sides of a slot that face a dummy whose plates are both on TOP."""
+    row, column = slot
+    count = 0
+    for near in ((row - 1, column), (row + 1, column), (row, column - 1), (row, column + 1)):
+        if near[0] in (-1, TRIM_ROWS) or near in spares:
+            count += 1
+    return count
+
+
+def trim_plan():
+    """Slots of the trim array: (row, column) -> bit or "dummy".
+
+    Every bit takes whole pairs of slots mirrored through the centre, so its
+    centroid is the centre slot, which holds B0's single unit. The spare
+    pairs are the corners. A unit beside the ring's top or bottom row or a
+    spare faces a plate on TOP and gains coupling from its bottom plate, so
+    the pairs are dealt by how many such sides they have: each bit's count
+    of those sides is kept close to the sum of the bits below it, which
+    keeps that coupling out of the steps at the major carries. Within a
+    count, the nearer pairs go to the lower bits.
+    """
+    import itertools
+
+    centre, pairs = trim_pairs()
     bits = sorted(TRIM_BITS, key=TRIM_BITS.get)
     if TRIM_BITS[bits[0]] != 1 or any(TRIM_BITS[bit] % 2 for bit in bits[1:]):
         raise SystemExit("core.py: the trim array needs one odd unit, for its centre")
+    needed = sum(TRIM_BITS[bit] // 2 for bit in bits[1:])
+    if needed > len(pairs):
+        raise SystemExit("core.py: the trim array has too few slots")
+    spare = pairs[needed:]
+    spares = {slot for pair in spare for slot in pair}
+    classes = {}
+    for pair in pairs[:needed]:
+        classes.setdefault(sum(trim_exposure(slot, spares) for slot in pair), []).append(pair)
+    levels = sorted(classes)
+
+    def splits(total, room):
+        """Ways to take `total` pairs from the classes with `room` left in each."""
+        if len(room) == 1:
+            return [(total,)] if total <= room[0] else []
+        return [(n,) + rest for n in range(min(total, room[0]) + 1) for rest in splits(total - n, room[1:])]
+
+    best = None
+    room = tuple(len(classes[level]) for level in levels)
+
+    def search(index, room, taken):
+        nonlocal best
+        if index == len(bits):
+            exposure = [trim_exposure(centre, spares)] + [sum(n * level for n, level in zip(split, levels))
+                                                          for split in taken]
+            steps = [abs(exposure[k] - sum(exposure[:k])) for k in range(1, len(exposure))]
+            score = (max(steps), sum(steps))
+            if best is None or score < best[0]:
+                best = (score, taken)
+            return
+        for split in splits(TRIM_BITS[bits[index]] // 2, room):
+            search(index + 1, tuple(r - n for r, n in zip(room, split)), taken + [split])
+
+    search(1, room, [])
     slots = {centre: bits[0]}
-    queue = iter(pairs)
-    for bit in bits[1:]:
-        for _ in range(TRIM_BITS[bit] // 2):
-            pair = next(queue, None)
-            if pair is None:
-                raise SystemExit("core.py: the trim array has too few slots")
-            for slot in pair:
-                slots[slot] = bit
-    for pair in queue:
-        for slot in pair:
-            slots[slot] = "dummy"
+    queues = {level: iter(classes[level]) for level in levels}
+    for bit, split in zip(bits[1:], best[1]):
+        for level, count in zip(levels, split):
+            for _ in range(count):
+                for slot in next(queues[level]):
+                    slots[slot] = bit
+    for slot in spares:
+        slots[slot] = "dummy"
     return slots
 
 
@@ -664,12 +716,13 @@ def trim_requests():
 
 
 def draw_trim_array(sheet, y0):
-    """Units with a ring of dummies; TOP straps on the columns, bottom plates on Metal3 tracks.
+    """Units inside a ring of dummies; TOP straps on the columns, bottom plates on Metal3 tracks.
 
     The ring's side columns have both plates on VSS. Its top and bottom
     rows, and the spare slots, sit under the TOP straps, so both of their
-    plates are on TOP. The spares are joined to the ring below or above them
-    on Metal5, so that no TOP track runs under a row of units.
+    plates are on TOP. Every dummy is tied on Metal5, to the strap's via at
+    the end of its column or to the ring beside it, so that only the bits
+    have tracks and TOP runs on no track under the array.
     """
     slots = trim_plan()
     width, length = TRIM_UNIT
@@ -677,37 +730,36 @@ def draw_trim_array(sheet, y0):
     y_base = y0 + 5.0
     top = y_base + grid_rows * TRIM_PITCH
     column_net = ["VSS"] + ["TOP"] * TRIM_COLUMNS + ["VSS"]
+    y_low, y_high = y_base - 1.6, top + 1.6
 
     def centre(row, column):
         return (column + 0.5) * TRIM_PITCH, y_base + (row + 0.5) * TRIM_PITCH
 
     # units and bottom plates
     for row in range(grid_rows):
-        bottoms = []
-        for column in range(grid_columns):
-            name = slots.get((row - 1, column - 1), "dummy")
-            bottoms.append("BOT" + name if name in TRIM_BITS else column_net[column])
-        spare = [column for column in range(1, grid_columns - 1)
-                 if 0 < row < grid_rows - 1 and bottoms[column] == "TOP"]
-        nets = sorted({net for column, net in enumerate(bottoms) if column not in spare})
-        for column, bottom in enumerate(bottoms):
+        names = [slots.get((row - 1, column - 1), "dummy") for column in range(grid_columns)]
+        nets = sorted({"BOT" + name for name in names if name in TRIM_BITS})
+        for column, name in enumerate(names):
             x_centre, y_centre = centre(row, column)
             sheet.place(cmim_request(width, length)[0], x_centre - width / 2, y_centre - length / 2)
-            if column in spare:
-                ring = 0 if 2 * row < grid_rows else grid_rows - 1
-                y_ring = centre(ring, column)[1]
-                sheet.rect(METAL[5], x_centre - 0.5, min(y_centre, y_ring), x_centre + 0.5, max(y_centre, y_ring))
-                continue
-            track = y_centre + TRIM_TRACK * (nets.index(bottom) - (len(nets) - 1) / 2)
-            sheet.stack(x_centre, track, 3, 5)
-            sheet.stubs.append((bottom, track, x_centre))
+            if name in TRIM_BITS:
+                track = y_centre + TRIM_TRACK * (nets.index("BOT" + name) - (len(nets) - 1) / 2)
+                sheet.stack(x_centre, track, 3, 5)
+                sheet.stubs.append(("BOT" + name, track, x_centre))
+            elif column in (0, grid_columns - 1) or row in (0, grid_rows - 1):
+                y_end = y_low if 2 * row < grid_rows else y_high
+                sheet.rect(METAL[5], x_centre - 0.31, min(y_centre, y_end), x_centre + 0.31, max(y_centre, y_end))
+            else:
+                y_ring = centre(0 if 2 * row < grid_rows else grid_rows - 1, column)[1]
+                sheet.rect(METAL[5], x_centre - 0.31, min(y_centre, y_ring), x_centre + 0.31, max(y_centre, y_ring))
 
     # top-plate straps, one net a column, down to Metal2 below the array
     channel(sheet, "array_below", y0 + 1.0, -PITCH)
     for column in range(grid_columns):
         x_centre = (column + 0.5) * TRIM_PITCH
-        sheet.rect(METAL[6], x_centre - 0.82, y_base - 2.0, x_centre + 0.82, top - 1.0)
-        sheet.pins.append(("array_below", column_net[column], x_centre, y_base - 1.6, 6))
+        sheet.rect(METAL[6], x_centre - 0.82, y_low - 0.4, x_centre + 0.82, y_high + 0.4)
+        sheet.stack(x_centre, y_high, 5, 6)
+        sheet.pins.append(("array_below", column_net[column], x_centre, y_low, 6))
 
 
 def draw_trim(sheet):
