@@ -42,13 +42,18 @@ vp2db  p2db   0  pulse({vdd} 0 {period/2+gap+lag}    {edge} {edge} {period/2-gap
 
 xtrim  sum vcmi vtrim sgn b4 b3 b2 b1 b0 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 trim
 
+* The charge of one unit moved by 8 % between runs at trtol 20 and a 20 ns
+* step ceiling, since the edges' few steps set it. Truncation control at
+* trtol 1 and a 5 ns ceiling hold it within 1 % of runs at 2 ns.
+.option trtol=1
+
 .control
 set num_threads=1
 save i(vsum)
 
 * ---- one run a code
-* The first two periods settle the top plate from the operating point;
-* the third is integrated. Codes are listed positive, then negative, so
+* The first period settles the top plate from the operating point; the
+* second is integrated. Codes are listed positive, then negative, so
 * that index k + 9 holds the negative of index k.
 compose magnitudes values 0 1 2 3 4 7 8 15 16 31
 let count = 2*length(magnitudes) - 1
@@ -79,14 +84,14 @@ while index lt count
   alterparam bit1 = $&bit1
   alterparam bit0 = $&bit0
   reset
-  tran 5n 30u 0 20n
+  tran 1n 20u 0 5n
   let last = length(time) - 1
-  if time[last] lt 29.99e-6
+  if time[last] lt 19.99e-6
     echo "error: the run at code $&code stopped early"
     quit 1
   end
   let q = 1e30
-  meas tran q integ i(vsum) from=20u to=30u
+  meas tran q integ i(vsum) from=10u to=20u
   if abs(q) gt 1e-12
     echo "error: no charge was measured at code $&code"
     quit 1
