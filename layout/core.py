@@ -645,8 +645,6 @@ def trim_plan():
     keeps that coupling out of the steps at the major carries. Within a
     count, the nearer pairs go to the lower bits.
     """
-    import itertools
-
     centre, pairs = trim_pairs()
     bits = sorted(TRIM_BITS, key=TRIM_BITS.get)
     if TRIM_BITS[bits[0]] != 1 or any(TRIM_BITS[bit] % 2 for bit in bits[1:]):
