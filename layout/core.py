@@ -751,6 +751,13 @@ def draw_trim_array(sheet, y0):
                 y_ring = centre(0 if 2 * row < grid_rows else grid_rows - 1, column)[1]
                 sheet.rect(METAL[5], x_centre - 0.31, min(y_centre, y_ring), x_centre + 0.31, max(y_centre, y_ring))
 
+                # The row's tracks pass under a spare, whose bottom plate is
+                # on TOP, so a Metal4 sheet on VSS is laid between them.
+                x_side = centre(row, 0 if 2 * column < grid_columns else grid_columns - 1)[0]
+                sheet.rect(METAL[4], min(x_side - 0.31, x_centre - 1.2), y_centre - 1.2,
+                           max(x_side + 0.31, x_centre + 1.2), y_centre + 1.2)
+                sheet.stack(x_side, y_centre, 4, 5)
+
     # top-plate straps, one net a column, down to Metal2 below the array
     channel(sheet, "array_below", y0 + 1.0, -PITCH)
     for column in range(grid_columns):
