@@ -42,9 +42,12 @@ vp2db  p2db   0  pulse({vdd} 0 {period/2+gap+lag}    {edge} {edge} {period/2-gap
 
 xtrim  sum vcmi vtrim sgn b4 b3 b2 b1 b0 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 trim
 
-* The charge of one unit moved by 8 % between runs at trtol 20 and a 20 ns
-* step ceiling, since the edges' few steps set it. Truncation control at
-* trtol 1 and a 5 ns ceiling hold it within 1 % of runs at 2 ns.
+* Tighter truncation control than the configuration's trtol 20, because
+* the few steps at each clock edge set the charge. On the schematic at tt
+* (ngspice on the deck that signoff sim wrote for this bench with
+* --schematic, 2026-12-24), trtol 20 and a 20 ns step ceiling put B0's
+* charge 7 % above C times VTRIM; trtol 1 and a 5 ns ceiling held every
+* step tried (codes 1, 2, 15 and 16) within 1.5 % of runs at 2 ns.
 .option trtol=1
 
 .control
