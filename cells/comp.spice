@@ -117,35 +117,4 @@ xqb2p QB   Q    VDD VDD sg13_lv_pmos w=1u   l=0.13u
 xqb1n QB   rb   qb1 VSS sg13_lv_nmos w=1u   l=0.13u
 xqb2n qb1  Q    VSS VSS sg13_lv_nmos w=1u   l=0.13u
 
-* ---- wire loads
-cw1   d1    VSS 5f
-cw2   d2    VSS 5f
-cw3   d3    VSS 5f
-cw4   clkd  VSS 5f
-cw5   t1    VSS 5f
-cw6   track VSS 5f
-cw7   hold  VSS 5f
-cw8   fireb VSS 5f
-cw9   f1    VSS 5f
-cw10  f2    VSS 5f
-cw11  e1    VSS 5f
-cw12  e2    VSS 5f
-cw13  e3    VSS 5f
-cw14  e4    VSS 5f
-cw15  e5    VSS 5f
-cw16  e6    VSS 5f
-cw17  endb  VSS 5f
-cw18  rstb  VSS 5f
-cw19  g1    VSS 5f
-cw20  gp    VSS 5f
-cw21  gn    VSS 5f
-cw22  tail  VSS 5f
-cw23  dp    VSS 5f
-cw24  dn    VSS 5f
-cw25  xp    VSS 5f
-cw26  xn    VSS 5f
-cw27  sb    VSS 5f
-cw28  rb    VSS 5f
-cw29  q1    VSS 5f
-cw30  qb1   VSS 5f
 .ends comp

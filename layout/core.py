@@ -85,6 +85,7 @@ PORTS = {
     "integ1_sc": "VIN V2 OUT SUM CAL VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
     "integ2_sc": "V1 V3 OUT SUM VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
     "integ3_sc": "V2 OUT SUM VCMI VCM P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
+    "comp": "INP INN CLK Q QB VDD VSS",
 }
 
 # ----------------------------------------------------------------------------
@@ -158,6 +159,7 @@ class Sheet:
         self.pins = []                         # (channel, net, x, y, level)
         self.tracks = {}                       # channel -> [y of track 0, step]
         self.stubs = []                        # (net, y, x) M3 tracks built elsewhere
+        self.x_end = None                      # where every track ends, if set
 
     def rect(self, layer, x0, y0, x1, y1, datatype=0):
         box = self.gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
@@ -258,28 +260,37 @@ def row_requests(items):
             params = {"w": f"{item[3]:g}u", "l": f"{item[4]:g}u", "ng": item[5]}
             found.append((device_name(item[1], params), item[1], params))
         else:
-            params = {"w": "1u" if item[1] == "ntap1" else "0.78u", "l": f"{height:g}u"}
+            params = {"w": "1u" if item[1] == "ntap1" else "0.78u",
+                      "l": f"{item[3] if len(item) > 3 else height:g}u"}
             found.append((device_name(item[1], params), item[1], params))
     return found
 
 
-def rows(sheet, plan, y):
-    """Stacks rows upwards from y; returns the top of the last channel."""
+def rows(sheet, plan, y, starts=None, spare=None):
+    """Stacks rows upwards from y; returns the top of the last channel.
+
+    `starts` gives each row's left end, and `spare` the tracks that a channel
+    holds beyond its row's own nets, keyed as the channels are.
+    """
     for number, (well, items) in enumerate(plan):
         below, above = row_nets(items)
+        below = below + [None] * (spare or {}).get((number, "below"), 0)
+        above = above + [None] * (spare or {}).get((number, "above"), 0)
         height = row_height(items)
         y += 1.2 + PITCH * (len(below) - 1) + 0.3
         channel(sheet, (number, "below"), y - 1.2, -PITCH)
         channel(sheet, (number, "above"), y + height + 1.3, PITCH)
-        x = 0.0
+        x = starts[number] if starts else 0.0
         for item in items:
             if item[0] == "mos":
                 x = mos(sheet, item[1], item[2], item[3], item[4], item[5], x, y,
                         (number, "below"), (number, "above")) + 1.0
             else:
-                x = tap(sheet, item[1], item[2], height, x, y, (number, "below")) + 1.0
+                x = tap(sheet, item[1], item[2], item[3] if len(item) > 3 else height, x, y,
+                        (number, "below")) + 1.0
         if well:
-            sheet.rect(NWELL, -0.6, y - 0.6, x - 0.4, y + height + 0.6)
+            sheet.rect(NWELL, (starts[number] if starts else 0.0) - 0.6, y - 0.6, x - 0.4,
+                       y + height + 0.6)
         y += height + 1.3 + PITCH * (len(above) - 1) + 1.0
     return y
 
@@ -296,25 +307,59 @@ def channel(sheet, key, y_first, step):
     sheet.tracks[key] = (y_first, step)
 
 
-def wire(sheet, order, ports, x_start):
-    """Each channel has one Metal3 track a net; a Metal4 spine a net joins them."""
+def wire(sheet, order, ports, x_start, pairs=(), x_end=None):
+    """Each channel has one Metal3 track a net; a Metal4 spine a net joins them.
+
+    Both nets of each pair in `pairs` get drops down to the further of their
+    two tracks, tracks of the same span in every channel and spines of the
+    same reach, so that their wiring loads match. With `x_end`, every track
+    runs on to x_end and every drop crosses its whole channel, so that twin
+    drops cross the same tracks.
+    """
     x_spines = {net: x_start + PITCH * index for index, net in enumerate(order)}
     nets_in = {}
     for key, net, _, _, _ in sheet.pins:
         nets_in.setdefault(key, set()).add(net)
     nets_in = {key: sorted(nets, key=order.index) for key, nets in nets_in.items()}
 
+    twins = {}
+    for first, second in pairs:
+        twins[first], twins[second] = second, first
+    for key, nets in nets_in.items():
+        lonely = [net for net in nets if net in twins and twins[net] not in nets]
+        if lonely:
+            raise SystemExit(f"core.py: {' '.join(lonely)} without a twin in channel {key}")
+
     spans = {}
     for key, net, x, y, level in sheet.pins:
         y_first, step = sheet.tracks[key]
         track = y_first + step * nets_in[key].index(net)
+        far = track
+        if net in twins:
+            twin = y_first + step * nets_in[key].index(twins[net])
+            far = max(track, twin, key=lambda end: abs(end - y))
+        if x_end is not None:
+            far = y_first + step * (len(nets_in[key]) - 1)
         if level != 2:
             sheet.stack(x, y, min(level, 2), max(level, 2))
-        sheet.rect(METAL[2], x - DROP / 2, min(y, track) - 0.145, x + DROP / 2, max(y, track) + 0.145)
+        sheet.rect(METAL[2], x - DROP / 2, min(y, far) - 0.145, x + DROP / 2, max(y, far) + 0.145)
         sheet.square(VIA[2][0], x, track, VIA[2][1])
         spans.setdefault((net, track), []).append(x)
     for net, track, x in sheet.stubs:
         spans.setdefault((net, track), []).append(x)
+    if x_end is not None:
+        for xs in spans.values():
+            xs.append(x_end)
+
+    for key, nets in nets_in.items():
+        y_first, step = sheet.tracks[key]
+        for net in nets:
+            if net in twins and order.index(net) < order.index(twins[net]):
+                track = y_first + step * nets.index(net)
+                twin = y_first + step * nets.index(twins[net])
+                xs = spans[(net, track)] + spans[(twins[net], twin)]
+                xs += [x_spines[net], x_spines[twins[net]]]
+                spans[(net, track)] = spans[(twins[net], twin)] = xs
 
     reach = {}
     for (net, track), xs in spans.items():
@@ -324,6 +369,8 @@ def wire(sheet, order, ports, x_start):
         sheet.square(VIA[3][0], x_spine, track, VIA[3][1])
         low, high = reach.get(net, (track, track))
         reach[net] = (min(low, track), max(high, track))
+    for net, twin in twins.items():
+        reach[net] = (min(reach[net][0], reach[twin][0]), max(reach[net][1], reach[twin][1]))
     middle = sum(sum(span) for span in reach.values()) / (2 * len(reach))
     for net, x_spine in x_spines.items():
         low, high = reach.get(net, (middle, middle))
@@ -395,6 +442,226 @@ def mim(sheet, device, x, y):
     sheet.pins.append(("cc", bottom, x + 2.5, y - 1.1, 5))
     sheet.rect(METAL[6], x + 6.0, y - 3.2, x + 7.64, y + 1.0)
     sheet.pins.append(("cc", top, x + 6.82, y - 2.4, 6))
+
+
+# ----------------------------------------------------------------------------
+# Comparator
+# ----------------------------------------------------------------------------
+# These repeat cells/comp.spice. Every pair of the latch is placed mirrored
+# about one centre line, the right-hand device with drain and source swapped.
+# The two devices on that line are drawn as two fingers, source outside, so
+# that they are symmetric too; LVS merges the fingers.
+COMP_DEVICES = {
+    "xd1n":  ("nmos", "d1 CLK VSS VSS",       0.3,  2.0,  1),
+    "xd1p":  ("pmos", "d1 CLK VDD VDD",       0.6,  2.0,  1),
+    "xd2n":  ("nmos", "d2 d1 VSS VSS",        0.3,  2.0,  1),
+    "xd2p":  ("pmos", "d2 d1 VDD VDD",        0.6,  2.0,  1),
+    "xd3n":  ("nmos", "d3 d2 VSS VSS",        0.3,  2.0,  1),
+    "xd3p":  ("pmos", "d3 d2 VDD VDD",        0.6,  2.0,  1),
+    "xd4n":  ("nmos", "clkd d3 VSS VSS",      0.3,  2.0,  1),
+    "xd4p":  ("pmos", "clkd d3 VDD VDD",      0.6,  2.0,  1),
+    "xt1p":  ("pmos", "t1 CLK VDD VDD",       0.6,  1.0,  1),
+    "xt2p":  ("pmos", "track clkd t1 VDD",    0.6,  1.0,  1),
+    "xt1n":  ("nmos", "track CLK VSS VSS",    0.15, 1.0,  1),
+    "xt2n":  ("nmos", "track clkd VSS VSS",   0.15, 1.0,  1),
+    "xhn":   ("nmos", "hold track VSS VSS",   0.15, 1.0,  1),
+    "xhp":   ("pmos", "hold track VDD VDD",   0.3,  1.0,  1),
+    "xe1n":  ("nmos", "e1 clkd VSS VSS",      0.15, 10.0, 1),
+    "xe1p":  ("pmos", "e1 clkd VDD VDD",      0.3,  10.0, 1),
+    "xe2n":  ("nmos", "e2 e1 VSS VSS",        0.15, 10.0, 1),
+    "xe2p":  ("pmos", "e2 e1 VDD VDD",        0.3,  10.0, 1),
+    "xe3n":  ("nmos", "e3 e2 VSS VSS",        0.15, 10.0, 1),
+    "xe3p":  ("pmos", "e3 e2 VDD VDD",        0.3,  10.0, 1),
+    "xe4n":  ("nmos", "e4 e3 VSS VSS",        0.15, 10.0, 1),
+    "xe4p":  ("pmos", "e4 e3 VDD VDD",        0.3,  10.0, 1),
+    "xe5n":  ("nmos", "e5 e4 VSS VSS",        0.15, 10.0, 1),
+    "xe5p":  ("pmos", "e5 e4 VDD VDD",        0.3,  10.0, 1),
+    "xe6n":  ("nmos", "e6 e5 VSS VSS",        0.15, 10.0, 1),
+    "xe6p":  ("pmos", "e6 e5 VDD VDD",        0.3,  10.0, 1),
+    "xe7n":  ("nmos", "endb e6 VSS VSS",      0.15, 10.0, 1),
+    "xe7p":  ("pmos", "endb e6 VDD VDD",      0.3,  10.0, 1),
+    "xf1p":  ("pmos", "fireb CLK VDD VDD",    1.0,  0.13, 1),
+    "xf2p":  ("pmos", "fireb clkd VDD VDD",   1.0,  0.13, 1),
+    "xf3p":  ("pmos", "fireb endb VDD VDD",   1.0,  0.13, 1),
+    "xf1n":  ("nmos", "fireb CLK f1 VSS",     1.5,  0.13, 1),
+    "xf2n":  ("nmos", "f1 clkd f2 VSS",       1.5,  0.13, 1),
+    "xf3n":  ("nmos", "f2 endb VSS VSS",      1.5,  0.13, 1),
+    "xg1p":  ("pmos", "rstb CLK VDD VDD",     1.0,  0.13, 1),
+    "xg2p":  ("pmos", "rstb endb VDD VDD",    1.0,  0.13, 1),
+    "xg1n":  ("nmos", "rstb CLK g1 VSS",      1.0,  0.13, 1),
+    "xg2n":  ("nmos", "g1 endb VSS VSS",      1.0,  0.13, 1),
+    "xsnp":  ("nmos", "INP track gp VSS",     0.3,  0.13, 1),
+    "xspp":  ("pmos", "INP hold gp VDD",      0.5,  0.13, 1),
+    "xsnn":  ("nmos", "INN track gn VSS",     0.3,  0.13, 1),
+    "xspn":  ("pmos", "INN hold gn VDD",      0.5,  0.13, 1),
+    "xtail": ("pmos", "tail fireb VDD VDD",   0.5,  2.0,  2),
+    "xinp":  ("pmos", "dp gp tail VDD",       32.0, 1.0,  8),
+    "xinn":  ("pmos", "dn gn tail VDD",       32.0, 1.0,  8),
+    "xlpp":  ("pmos", "xp xn dp VDD",         4.0,  1.0,  1),
+    "xlpn":  ("pmos", "xn xp dn VDD",         4.0,  1.0,  1),
+    "xlnp":  ("nmos", "xp xn VSS VSS",        1.0,  4.0,  1),
+    "xlnn":  ("nmos", "xn xp VSS VSS",        1.0,  4.0,  1),
+    "xrt":   ("nmos", "tail fireb VSS VSS",   1.0,  0.13, 2),
+    "xrdp":  ("nmos", "dp rstb VSS VSS",      0.5,  0.13, 1),
+    "xrdn":  ("nmos", "dn rstb VSS VSS",      0.5,  0.13, 1),
+    "xrxp":  ("nmos", "xp rstb VSS VSS",      0.5,  0.13, 1),
+    "xrxn":  ("nmos", "xn rstb VSS VSS",      0.5,  0.13, 1),
+    "xsn":   ("nmos", "sb xn VSS VSS",        0.5,  0.13, 1),
+    "xsp":   ("pmos", "sb xn VDD VDD",        1.0,  0.13, 1),
+    "xrn":   ("nmos", "rb xp VSS VSS",        0.5,  0.13, 1),
+    "xrp":   ("pmos", "rb xp VDD VDD",        1.0,  0.13, 1),
+    "xq1p":  ("pmos", "Q sb VDD VDD",         1.0,  0.13, 1),
+    "xq2p":  ("pmos", "Q QB VDD VDD",         1.0,  0.13, 1),
+    "xq1n":  ("nmos", "Q sb q1 VSS",          1.0,  0.13, 1),
+    "xq2n":  ("nmos", "q1 QB VSS VSS",        1.0,  0.13, 1),
+    "xqb1p": ("pmos", "QB rb VDD VDD",        1.0,  0.13, 1),
+    "xqb2p": ("pmos", "QB Q VDD VDD",         1.0,  0.13, 1),
+    "xqb1n": ("nmos", "QB rb qb1 VSS",        1.0,  0.13, 1),
+    "xqb2n": ("nmos", "qb1 Q VSS VSS",        1.0,  0.13, 1),
+}
+COMP_CAPS = {"xcp": ("gp", "VSS"), "xcn": ("gn", "VSS")}
+COMP_CAP_SIZE = 16.0
+COMP_DUMMY = ("mos", "pmos", "VDD VDD VDD VDD", 4.0, 1.0, 1)
+TAP_HEIGHT = 1.0                               # least tap beside rows of narrow devices
+
+# Each pair is (left, right) about the centre line; the centre device has no twin.
+COMP_LATCH_N = (["xsnp", "xqb2n", "xqb1n", "xrn", "xrdp", "xrxp", "xlnp"], "xrt",
+                ["xlnn", "xrxn", "xrdn", "xsn", "xq1n", "xq2n", "xsnn"])
+COMP_LATCH_P = (["xspp", "xqb2p", "xqb1p", "xrp", "xlpp"], "xtail",
+                ["xlpn", "xsp", "xq1p", "xq2p", "xspn"])
+# A tie (None) follows every second 10 um device, to keep every diffusion
+# within the 20 um of rules LU.a and LU.b.
+COMP_TIMING = [
+    ["xe1n", "xe2n", None, "xe3n", "xe4n", None, "xe5n", "xe6n", None, "xe7n",
+     "xd1n", "xd2n", "xd3n", "xd4n"],
+    ["xe1p", "xe2p", None, "xe3p", "xe4p", None, "xe5p", "xe6p", None, "xe7p",
+     "xd1p", "xd2p", "xd3p", "xd4p"],
+    ["xt1n", "xt2n", "xhn", "xf1n", "xf2n", "xf3n", "xg1n", "xg2n"],
+    ["xt1p", "xt2p", "xhp", "xf1p", "xf2p", "xf3p", "xg1p", "xg2p"],
+]
+COMP_PAIRS = [("gp", "gn"), ("dp", "dn"), ("xp", "xn"), ("rb", "sb"), ("qb1", "q1"),
+              ("QB", "Q"), ("INP", "INN"), ("VSS", "VDD")]
+
+
+def comp_item(name, mirrored=False):
+    kind, nets, width, length, count = COMP_DEVICES[name]
+    if mirrored:
+        drain, gate, source, body = nets.split()
+        nets = f"{source} {gate} {drain} {body}"
+    return ("mos", kind, nets, width, length, count)
+
+
+def comp_pair():
+    """Fingers of xinp (A) and xinn (B), A B B A B A A B repeated.
+
+    The row is in common centroid, and its mirror image about the centre
+    line swaps A and B, so that dp and dn see mirrored surroundings.
+    """
+    count = COMP_DEVICES["xinp"][4]
+    return [("xinp", "xinn")[bin(index % 8).count("1") % 2] for index in range(2 * count)]
+
+
+def comp_finger(name, mirrored):
+    kind, nets, width, length, count = comp_item(name, mirrored)[1:]
+    return ("mos", kind, nets, width / count, length, 1)
+
+
+def comp_row(left, centre, right):
+    items = [comp_item(name) for name in left]
+    items += [comp_item(centre)] if centre else []
+    return items + [comp_item(name, True) for name in right]
+
+
+def with_taps(items, well):
+    kind, net = ("ntap1", "VDD") if well else ("ptap1", "VSS")
+    height = None if row_height([item for item in items if item]) >= TAP_HEIGHT else TAP_HEIGHT
+    tap_item = ("tap", kind, net) + ((height,) if height else ())
+    return (well, [item or tap_item for item in [None] + items + [None]])
+
+
+def comp_plan():
+    fingers = comp_pair()
+    half = len(fingers) // 2
+    pair = [comp_finger(name, index >= half) for index, name in enumerate(fingers)]
+    pair = [COMP_DUMMY] + pair[:half] + [None] + pair[half:]
+    plan = [with_taps([name and comp_item(name) for name in names], kind_well)
+            for names, kind_well in zip(COMP_TIMING, (False, True, False, True))]
+    plan.append(with_taps(comp_row(*COMP_LATCH_N), False))
+    plan.append(with_taps(comp_row(*COMP_LATCH_P), True))
+    plan.append(with_taps(pair + [COMP_DUMMY], True))   # a tie in the middle, for LU.a
+    return plan
+
+
+def comp_requests():
+    found = [request for _, items in comp_plan() for request in row_requests(items)]
+    found.append(cmim_request(COMP_CAP_SIZE, COMP_CAP_SIZE))
+    return found
+
+
+def row_width(sheet, items):
+    """Width of a row as `rows` draws it, from the kit cells' strips."""
+    x = 0.0
+    for item in items:
+        if item[0] == "mos":
+            params = {"w": f"{item[3]:g}u", "l": f"{item[4]:g}u", "ng": item[5]}
+            strips = shapes(sheet.kit[device_name(item[1], params)], METAL[1])
+            x += max(s[2] for s in strips if s[3] - s[1] > item[3] / item[5] / 2) + 0.1 + 1.0
+        else:
+            x += (1.0 if item[1] == "ntap1" else 0.78) + 1.0
+    return x - 1.0
+
+
+# The capacitors sit in one row between two rows of dummies, a dummy at each
+# side, with every plate of a dummy on VSS.
+COMP_CAP_GRID = [["VSS", "VSS", "VSS", "VSS"], ["VSS", "gp", "gn", "VSS"], ["VSS", "VSS", "VSS", "VSS"]]
+CAP_PITCH_X = 19.0
+CAP_PITCH_Y = 25.0
+
+
+def comp_mim(sheet, top, x, y, key, mirrored):
+    """A unit with its Metal5 and TopMetal1 pins dropped into the channel below."""
+    size = COMP_CAP_SIZE
+    sheet.place(cmim_request(size, size)[0], x, y)
+
+    def across(offset):
+        return x + size - offset if mirrored else x + offset
+
+    sheet.rect(METAL[5], across(1.5), y - 1.6, across(3.5), y - 0.6)
+    sheet.pins.append((key, "VSS", across(2.5), y - 1.1, 5))
+    sheet.rect(METAL[6], across(6.0), y - 3.2, across(7.64), y + 1.0)
+    sheet.pins.append((key, top, across(6.82), y - 2.4, 6))
+
+
+def draw_comp(sheet):
+    plan = comp_plan()
+    widths = [row_width(sheet, items) for _, items in plan]
+    centre = snap(max(widths) / 2)
+    guards = {}
+    for number in range(len(plan)):
+        for side, nets in zip(("below", "above"), row_nets(plan[number][1])):
+            guards[(number, side)] = [net for net in ("VSS", "VDD") if net not in nets]
+    y = rows(sheet, plan, 0.0, starts=[snap(centre - width / 2) for width in widths],
+             spare={key: len(nets) for key, nets in guards.items()})
+
+    columns = len(COMP_CAP_GRID[0])
+    for number, nets in enumerate(COMP_CAP_GRID):
+        y_cap = y + 8.0 + number * CAP_PITCH_Y
+        channel(sheet, ("caps", number), y_cap - 5.0, -PITCH)
+        for column, net in enumerate(nets):
+            x_cap = centre + (column - columns / 2) * CAP_PITCH_X + (CAP_PITCH_X - COMP_CAP_SIZE) / 2
+            comp_mim(sheet, net, x_cap, y_cap, ("caps", number), 2 * column >= columns)
+
+    # supply guards
+    # Every channel gets a VSS and a VDD track, first and last of the nested
+    # twins, so that the outer twins see a quiet track on either side.
+    x_guard = centre + max(widths) / 2 + 1.0
+    for number in range(len(COMP_CAP_GRID)):
+        guards[("caps", number)] = [net for net in ("VSS", "VDD") if net not in COMP_CAP_GRID[number]]
+    for key, nets in guards.items():
+        for net in nets:
+            x = x_guard + ("VSS", "VDD").index(net)
+            sheet.pins.append((key, net, x, sheet.tracks[key][0], 2))
+    sheet.x_end = x_guard + 1.0
 
 
 # ----------------------------------------------------------------------------
@@ -577,7 +844,12 @@ SPINES = {
                  "P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
     "integ2_sc": "SUM VSS OUT TOP B21 B23 VCM V1 V3 VCMI P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
     "integ3_sc": "SUM VSS OUT TOP B32 BD VCM V2 VCMI P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
+    "comp": "VSS QB qb1 rb xp dp INP gp tail gn INN dn xn sb q1 Q VDD fireb rstb track hold "
+            "CLK clkd d1 d2 d3 t1 e1 e2 e3 e4 e5 e6 endb f1 f2 g1",
 }
+# The comparator's twins are nested about gp and gn, so that every net of a
+# pair has its twin's neighbours on the tracks beside it.
+PAIRS = {"comp": COMP_PAIRS}
 PICTURE = [(31, "#d8d8a0"), (1, "#40a040"), (5, "#d04040"), (8, "#4060d0"), (10, "#a060c0"),
            (30, "#40b0b0"), (50, "#c08040"), (67, "#909090"), (36, "#f0c0c0"), (126, "#e0a020")]
 
@@ -607,12 +879,12 @@ def main():
     import gdstk
 
     caps = {name: read_caps(network) for name, network in NETWORKS.items()}
-    requests = {request[0]: request for request in ota_requests()}
+    requests = {request[0]: request for request in ota_requests() + comp_requests()}
     for name, network in NETWORKS.items():
         requests.update({request[0]: request for request in sc_requests(caps[name], network)})
     kit = load_kit_cells(list(requests.values()), gdstk)
 
-    draws = [("ota", draw_ota)]
+    draws = [("ota", draw_ota), ("comp", draw_comp)]
     for name, network in NETWORKS.items():
         draws.append((name, lambda sheet, name=name, network=network: draw_sc(sheet, caps[name], network)))
 
@@ -621,7 +893,8 @@ def main():
         sheet = Sheet(gdstk, name, kit)
         draw(sheet)
         order = SPINES[name].split()
-        wire(sheet, order, PORTS[name].split(), -2.0 - PITCH * len(order))
+        wire(sheet, order, PORTS[name].split(), -2.0 - PITCH * len(order), PAIRS.get(name, ()),
+             sheet.x_end)
         library = gdstk.Library(name)
         library.add(sheet.cell, *sheet.cell.dependencies(True))
         library.write_gds(os.path.join(ROOT, "build", "layout", f"{name}.gds"))

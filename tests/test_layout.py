@@ -26,7 +26,7 @@ def subckt_ports(name):
     raise AssertionError(f"cells/{name}.spice has no subcircuit {name}")
 
 
-@pytest.mark.parametrize("name", ["ota", "integ1_sc", "integ2_sc", "integ3_sc"])
+@pytest.mark.parametrize("name", ["ota", "integ1_sc", "integ2_sc", "integ3_sc", "comp"])
 def test_ports_follow_the_schematic(name):
     assert core.PORTS[name].split() == subckt_ports(name)
 
@@ -52,3 +52,52 @@ def test_array_places_every_unit(name):
     assert columns % 2 == 1
     for cap, units in caps.items():
         assert sum(1 for value in slots.values() if value[0] == cap) == len(units)
+
+
+def schematic_devices(name):
+    found = {}
+    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[5].startswith("sg13_lv_"):
+            size = dict(word.split("=") for word in words[6:])
+            found[words[0]] = (words[5][8:], " ".join(words[1:5]), float(size["w"].rstrip("u")),
+                               float(size["l"].rstrip("u")))
+    return found
+
+
+def test_comp_devices_follow_the_schematic():
+    drawn = {name: device[:4] for name, device in core.COMP_DEVICES.items()}
+    assert drawn == schematic_devices("comp")
+
+
+def test_comp_nets_have_spines_and_twins():
+    nets = set(core.PORTS["comp"].split())
+    for _, terminals, *_ in core.COMP_DEVICES.values():
+        nets |= set(terminals.split())
+    order = core.SPINES["comp"].split()
+    assert nets == set(order)
+    for first, second in core.COMP_PAIRS[:-1]:
+        assert order.index(first) + order.index(second) == order.index("VSS") + order.index("VDD")
+
+
+def test_comp_pair_is_in_common_centroid():
+    fingers = core.comp_pair()
+    assert len(fingers) == 2 * core.COMP_DEVICES["xinp"][4]
+    positions = {name: [index for index, finger in enumerate(fingers) if finger == name]
+                 for name in ("xinp", "xinn")}
+    assert len(positions["xinp"]) == len(positions["xinn"])
+    assert sum(positions["xinp"]) == sum(positions["xinn"])
+    other = {"xinp": "xinn", "xinn": "xinp"}
+    assert fingers[::-1] == [other[name] for name in fingers]
+
+
+def test_comp_rows_are_mirrored():
+    twins = [pair for pair in core.COMP_PAIRS if pair != ("VSS", "VDD")]
+    mirror = dict(twins) | {second: first for first, second in twins}
+    for _, items in core.comp_plan()[-3:]:
+        for left, right in zip(items, items[::-1]):
+            assert left[0] == right[0] and left[1] == right[1] and left[3:] == right[3:]
+            if left[0] == "mos" and left is not right:
+                drain, gate, source, body = left[2].split()
+                twin = [mirror.get(net, net) for net in (source, gate, drain)]
+                assert right[2].split()[:3] == twin
