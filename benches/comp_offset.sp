@@ -7,6 +7,13 @@
 
 .include comp.inc
 
+* ---- truncation error
+* The configuration's trtol of 20 lost seeds at tt to a 'timestep too small'
+* at node inp near the strobe, two of 30 on the extracted cell and one of 30
+* on the schematic (signoff sim signoff/core.toml comp_offset --corner tt,
+* with and without --schematic, 2026-12-24). The default of 7 ran them all.
+.option trtol=7
+
 .control
 set num_threads=1
 save v(inp) v(inn) v(clk) v(q) v(qb)

@@ -159,7 +159,9 @@ class Sheet:
         self.pins = []                         # (channel, net, x, y, level)
         self.tracks = {}                       # channel -> [y of track 0, step]
         self.stubs = []                        # (net, y, x) M3 tracks built elsewhere
-        self.x_end = None                      # where every track ends, if set
+        self.spans = {}                        # channel -> (x0, x1) that its tracks cover
+        self.spine_x = {}                      # net -> x of a spine placed by hand
+        self.quiet = set()                     # nets left out of the spans
 
     def rect(self, layer, x0, y0, x1, y1, datatype=0):
         box = self.gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
@@ -266,20 +268,22 @@ def row_requests(items):
     return found
 
 
-def rows(sheet, plan, y, starts=None, spare=None):
+def rows(sheet, plan, y, starts=None, spare=None, pitches=None):
     """Stacks rows upwards from y; returns the top of the last channel.
 
-    `starts` gives each row's left end, and `spare` the tracks that a channel
-    holds beyond its row's own nets, keyed as the channels are.
+    `starts` gives each row's left end, `spare` the tracks that a channel
+    holds beyond its row's own nets, keyed as the channels are, and
+    `pitches` a row's track pitch where it is not PITCH.
     """
     for number, (well, items) in enumerate(plan):
         below, above = row_nets(items)
         below = below + [None] * (spare or {}).get((number, "below"), 0)
         above = above + [None] * (spare or {}).get((number, "above"), 0)
         height = row_height(items)
-        y += 1.2 + PITCH * (len(below) - 1) + 0.3
-        channel(sheet, (number, "below"), y - 1.2, -PITCH)
-        channel(sheet, (number, "above"), y + height + 1.3, PITCH)
+        pitch = (pitches or {}).get(number, PITCH)
+        y += 1.2 + pitch * (len(below) - 1) + 0.3
+        channel(sheet, (number, "below"), y - 1.2, -pitch)
+        channel(sheet, (number, "above"), y + height + 1.3, pitch)
         x = starts[number] if starts else 0.0
         for item in items:
             if item[0] == "mos":
@@ -291,7 +295,7 @@ def rows(sheet, plan, y, starts=None, spare=None):
         if well:
             sheet.rect(NWELL, (starts[number] if starts else 0.0) - 0.6, y - 0.6, x - 0.4,
                        y + height + 0.6)
-        y += height + 1.3 + PITCH * (len(above) - 1) + 1.0
+        y += height + 1.3 + pitch * (len(above) - 1) + 1.0
     return y
 
 
@@ -307,16 +311,19 @@ def channel(sheet, key, y_first, step):
     sheet.tracks[key] = (y_first, step)
 
 
-def wire(sheet, order, ports, x_start, pairs=(), x_end=None):
+def wire(sheet, order, ports, x_start, pairs=()):
     """Each channel has one Metal3 track a net; a Metal4 spine a net joins them.
 
     Both nets of each pair in `pairs` get drops down to the further of their
     two tracks, tracks of the same span in every channel and spines of the
-    same reach, so that their wiring loads match. With `x_end`, every track
-    runs on to x_end and every drop crosses its whole channel, so that twin
-    drops cross the same tracks.
+    same reach, so that their wiring loads match. In a channel listed in
+    sheet.spans every track but a quiet net's covers the span and every such
+    drop crosses the whole channel, so that mirrored drops cross the same
+    tracks.
     """
-    x_spines = {net: x_start + PITCH * index for index, net in enumerate(order)}
+    free = [net for net in order if net not in sheet.spine_x]
+    x_spines = {net: x_start + PITCH * (index + len(order) - len(free)) for index, net in enumerate(free)}
+    x_spines.update(sheet.spine_x)
     nets_in = {}
     for key, net, _, _, _ in sheet.pins:
         nets_in.setdefault(key, set()).add(net)
@@ -338,18 +345,17 @@ def wire(sheet, order, ports, x_start, pairs=(), x_end=None):
         if net in twins:
             twin = y_first + step * nets_in[key].index(twins[net])
             far = max(track, twin, key=lambda end: abs(end - y))
-        if x_end is not None:
+        if key in sheet.spans and net not in sheet.quiet:
             far = y_first + step * (len(nets_in[key]) - 1)
         if level != 2:
             sheet.stack(x, y, min(level, 2), max(level, 2))
         sheet.rect(METAL[2], x - DROP / 2, min(y, far) - 0.145, x + DROP / 2, max(y, far) + 0.145)
         sheet.square(VIA[2][0], x, track, VIA[2][1])
         spans.setdefault((net, track), []).append(x)
+        if key in sheet.spans and net not in sheet.quiet:
+            spans[(net, track)] += list(sheet.spans[key])
     for net, track, x in sheet.stubs:
         spans.setdefault((net, track), []).append(x)
-    if x_end is not None:
-        for xs in spans.values():
-            xs.append(x_end)
 
     for key, nets in nets_in.items():
         y_first, step = sheet.tracks[key]
@@ -532,15 +538,15 @@ COMP_LATCH_P = (["xspp", "xqb2p", "xqb1p", "xrp", "xlpp"], "xtail",
 # A tie (None) follows every second 10 um device, to keep every diffusion
 # within the 20 um of rules LU.a and LU.b.
 COMP_TIMING = [
-    ["xe1n", "xe2n", None, "xe3n", "xe4n", None, "xe5n", "xe6n", None, "xe7n",
-     "xd1n", "xd2n", "xd3n", "xd4n"],
-    ["xe1p", "xe2p", None, "xe3p", "xe4p", None, "xe5p", "xe6p", None, "xe7p",
-     "xd1p", "xd2p", "xd3p", "xd4p"],
+    ["xd1n", "xd2n", "xd3n", "xd4n", "xe1n", "xe2n", None, "xe3n", "xe4n", None,
+     "xe5n", "xe6n", None, "xe7n"],
+    ["xd1p", "xd2p", "xd3p", "xd4p", "xe1p", "xe2p", None, "xe3p", "xe4p", None,
+     "xe5p", "xe6p", None, "xe7p"],
     ["xt1n", "xt2n", "xhn", "xf1n", "xf2n", "xf3n", "xg1n", "xg2n"],
     ["xt1p", "xt2p", "xhp", "xf1p", "xf2p", "xf3p", "xg1p", "xg2p"],
 ]
-COMP_PAIRS = [("gp", "gn"), ("dp", "dn"), ("xp", "xn"), ("rb", "sb"), ("qb1", "q1"),
-              ("QB", "Q"), ("INP", "INN"), ("VSS", "VDD")]
+COMP_PAIRS = [("gp", "gn"), ("dp", "dn"), ("xp", "xn"), ("rb", "sb"), ("qb1", "q1"), ("QB", "Q")]
+COMP_QUIET = ("INP", "INN")                    # kept short, off every swinging net
 
 
 def comp_item(name, mirrored=False):
@@ -614,6 +620,7 @@ def row_width(sheet, items):
 # The capacitors sit in one row between two rows of dummies, a dummy at each
 # side, with every plate of a dummy on VSS.
 COMP_CAP_GRID = [["VSS", "VSS", "VSS", "VSS"], ["VSS", "gp", "gn", "VSS"], ["VSS", "VSS", "VSS", "VSS"]]
+MATCHED_PITCH = 1.6                            # tracks of the latch and pair rows
 CAP_PITCH_X = 19.0
 CAP_PITCH_Y = 25.0
 
@@ -636,12 +643,17 @@ def draw_comp(sheet):
     plan = comp_plan()
     widths = [row_width(sheet, items) for _, items in plan]
     centre = snap(max(widths) / 2)
+    matched = range(len(plan) - 3, len(plan))
     guards = {}
-    for number in range(len(plan)):
+    for number in matched:
         for side, nets in zip(("below", "above"), row_nets(plan[number][1])):
             guards[(number, side)] = [net for net in ("VSS", "VDD") if net not in nets]
-    y = rows(sheet, plan, 0.0, starts=[snap(centre - width / 2) for width in widths],
-             spare={key: len(nets) for key, nets in guards.items()})
+    # The timing rows start at the left, next to their spines.
+    starts = [0.0 if number < matched[0] else snap(centre - width / 2)
+              for number, width in enumerate(widths)]
+    y = rows(sheet, plan, 0.0, starts=starts,
+             spare={key: len(nets) for key, nets in guards.items()},
+             pitches={number: MATCHED_PITCH for number in matched})
 
     columns = len(COMP_CAP_GRID[0])
     for number, nets in enumerate(COMP_CAP_GRID):
@@ -651,17 +663,37 @@ def draw_comp(sheet):
             x_cap = centre + (column - columns / 2) * CAP_PITCH_X + (CAP_PITCH_X - COMP_CAP_SIZE) / 2
             comp_mim(sheet, net, x_cap, y_cap, ("caps", number), 2 * column >= columns)
 
-    # supply guards
-    # Every channel gets a VSS and a VDD track, first and last of the nested
-    # twins, so that the outer twins see a quiet track on either side.
-    x_guard = centre + max(widths) / 2 + 1.0
+    # spines of the twins, mirrored just beyond the widest matched row
+    # The twins nest outwards from gp and gn. The inputs get spines of their
+    # own further out, since a spine beside QB or Q kicked the input by more
+    # than 1 mV at each decision, and an input track across the other half
+    # loaded its drops.
+    reach = max(widths[number] for number in matched) / 2 + 1.0
+    nested = COMP_PAIRS
+    for depth, (left, right) in enumerate(nested):
+        sheet.spine_x[left] = snap(centre - reach - PITCH * depth)
+        sheet.spine_x[right] = snap(centre + reach + PITCH * depth)
+    outside = reach + PITCH * len(nested) + 10.0
+    sheet.spine_x[COMP_QUIET[0]] = snap(centre - outside)
+    sheet.spine_x[COMP_QUIET[1]] = snap(centre + outside)
+    sheet.quiet = set(COMP_QUIET)
+
+    # supply guards and spans
+    # Every matched channel gets a VSS and a VDD track, first and last of the
+    # nested twins, so that the outer twins see a quiet track on either side.
+    # Its tracks all cover one span about the centre line, past the outermost
+    # spines, so that the twins' spines cross the same tracks.
     for number in range(len(COMP_CAP_GRID)):
         guards[("caps", number)] = [net for net in ("VSS", "VDD") if net not in COMP_CAP_GRID[number]]
-    for key, nets in guards.items():
-        for net in nets:
-            x = x_guard + ("VSS", "VDD").index(net)
-            sheet.pins.append((key, net, x, sheet.tracks[key][0], 2))
-    sheet.x_end = x_guard + 1.0
+    keys = [(number, side) for number in matched for side in ("below", "above")]
+    keys += [("caps", number) for number in range(len(COMP_CAP_GRID))]
+    for key in keys:
+        for net in guards.get(key, []):
+            offset = reach - 0.5 - PITCH * ("VSS", "VDD").index(net)
+            for x in (centre - offset, centre + offset):
+                sheet.pins.append((key, net, x, sheet.tracks[key][0], 2))
+        extent = max([reach + PITCH * len(nested)] + [abs(pin[2] - centre) for pin in sheet.pins if pin[0] == key])
+        sheet.spans[key] = (centre - extent, centre + extent)
 
 
 # ----------------------------------------------------------------------------
@@ -844,7 +876,7 @@ SPINES = {
                  "P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
     "integ2_sc": "SUM VSS OUT TOP B21 B23 VCM V1 V3 VCMI P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
     "integ3_sc": "SUM VSS OUT TOP B32 BD VCM V2 VCMI P1 P2 P1D P1DB P2D P2DB VDD P1B P2B",
-    "comp": "VSS QB qb1 rb xp dp INP gp tail gn INN dn xn sb q1 Q VDD fireb rstb track hold "
+    "comp": "INP INN VSS QB qb1 rb xp dp gp tail fireb gn dn xn sb q1 Q VDD rstb track hold "
             "CLK clkd d1 d2 d3 t1 e1 e2 e3 e4 e5 e6 endb f1 f2 g1",
 }
 # The comparator's twins are nested about gp and gn, so that every net of a
@@ -893,8 +925,7 @@ def main():
         sheet = Sheet(gdstk, name, kit)
         draw(sheet)
         order = SPINES[name].split()
-        wire(sheet, order, PORTS[name].split(), -2.0 - PITCH * len(order), PAIRS.get(name, ()),
-             sheet.x_end)
+        wire(sheet, order, PORTS[name].split(), -2.0 - PITCH * len(order), PAIRS.get(name, ()))
         library = gdstk.Library(name)
         library.add(sheet.cell, *sheet.cell.dependencies(True))
         library.write_gds(os.path.join(ROOT, "build", "layout", f"{name}.gds"))

@@ -70,14 +70,19 @@ def test_comp_devices_follow_the_schematic():
     assert drawn == schematic_devices("comp")
 
 
-def test_comp_nets_have_spines_and_twins():
+def test_comp_nets_have_spines_and_nested_twins():
     nets = set(core.PORTS["comp"].split())
     for _, terminals, *_ in core.COMP_DEVICES.values():
         nets |= set(terminals.split())
     order = core.SPINES["comp"].split()
     assert nets == set(order)
-    for first, second in core.COMP_PAIRS[:-1]:
-        assert order.index(first) + order.index(second) == order.index("VSS") + order.index("VDD")
+    mirror = dict(core.COMP_PAIRS) | {second: first for first, second in core.COMP_PAIRS}
+    mirror |= {"VSS": "VDD", "VDD": "VSS"}
+    for _, items in core.comp_plan()[-3:]:
+        for side in core.row_nets(items):
+            tracks = sorted((set(side) | {"VSS", "VDD"}) - set(core.COMP_QUIET), key=order.index)
+            tracks = tracks[:tracks.index("VDD") + 1]
+            assert [mirror.get(net, net) for net in tracks[::-1]] == tracks
 
 
 def test_comp_pair_is_in_common_centroid():
@@ -92,7 +97,7 @@ def test_comp_pair_is_in_common_centroid():
 
 
 def test_comp_rows_are_mirrored():
-    twins = [pair for pair in core.COMP_PAIRS if pair != ("VSS", "VDD")]
+    twins = core.COMP_PAIRS + [core.COMP_QUIET]
     mirror = dict(twins) | {second: first for first, second in twins}
     for _, items in core.comp_plan()[-3:]:
         for left, right in zip(items, items[::-1]):
