@@ -50,6 +50,11 @@ xtrim  sum vcmi vtrim sgn b4 b3 b2 b1 b0 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 t
 * step tried (codes 1, 2, 15 and 16) within 1.5 % of runs at 2 ns.
 .option trtol=1
 
+* At time zero both phases are low, so TOP and the phase lines float with
+* only capacitors on them. 1 Tohm to ground gives the operating point a
+* path; its 0.3 pA on SUM is the same at every code.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save i(vsum)

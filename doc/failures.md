@@ -509,3 +509,41 @@ Fix: starting points for the comparators and both bias copies, which bring the o
 When `layout/core.py` was changed to draw all three networks from one table per cell, the first `signoff run signoff/core.toml` ended in SIGNOFF FAIL on faults, since the missing_via patch no longer applied to the script (24 December 2026).
 
 Fix: the patch was rebuilt on the new code. It still leaves out the via between integ1_sc's OUT metal and its integrating capacitor, and LVS still catches it.
+
+## 60. The drawn trim array's top bit came out heavy
+
+The first drawn trim array (3.6 um pitch, dummies tied through Metal3 tracks) gave a step of 3.92 fC from code 15 to 16 against an LSB of about 2.1 fC on the charge bench of the drawn core (`signoff sim signoff/core.toml trim_cell --corner tt`, extracted, 24 December 2026). Extraction put 6.34 fF between B4's bottom plate and TOP.
+
+Cause: B4's units sat at the edge of the array, beside dummies whose top plates are on TOP, and TOP's wiring ran through the dummy rows.
+
+Fix: a 4.8 um pitch, every dummy tied on Metal5, unit pairs dealt by how many of their sides face TOP, and a Metal4 sheet on VSS under the spare slots. Each unit now carries 0.32 to 0.34 fF of bottom-plate coupling to TOP, so the LSB grows by about 16 % (2.49 fF at tt against 2.15 fF on the schematic) while the steps stay within 0.11 LSB. B1 carries about 0.17 fF more than its share, wherever its slots go, and its source was not found.
+
+## 61. The trim charge bench read the time step
+
+On the schematic the charge bench gave a carry step of 0.239 LSB at tt, with B0's charge 7 % above C times VTRIM (`signoff sim signoff/core.toml trim_cell --corner tt --schematic`, 24 December 2026).
+
+Cause: numerical. At trtol 20 with a 20 ns step ceiling the charge into the ideal summing node depended on the time step, and gear integration read 10 % low.
+
+Fix: trtol 1 and a 5 ns ceiling in that deck, within 1.5 % of runs at 2 ns. The schematic then reads 0.021 LSB. The filter's own trimbits record, at trtol 20 into a real OTA, reads an LSB of 2.224 fC at tt with the array extracted, within 1 % of the charge bench's 2.24 fC, so it was left as it is.
+
+## 62. The drawn comparator's first wiring kicked its inputs
+
+The first drawn comparator put every extracted seed's trip point outside the search range, and once that was mended, its offset without mismatch read 1.86, then -2.87, then -0.76 mV, and the comparator bench read a kickback of 14.07 mV and a decision time of 201 ns at tt, against 0.14 mV and 55 ns on the schematic (signoff sim of comp_offset and comp at tt, extracted, 24 December 2026).
+
+Cause: wiring. The gn track ran beside dp (18.8 fF), and dp's swing kicked gn. The tail and a supply track sat beside dp and not beside dn, and the tracks ran the full width of the cell, with INP beside dp. INP's spine 0.5 um from QB's kicked the input by 1.44 mV.
+
+Fix: twin nets nested about gp and gn with supply guard tracks at the outer ends, twin spines mirrored about the centre line, the same span for every track of a matched channel, two-finger centre devices, the pair in A B B A B A A B order twice so that its mirror swaps the halves, and INP and INN kept 10 um from any swinging net. The offset without mismatch is then -0.02 to -0.04 mV and the kickback 0.14 mV at tt. The decision time stays at 114 ns at tt and 180 ns at slow, against 55 and 71 ns on the schematic, from the wiring of the delay chain and the latch nodes, so the drawn core has a row on it against the latch reset.
+
+## 63. The comparator's offset deck stopped on the extracted cell
+
+At trtol 20, extracted seeds 1 and 25 and schematic seed 4 stopped on 'timestep too small' at node inp, and a 5 ns step ceiling still lost schematic seed 21 (`signoff sim signoff/core.toml comp_offset --corner tt --samples 30`, 24 December 2026).
+
+Cause: numerical, at the strobe.
+
+Fix: trtol 7, ngspice's default, in that deck. It runs no slower, and every seed of the extracted and schematic runs completed.
+
+## 64. The comparator fault went silent once the comparator was drawn
+
+The comp_quarter_width patch narrows one input device in the comparator's schematic. With the comparator simulated from its layout, that patch no longer reached any simulation, so its residual would have passed.
+
+Fix: the fault's calibration run takes the schematics. The drawn core has its own layout fault, a leftover dp track under the sampling capacitors, which LVS passes and which moves the mean offset to -3.61 mV, failing comp_mean.
