@@ -29,7 +29,7 @@ option reltol=3e-4
 * under 10 ps after 1 ms.
 set numdgt=12
 save v(vout) v(clk) v(vcm) v(rstn) v(done) v(strobe) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 100n 0.97m
+tran 100n 1.01m
 wrdata powerup.txt v(vout) v(clk) v(vcm) v(rstn) v(done) v(strobe) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

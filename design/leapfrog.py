@@ -98,6 +98,9 @@ def check_spec(spec):
     bits = _number(trim, "bits", "[trim]")
     if side <= 0 or reference <= 0 or bits < 1 or bits != int(bits):
         raise SpecError("[trim]: unit_side_um and reference_v must be above zero and bits a whole number of 1 or more")
+    wiring = _number(trim, "wiring_ff", "[trim]") if "wiring_ff" in trim else 0.0
+    if wiring < 0:
+        raise SpecError("[trim]: wiring_ff must not be negative")
 
     rules = {key: _number(kit, key, "[kit]") for key in
              ("mim_area_ff_um2", "mim_perimeter_ff_um", "mim_min_width_um", "mim_min_area_um2")}
@@ -108,7 +111,8 @@ def check_spec(spec):
     return {"order": int(order), "ripple_db": ripple, "band_edge_hz": edge, "clock_hz": clock,
             "smallest_pf": [float(value) for value in smallest], "unit_rounding": rounding,
             "max_ratio_error": error, "grid_um": grid,
-            "trim_side_um": side, "trim_reference_v": reference, "trim_bits": int(bits), **rules}
+            "trim_side_um": side, "trim_reference_v": reference, "trim_bits": int(bits),
+            "trim_wiring_ff": wiring, **rules}
 
 
 def read_spec(path=SPEC):
@@ -268,6 +272,12 @@ def square_capacitance_ff(side_um, area_ff_um2, perimeter_ff_um):
     return area_ff_um2 * side_um ** 2 + 4 * perimeter_ff_um * side_um
 
 
+def trim_unit_ff(spec):
+    """One trim unit as drawn: the MIM square and its bottom-plate wiring to TOP."""
+    return square_capacitance_ff(spec["trim_side_um"], spec["mim_area_ff_um2"],
+                                 spec["mim_perimeter_ff_um"]) + spec["trim_wiring_ff"]
+
+
 def cell_capacitance_ff(width_um, length_um, area_ff_um2, perimeter_ff_um):
     return area_ff_um2 * width_um * length_um + 2 * perimeter_ff_um * (width_um + length_um)
 
@@ -425,7 +435,7 @@ def design(spec):
         total = sum(integ.total_pf for integ in integrators.values())
         candidates.append((total, a, m, ratios, integrators))
     _, a, m, ratios, integrators = min(candidates, key=lambda candidate: candidate[0])
-    unit = square_capacitance_ff(spec["trim_side_um"], spec["mim_area_ff_um2"], spec["mim_perimeter_ff_um"])
+    unit = trim_unit_ff(spec)
     lsb = unit * spec["trim_reference_v"] / (integrators["integ1"].capacitance_pf("vin") * 1000) * 1000
     caps = built_capacitors(integrators)
     ripple, band_edge = passband(caps, spec["clock_hz"], spec["ripple_db"])

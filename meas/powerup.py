@@ -29,8 +29,7 @@ def lsb_mv(caps_path=leapfrog.CAPS, spec_path=leapfrog.SPEC):
     if reference is None:
         raise waveform.MeasureError("SIGNOFF_VTRIM is not set")
     spec = leapfrog.read_spec(spec_path)
-    unit_ff = leapfrog.square_capacitance_ff(spec["trim_side_um"], spec["mim_area_ff_um2"],
-                                             spec["mim_perimeter_ff_um"])
+    unit_ff = leapfrog.trim_unit_ff(spec)
     return unit_ff * float(reference) / leapfrog.read_caps(caps_path)["c1in"]
 
 

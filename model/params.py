@@ -83,8 +83,7 @@ def ideal(caps_pf=None, spec=None):
     """Parameters of an ideal circuit with the built capacitors: no offset or noise, full gain and settling."""
     caps_pf = leapfrog.read_caps() if caps_pf is None else caps_pf
     spec = leapfrog.read_spec() if spec is None else spec
-    unit_ff = leapfrog.square_capacitance_ff(spec["trim_side_um"], spec["mim_area_ff_um2"],
-                                             spec["mim_perimeter_ff_um"])
+    unit_ff = leapfrog.trim_unit_ff(spec)
     charge = unit_ff * 1e-15 * spec["trim_reference_v"]
     values = {name: caps_pf[name] * 1e-12 for name in CAPACITORS}
     values.update({f"gain{k}": 1e9 for k in (1, 2, 3)})

@@ -20,17 +20,18 @@ module calsar (
     // Sized from the B4 steps of the power-up records at tt and slow, which
     // overshoot by 12 % five periods after the code changes and ring down to
     // 1.3 % after 11. Each wait leaves the steps made so far, summed at their
-    // worst signs, within 0.1 LSB at its decision (0.078, 0.076, 0.053, 0.065
-    // and 0.084 LSB), so the last two decisions, whose difference is the
-    // trial of B0, agree within 0.15 LSB. SETTLE covers the power-up
-    // transient, which stays 0.1 LSB off its final value for 23 periods after
-    // reset at the fast corner.
+    // worst signs, within 0.1 LSB at its decision (0.078, 0.076, 0.053 and
+    // 0.065 LSB for B4 to B1). B0 waits as long as B1, since six cycles read
+    // its step near the peak of its overshoot and its decision went the wrong
+    // way on an offset 0.03 LSB from the threshold. SETTLE covers the
+    // power-up transient, which stays 0.1 LSB off its final value for 23
+    // periods after reset at the fast corner.
     localparam logic [5:0] SETTLE = 6'd26;
     localparam logic [5:0] WAIT4  = 6'd14;
     localparam logic [5:0] WAIT3  = 6'd12;
     localparam logic [5:0] WAIT2  = 6'd11;
     localparam logic [5:0] WAIT1  = 6'd10;
-    localparam logic [5:0] WAIT0  = 6'd6;
+    localparam logic [5:0] WAIT0  = 6'd10;
 
     logic [5:0] count;
     logic [2:0] bit_index;

@@ -6,7 +6,7 @@
 module calsar_tb;
 
     localparam real PERIOD     = 10000.0;
-    localparam int  DONE_EDGE  = 85;
+    localparam int  DONE_EDGE  = 89;
     localparam int  DECISIONS  = 6;
     localparam int  HOLD_EDGES = 40;
 
@@ -89,7 +89,7 @@ module calsar_tb;
     endfunction
 
     // Rising edges after which the strobe rises: 26 settling cycles, then
-    // waits of 14, 12, 11, 10 and 6 cycles, each plus its decision cycle.
+    // waits of 14, 12, 11, 10 and 10 cycles, each plus its decision cycle.
     function automatic int expected_edge(input int index);
         case (index)
             0:  return 26;
@@ -97,7 +97,7 @@ module calsar_tb;
             2:  return 54;
             3:  return 66;
             4:  return 77;
-            default: return 84;
+            default: return 88;
         endcase
     endfunction
 

@@ -98,8 +98,8 @@ module reset_tb;
             3:       return 26;
             4:       return 41;
             5:       return 60;
-            6:       return 84;
-            7:       return 85;
+            6:       return 88;
+            7:       return 89;
             default: return 100;
         endcase
     endfunction

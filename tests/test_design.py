@@ -217,8 +217,9 @@ def test_trim_unit_meets_kit_minimum(result):
     side = result.spec["trim_side_um"]
     assert side >= 1.14
     assert side * side >= 1.30
-    assert result.trim_unit_ff == pytest.approx(2.15, abs=0.005)
-    assert result.trim_lsb_mv == pytest.approx(1.135, abs=0.002)
+    # the MIM square's 2.15 fF and 0.34 fF of drawn wiring to TOP
+    assert result.trim_unit_ff == pytest.approx(2.49, abs=0.005)
+    assert result.trim_lsb_mv == pytest.approx(1.314, abs=0.002)
     assert result.trim_lsb_mv * (2 ** result.spec["trim_bits"] - 1) >= 25.0
 
 

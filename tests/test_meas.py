@@ -437,7 +437,7 @@ def test_powerup_lsb_needs_the_trim_reference(monkeypatch):
     with pytest.raises(waveform.MeasureError, match="SIGNOFF_VTRIM"):
         powerup.lsb_mv()
     monkeypatch.setenv("SIGNOFF_VTRIM", "0.9")
-    assert powerup.lsb_mv() == pytest.approx(1.14, abs=0.02)
+    assert powerup.lsb_mv() == pytest.approx(1.31, abs=0.02)
 
 
 # ----------------------------------------------------------------------------

@@ -178,7 +178,7 @@ def test_calibration_reaches_the_code_that_nulls_the_offset(tmp_path, caps, idea
     assert figures["code"] == code
     assert figures["residual_signed_mv"] == pytest.approx(residual_lsb * lsb * 1e3, abs=0.01)
     assert figures["residual_mv"] == pytest.approx(abs(residual_lsb) * lsb * 1e3, abs=0.01)
-    assert figures["cal_cycles"] == 85
+    assert figures["cal_cycles"] == 89
 
 
 # ----------------------------------------------------------------------------

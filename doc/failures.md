@@ -547,3 +547,11 @@ Fix: trtol 7, ngspice's default, in that deck. It runs no slower, and every seed
 The comp_quarter_width patch narrows one input device in the comparator's schematic. With the comparator simulated from its layout, that patch no longer reached any simulation, so its residual would have passed.
 
 Fix: the fault's calibration run takes the schematics. The drawn core has its own layout fault, a leftover dp track under the sampling capacitors, which LVS passes and which moves the mean offset to -3.61 mV, failing comp_mean.
+
+## 65. The power-up record refused its own B0 trial with the drawn trim array
+
+With the trim array and the comparator extracted, `signoff sim signoff/corlap.toml powerup --corner tt` failed its calibration check on the tt record and four of five mismatch samples: the trial of B0 moved VOUT by 1.35 to 1.57 mV against the design LSB of 1.13 mV, beyond 20 % of its weight (24 December 2026). The logic bench of the model then failed two of its cases once the design LSB took the drawn wiring (below): at an offset of 25 mV, 0.03 LSB from a code's threshold, calsar kept code -18 where -19 was best.
+
+Cause: two. The drawn units are 16 % heavier than the MIM alone (entry 60), which the design LSB did not hold, and calsar waited only six cycles before the B0 decision, which reads the B0 step near the peak of its overshoot and on the ring of the B1 step. The held output then read 0.12 mV under its settled value before the B0 trial and 0.14 mV over it at the B0 decision.
+
+Fix: the design script adds each drawn unit's 0.34 fF of wiring to TOP (from the extraction of the array) to the unit, so the design LSB is 1.314 mV, and calsar waits ten cycles before the B0 decision as before B1. Calibration takes 89 cycles instead of 85, and the power-up record runs 4 periods longer.
