@@ -49,6 +49,8 @@ The table lists every finding in the order of the review.
        rule Mim.f.
      - Breaks the unit rule and DRC
      - 1.145 um square, 1.311 um2, 2.15 fF; LSB 1.14 mV, range 35 mV.
+       Drawn, each unit carries 0.34 fF more of wiring to TOP, so the
+       LSB is 1.31 mV and the range 40 mV.
      - ``tests/test_design.py`` checks the unit against the kit's width and
        area and that the trim cell uses it.
    * - 4
@@ -187,7 +189,9 @@ review.
        worst signs, within 0.1 LSB: 14, 12, 11, 10 and 6 cycles after 26
        for the power-up transient, 85 cycles from reset to done. Waits first
        sized from the trim record's gentler step failed the trajectory
-       check at tt.
+       check at tt. With the trim array drawn, the six-cycle B0 wait read
+       the B0 step near its overshoot and failed the check again, so B0
+       now waits ten cycles, 89 from reset to done.
      - The powerup bench (cal_cycles) and its trajectory check, which
        reads each trial's step; ``tests/test_calsar.py``.
    * - 16
@@ -276,8 +280,9 @@ review.
        drawn, and the only lever on the LSB lies inside the drawn cell.
      - A redraw
      - The budget is closed from measured figures before drawing (section
-       3 below): 3.7 mV against the 5 mV limit, so the LSB stays.
-     - The budget below; the powerup bench over five seeds at tt (1.26 mV
+       3 below): 3.7 mV against the 5 mV limit, so the LSB stays. With
+       the six cells drawn it is 3.74 mV.
+     - The budget below; the powerup bench over five seeds at tt (0.65 mV
        worst); the residual row, calmodel over 30 samples at each corner.
    * - 24
      - VCMI's noise was missing from the estimate, hidden by the ideal
@@ -338,9 +343,11 @@ review.
        charges of ``trimbits``, within 0.5 LSB. The comparator's mean
        offset enters the residual budget beside its sigma.
      - The project row trim_carry and ``tests/test_trimbits.py`` (a heavy
-       top bit of each sign fails it). The comparator's and the trim
-       cell's own configurations come with their drawings, which are not
-       built yet.
+       top bit of each sign fails it). In the drawn core's configuration,
+       trim_carry_cell from a charge bench on the extracted array, and
+       comp_sigma and comp_mean over 30 seeds of the extracted comparator,
+       whose planted leftover dp track fails comp_mean. The budget below
+       takes the extracted mean.
    * - 29
      - The elliptic variant's five OTAs cannot share the bias's three
        outputs.
@@ -356,7 +363,9 @@ The residual after calibration is the comparator's decision error plus at
 most one LSB on the side of the untrimmed offset, plus what the ring of the
 last steps and the comparator's kickback leave. The comparator's offset and
 the output noise at the decisions are independent, so they add as root sum
-of squares. The table gives each term from the figure named.
+of squares. Every term is taken from the drawn and extracted cells, from the
+CI run of commit 14aae75 (2026-12-25) unless named otherwise. The table
+gives each term from the figure named.
 
 .. list-table::
    :header-rows: 1
@@ -366,39 +375,44 @@ of squares. The table gives each term from the figure named.
      - mV
      - Source
    * - Comparator offset, 3 sigma
-     - 1.73
-     - 0.576 mV sigma over 30 seeds at tt (comp_offset, 2026-12-23,
-       schematic)
+     - 1.56
+     - 0.520 mV sigma over 30 seeds of the extracted comparator at tt
+       (comp_sigma of the drawn core)
    * - Output noise at a decision, 3 sigma
      - 0.90
-     - 300 uVrms at fast, the noise bench's estimate with the quiet VCMI
-       and the OTA of 5.0 pF Cc, OTA and the three networks extracted
-       (CI on commit 12fbf69, 2026-12-24)
+     - 300 uVrms at fast, the noise bench's estimate with the six cells
+       extracted
    * - Both, root sum of squares
-     - 1.95
+     - 1.80
      -
    * - Comparator mean offset
-     - 0.11
-     - -0.112 mV over the same 30 seeds (comp_offset in the CI run of
-       commit 2b32a1e, schematic); the drawn comparator's mean replaces it
-       once the cell is drawn
+     - 0.33
+     - -0.333 mV over the same 30 seeds (comp_mean of the drawn core);
+       -0.107 mV on the schematic, so layout adds 0.23 mV
    * - One LSB
-     - 1.14
-     - 1.135 mV from the design script; the trim bench fits 1.129 to 1.144
-       mV
+     - 1.32
+     - 1.324 mV at fast, the trim bench's full range over 31 with the
+       extracted array (1.278 to 1.324 mV over the corners); the design
+       script gives 1.314 mV with each unit's 0.34 fF of drawn wiring
    * - Ring left at the last decision
-     - 0.10
-     - 0.084 LSB, from the waits of calsar
-   * - Kickback
      - 0.11
-     - comp bench, every corner
+     - 0.084 LSB, the figure for a six-cycle B0 wait, kept as a bound now
+       that calsar waits ten cycles
+   * - Kickback
+     - 0.18
+     - 0.179 mV at fast, comp_kick of the drawn core
    * - Total
-     - 3.41
-     - 1.59 mV under the 5 mV limit
+     - 3.74
+     - 1.26 mV under the 5 mV limit
 
-Added linearly, the same terms give 4.09 mV. The residual row now draws
-the decision noise in the model at each strobe, so its 90 runs carry it. The five seeds of the power-up
-record at tt, which carry no noise, ended at 0.10 to 1.26 mV (powerup,
-2026-12-24, drawn core extracted), and four seeds at slow, with the first
-waits of calsar, at 0.18 to 1.28 mV (2026-12-23, schematic). The first
-integrator's input capacitor, and with it the LSB, stays as designed.
+Added linearly, the same terms give 4.40 mV. The extracted array's single
+bits lie within 3.7 % of the fitted LSB and its steps at the major carries
+within 0.10 LSB (trimbits), and the model fits these weights at each corner
+and sample, so the residual row carries them. The residual row draws the
+decision noise in the model at each strobe, and its 90 runs on the extracted
+core end at 2.37 mV worst (fast sample 25). The five seeds of the power-up
+record at tt, which carry no noise, ended at 0.02 to 0.65 mV, and the
+records at each corner without mismatch at 0.15 to 1.19 mV. The drawn trim
+units are 16 % heavier than the MIM alone, which raised the LSB term from
+1.14 to 1.32 mV. The budget still closes, so the unit stays at the kit's
+minimum MIM size and the first integrator's input capacitor as designed.

@@ -66,36 +66,37 @@ The conditions below are those over which every figure of section 5 is given.
 
 ## 5. Performance
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 12fbf69 on 24 December 2026 (8 cores). Its `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. A source of "extracted core" means transistors with the OTA and the three integrators' networks (`integ1_sc`, `integ2_sc`, `integ3_sc`) drawn and extracted for capacitance and every other block from its schematic; "schematic" means the blocks' SPICE netlists with estimated wire loads; "model" means the real-number model, fitted to block simulations on the extracted core at the same corner and sample. The worst figure is taken over the corners, and over the mismatch samples where the row has them. The margin is the distance from the worst figure to the limit.
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 14aae75 on 25 December 2026 (8 cores). Its `signoff run` ended in SIGNOFF PASS for the filter and for the drawn core. A source of "extracted core" means transistors with the six drawn cells (the OTA, the three integrators' networks, the trim array and the comparator) extracted for capacitance and the bias and clock generator from their schematics; "schematic" means the blocks' SPICE netlists with estimated wire loads; "model" means the real-number model, fitted to block simulations on the extracted core at the same corner and sample. The worst figure is taken over the corners, and over the mismatch samples where the row has them. The margin is the distance from the worst figure to the limit.
 
 | parameter | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| gain at 5 kHz against 1 kHz, minus the design value (-0.091 dB) | within +-0.5 dB | +0.0032 dB | slow | 0.497 dB | extracted core |
+| gain at 5 kHz against 1 kHz, minus the design value (-0.091 dB) | within +-0.5 dB | +0.0028 dB | slow | 0.497 dB | extracted core |
 | attenuation at 30 kHz | at least 15 dB | 17.17 dB | slow | 2.17 dB | extracted core |
-| THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.91 dBc | slow | 19.9 dB | extracted core |
+| THD at 5 kHz, 300 mVpp output | at most -50 dBc | -69.81 dBc | slow | 19.8 dB | extracted core |
 | phase margin, OTA 1 (integrating and hold loads) | at least 60 deg | 84.5 deg | fast | 24.5 deg | extracted core |
 | phase margin, OTA 2 | at least 60 deg | 74.8 deg | fast | 14.8 deg | extracted core |
-| phase margin, OTA 3 | at least 60 deg | 76.2 deg | fast | 16.2 deg | extracted core |
+| phase margin, OTA 3 | at least 60 deg | 76.1 deg | fast | 16.1 deg | extracted core |
 | phase margin, VCMI buffer (project row) | at least 60 deg | 90.3 deg | slow | 30.3 deg | extracted core |
 | bias start after 1 us and 100 us supply ramps | at most 20 us | 1.94 us | tt | 18.1 us | extracted core |
-| trim range upward, code +31 | at least 25 mV | 34.60 mV | slow | 9.60 mV | extracted core |
-| trim range downward, code -31 | at least 25 mV | 34.58 mV | slow | 9.58 mV | extracted core |
-| worst single trim bit against a fitted LSB, upward and downward (project rows) | at most 10 % | 0.77 %, 0.80 % | slow | 9.2 % | extracted core, block record |
-| worst trim step at a major carry, both signs, against one LSB (project row) | within 0.5 LSB | 0.032 LSB | slow | 0.468 LSB | extracted core, block record |
-| residual offset after calibration, 30 mismatch samples at each corner, comparator offset and decision noise included | at most 5 mV | 1.94 mV | fast sample 8 | 3.06 mV | model |
-| residual offset after power-up, whole circuit with calsar co-simulated, 5 mismatch samples at tt | at most 5 mV | 1.02 mV | tt sample 3 | 3.98 mV | extracted core |
-| residual offset after power-up, each corner without mismatch | at most 5 mV | 0.22 mV | slow | 4.78 mV | extracted core |
-| comparator offset sigma, 30 samples at tt (project row) | at most 1.5 mV | 0.58 mV | tt | 0.92 mV | schematic |
+| trim range upward, code +31 | at least 25 mV | 39.62 mV | slow | 14.62 mV | extracted core |
+| trim range downward, code -31 | at least 25 mV | 39.60 mV | slow | 14.60 mV | extracted core |
+| worst single trim bit against a fitted LSB, upward and downward (project rows) | at most 10 % | 3.59 %, 3.69 % | fast | 6.3 % | extracted core, block record |
+| worst trim step at a major carry, both signs, against one LSB (project row) | within 0.5 LSB | 0.098 LSB | fast | 0.402 LSB | extracted core, block record |
+| residual offset after calibration, 30 mismatch samples at each corner, comparator offset and decision noise included | at most 5 mV | 2.37 mV | fast sample 25 | 2.63 mV | model |
+| residual offset after power-up, whole circuit with calsar co-simulated, 5 mismatch samples at tt | at most 5 mV | 0.65 mV | tt sample 3 | 4.35 mV | extracted core |
+| residual offset after power-up, each corner without mismatch | at most 5 mV | 1.19 mV | fast | 3.81 mV | extracted core |
+| comparator offset sigma, 30 samples at tt (project row, drawn core) | at most 1.5 mV | 0.52 mV | tt | 0.98 mV | extracted cell |
+| comparator mean offset, the same samples (project row, drawn core) | within +-1 mV | -0.33 mV | tt | 0.67 mV | extracted cell |
 | supply power while filtering | at most 180 uW | 108.2 uW | tt | 71.8 uW | extracted core |
 | 5 kHz gain, model minus transistors | within +-0.3 dB | -0.0079 dB | slow | 0.292 dB | model, extracted core |
-| calibration time from reset release (stretch) | at most 200 cycles | 85 cycles | every corner | 115 cycles | extracted core |
+| calibration time from reset release (stretch) | at most 200 cycles | 89 cycles | every corner | 111 cycles | extracted core |
 | output noise (stretch), an estimate | at most 150 uVrms | 300 uVrms | fast | missed by 150 uVrms | extracted core, estimate |
 | output noise, held at 1.2 times the best figure (project row) | at most 360 uVrms | 300 uVrms | fast | 60 uVrms | extracted core, estimate |
 | calsar bench around the model, failed checks | 0 | 0 | | | model |
 | calsar outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
 | calsar route violations, stock OpenROAD flow | 0 | 0 | | | layout of calsar |
-| calsar worst setup slack, 5 % derate | at least 0 ns | 2998.8 ns at slow, 2999.4 ns at fast | slow | 2998.8 ns | layout of calsar |
-| calsar worst hold slack, 5 % derate | at least 0 ns | 0.391 ns at slow, 0.111 ns at fast | fast | 0.111 ns | layout of calsar |
+| calsar worst setup slack, 5 % derate | at least 0 ns | 2998.9 ns at slow, 2999.4 ns at fast | slow | 2998.9 ns | layout of calsar |
+| calsar worst hold slack, 5 % derate | at least 0 ns | 0.370 ns at slow, 0.125 ns at fast | fast | 0.125 ns | layout of calsar |
 
 ### 5.1 Noise
 
@@ -116,19 +117,20 @@ The rest of the way is set by power. For 150 uVrms at fast with this topology, a
 
 ## 6. Calibration
 
-Reset clears the code and asserts CAL. After 26 cycles for the bias and the integrators to settle, the first decision sets the sign, and bits B4 to B0 follow, each kept only while VOUT stays on the same side of VCM. Each bit waits until its own code step has settled below 0.1 LSB at the slowest corner (14, 12, 11, 10 and 6 cycles). CAL is then released and DONE asserted, 85 cycles after the reset release. The residual is the comparator's offset plus at most one LSB, on the side of the untrimmed offset, moved by the output noise that each decision sees. VCMI's divider has no bypass, and VCMI comes within 0.1 mV of its level 117, 199 and 64 us after a 0.5 us supply ramp at tt, slow and fast, before the first decision at 287 us (hand runs of the decks that `signoff sim signoff/corlap.toml` wrote, with VCMI saved, on 24 December 2026, outside the run of section 5, bias from its schematic).
+Reset clears the code and asserts CAL. After 26 cycles for the bias and the integrators to settle, the first decision sets the sign, and bits B4 to B0 follow, each kept only while VOUT stays on the same side of VCM. Each bit waits until the steps made so far have settled within 0.1 LSB at the slowest corner (14, 12, 11, 10 and 10 cycles). CAL is then released and DONE asserted, 89 cycles after the reset release. The residual is the comparator's offset plus at most one LSB, on the side of the untrimmed offset, moved by the output noise that each decision sees. VCMI's divider has no bypass, and VCMI comes within 0.1 mV of its level 117, 199 and 64 us after a 0.5 us supply ramp at tt, slow and fast, before the first decision at 287 us (hand runs of the decks that `signoff sim signoff/corlap.toml` wrote, with VCMI saved, on 24 December 2026, outside the run of section 5, bias from its schematic).
 
 The calibration figures of the same run are listed below.
 
 | figure | value | source |
 |---|---|---|
-| untrimmed output offset, power-up records at tt over 5 mismatch samples | -6.15 to -0.53 mV | extracted core |
+| untrimmed output offset, power-up records at tt over 5 mismatch samples | -6.24 to -0.58 mV | extracted core |
 | final codes of those records | 0 to +5 | extracted core |
-| trim LSB at VOUT, the full range over 31 | 1.115 to 1.127 mV | extracted core |
-| trim range | +-34.58 mV or more | extracted core |
-| comparator offset sigma | 0.58 mV | schematic |
-| residual over 30 samples with decision noise, mean at tt, slow and fast | 0.64, 0.57 and 0.64 mV | model |
-| cycles from reset release to DONE | 85 | extracted core |
+| trim LSB at VOUT, the full range over 31 | 1.278 to 1.324 mV | extracted core |
+| design trim LSB, the drawn unit (2.15 fF MIM and 0.34 fF of wiring to TOP) | 1.314 mV | design script |
+| trim range | +-39.60 mV or more | extracted core |
+| comparator offset sigma and mean over 30 seeds at tt | 0.52 and -0.33 mV | extracted cell |
+| residual over 30 samples with decision noise, mean at tt, slow and fast | 0.78, 0.58 and 0.70 mV | model |
+| cycles from reset release to DONE | 89 | extracted core |
 
 Each power-up record is read along its own trajectory: every trial bit must step VOUT by its weight within 20 %, every answer must have the sign of VOUT - VCM wherever that exceeds 2 mV, and every keep or drop must follow calsar's rule, or no residual is printed.
 
@@ -139,9 +141,9 @@ The curves below are made by `doc/plots.py` from the run named in section 5.
 | picture | what it shows | source |
 |---|---|---|
 | `response.png` | VOUT/VIN sampled once a period: the design script's response, the fitted model at each corner, and the transistors' 5 kHz gain | design script, model, extracted core |
-| `calibration.png` | VOUT - VCM at the end of phase 1 during the power-up calibration at tt, mismatch sample 3 (untrimmed -3.41 mV, final code +2) | extracted core |
+| `calibration.png` | VOUT - VCM at the end of phase 1 during the power-up calibration at tt, mismatch sample 3 (untrimmed -3.48 mV, final code +2) | extracted core |
 | `noise.png` | the parts of the noise estimate at each corner | extracted core, estimate |
-| `layout_ota.png`, `layout_integ1_sc.png`, `layout_integ2_sc.png`, `layout_integ3_sc.png` | the drawn core | layout |
+| `layout_ota.png`, `layout_integ1_sc.png`, `layout_integ2_sc.png`, `layout_integ3_sc.png`, `layout_trim.png`, `layout_comp.png` | the drawn core | layout |
 
 ![response](response.png)
 
@@ -151,19 +153,34 @@ The curves below are made by `doc/plots.py` from the run named in section 5.
 
 ## 8. Drawn core
 
-The OTA and the three integrators' switched-capacitor networks are drawn by `layout/core.py` with the kit's PCells and checked in the same run.
+Six leaf cells are drawn by `layout/core.py` with the kit's PCells and checked in the same run: the OTA, the three integrators' switched-capacitor networks, the trim array and the comparator. Each is clean in the kit's KLayout DRC, matches in LVS and is extracted for capacitance, and every testbench that holds it simulates its extraction.
 
-| cell | contents | area | DRC | LVS | extracted wiring |
+| cell | contents and matching | area | DRC | LVS | extracted wiring |
 |---|---|---|---|---|---|
 | `ota` | common-centroid input pair, matched mirror, 5.0 pF Miller capacitor, nulling resistor and 4.4 pF bias-line filter | 12797 um2 | clean | match | 183 fF |
 | `integ1_sc` | unit capacitors in common-centroid arrays with dummies, transmission gates, top-plate and input-short switches | 19071 um2 | clean | match | 922 fF |
 | `integ2_sc` | the same for the second integrator | 25392 um2 | clean | match | 739 fF |
 | `integ3_sc` | the same for the third integrator | 23173 um2 | clean | match | 626 fF |
+| `trim` | the 31 units in one 5 x 7 array inside a ring of dummies, B0 at the centre and every other bit in pairs mirrored through it, phase-line and bit switches in rows below | 7412 um2 | clean | match | 526 fF |
+| `comp` | input pair in 16 single fingers in common centroid (A B B A B A A B twice) with dummies at the ends, the two 16 x 16 um sampling capacitors side by side among 10 dummies, latch and SR latch mirrored about the centre line with twin nets on mirrored tracks | 31930 um2 | clean | match | 1048 fF |
 
-The core's own configuration holds each OTA's phase margin on its own network with the drawn OTA, at worst 84.5, 74.8 and 76.2 deg at fast for OTAs 1, 2 and 3, and a via left out between the OUT metal and the integrating capacitor of `integ1_sc` fails its LVS.
+The core's own configuration, `signoff/core.toml`, holds one row or more on each cell. Its figures from the same run are listed below.
 
-![ota](layout_ota.png) ![integ1_sc](layout_integ1_sc.png) ![integ2_sc](layout_integ2_sc.png) ![integ3_sc](layout_integ3_sc.png)
+| row | cell | limit | worst | where |
+|---|---|---|---|---|
+| pm_ota1 | `ota` with `integ1_sc` | at least 60 deg | 84.5 deg | fast |
+| pm_ota2 | `ota` with `integ2_sc` | at least 60 deg | 74.8 deg | fast |
+| pm_ota3 | `ota` with `integ3_sc` | at least 60 deg | 76.1 deg | fast |
+| trim_carry_cell | `trim`, step at every major carry of both signs from a charge bench on the array | within 0.5 LSB | 0.104 LSB | fast |
+| comp_sigma | `comp`, offset sigma over 30 seeds | at most 1.5 mV | 0.520 mV | tt |
+| comp_mean | `comp`, mean offset over the same seeds | within +-1 mV | -0.333 mV | tt |
+| comp_decide | `comp`, decision time at 0.1 mV overdrive | at most 200 ns | 180 ns | slow |
+| comp_kick | `comp`, kickback on the differential input | at most 0.2 mV | 0.179 mV | fast |
+
+The trim array's charge bench reads an LSB of 2.49 fF at tt (2.29 and 2.69 fF at fast and slow), against 2.15 fF for the unit MIM alone, because every unit's bottom-plate wiring couples 0.34 fF to TOP. The coupling is the same for every unit within 0.01 fF except B1's, which carries 0.17 fF more and sets the worst step (code 7 to 8), in the array's extraction by `signoff extract signoff/core.toml trim` on 24 December 2026. The design script takes this wiring into the unit, so the design LSB is 1.314 mV. On its schematic the comparator reads a sigma of 0.583 mV and a mean of -0.107 mV over the same seeds (`signoff sim signoff/core.toml comp_offset --corner tt --schematic`, 24 December 2026), so layout adds -0.23 mV of mean offset. Its decision takes 114 ns at tt and 180 ns at slow, against 55 and 71 ns on the schematic in hand runs of the comparator bench the same day, because of the wiring of the delay chain and the latch nodes. The latch is reset 260 to 300 ns after the delayed clock. Two planted layout faults are caught in the same run: a via left out between the OUT metal and the integrating capacitor of `integ1_sc` fails its LVS, and a leftover dp track under the comparator's sampling capacitors, which LVS passes, moves the mean offset to -3.61 mV and fails comp_mean.
+
+![ota](layout_ota.png) ![integ1_sc](layout_integ1_sc.png) ![integ2_sc](layout_integ2_sc.png) ![integ3_sc](layout_integ3_sc.png) ![trim](layout_trim.png) ![comp](layout_comp.png)
 
 ## 9. Scope of the figures
 
-The wires that join each OTA to its network inside the three integrators are not extracted. The bias block, the clock generator, the trim array, the comparator and the switches outside the networks are simulated from their schematics with estimated wire loads (5 fF on each inner net, 20 fF on each net between blocks). The noise figure is an estimate. The model takes no capacitor mismatch, and its comparator is that of the comparator testbench at the same sample. At each decision the model adds a seeded Gaussian sample of the same corner's noise estimate to VOUT, sized by its own .noise deck. The power-up records carry no noise. The calibration over 300 mismatch samples and the crossings of the corners are recorded outside CI, in `doc/records.md` and `doc/crossings.md`.
+The six drawn cells are simulated from their extraction, capacitance only. The bias block with its VCMI buffer and the clock generator are still simulated from their schematics with estimated wire loads (5 fF on each inner net). The joins between cells are not extracted: the wires that join each OTA to its network inside the three integrators, and every net between blocks at the top level, which carries an estimated 20 fF. The noise figure is an estimate. The model takes no capacitor mismatch, and its comparator is that of the comparator testbench at the same sample. At each decision the model adds a seeded Gaussian sample of the same corner's noise estimate to VOUT, sized by its own .noise deck. The power-up records carry no noise. The calibration over 300 mismatch samples and the crossings of the corners are recorded outside CI, in `doc/records.md` and `doc/crossings.md`.
