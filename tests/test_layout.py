@@ -85,9 +85,16 @@ def schematic_devices(name):
     return found
 
 
-def test_comp_devices_follow_the_schematic():
-    drawn = {name: device[:4] for name, device in core.COMP_DEVICES.items()}
-    assert drawn == schematic_devices("comp")
+@pytest.mark.parametrize("name, table", [("comp", core.COMP_DEVICES), ("trim", core.TRIM_DEVICES)])
+def test_devices_follow_the_schematic(name, table):
+    drawn = {device: terms[:4] for device, terms in table.items()}
+    assert drawn == schematic_devices(name)
+
+
+def test_trim_units_follow_the_design():
+    text = (ROOT / "design" / "filter.toml").read_text()
+    side = float(next(line.split("=")[1] for line in text.splitlines() if line.startswith("unit_side_um")))
+    assert core.TRIM_UNIT == (side, side)
 
 
 def test_comp_nets_have_spines_and_nested_twins():

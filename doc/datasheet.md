@@ -177,7 +177,7 @@ The core's own configuration, `signoff/core.toml`, holds one row or more on each
 | comp_decide | `comp`, decision time at 0.1 mV overdrive | at most 200 ns | 180 ns | slow |
 | comp_kick | `comp`, kickback on the differential input | at most 0.2 mV | 0.179 mV | fast |
 
-The trim array's charge bench reads an LSB of 2.49 fF at tt (2.29 and 2.69 fF at fast and slow), against 2.15 fF for the unit MIM alone, because every unit's bottom-plate wiring couples 0.34 fF to TOP. The coupling is the same for every unit within 0.01 fF except B1's, which carries 0.17 fF more and sets the worst step (code 7 to 8), in the array's extraction by `signoff extract signoff/core.toml trim` on 24 December 2026. The design script takes this wiring into the unit, so the design LSB is 1.314 mV. On its schematic the comparator reads a sigma of 0.583 mV and a mean of -0.107 mV over the same seeds (`signoff sim signoff/core.toml comp_offset --corner tt --schematic`, 24 December 2026), so layout adds -0.23 mV of mean offset. Its decision takes 114 ns at tt and 180 ns at slow, against 55 and 71 ns on the schematic in hand runs of the comparator bench the same day, because of the wiring of the delay chain and the latch nodes. The latch is reset 260 to 300 ns after the delayed clock. Two planted layout faults are caught in the same run: a via left out between the OUT metal and the integrating capacitor of `integ1_sc` fails its LVS, and a leftover dp track under the comparator's sampling capacitors, which LVS passes, moves the mean offset to -3.61 mV and fails comp_mean.
+The trim array's charge bench reads an LSB of 2.49 fF at tt (2.29 and 2.69 fF at fast and slow), against 2.15 fF for the unit MIM alone, because every unit's bottom-plate wiring couples 0.34 fF to TOP. The coupling lies between 0.32 and 0.34 fF a unit for every bit except B1, whose two units carry 0.17 fF more between them, which sets the worst step (code 7 to 8). These figures come from the array's extraction by `signoff extract signoff/core.toml trim` on 24 December 2026. The design script takes this wiring into the unit, so the design LSB is 1.314 mV. On its schematic the comparator reads a sigma of 0.583 mV and a mean of -0.107 mV over the same seeds (`signoff sim signoff/core.toml comp_offset --corner tt --schematic`, 24 December 2026), so layout adds -0.23 mV of mean offset. Its decision takes 114 ns at tt and 180 ns at slow, against 55 and 71 ns on the schematic in hand runs of the comparator bench the same day, because of the wiring of the delay chain and the latch nodes. The latch is reset 260 to 300 ns after the delayed clock. Two planted layout faults are caught in the same run: a via left out between the OUT metal and the integrating capacitor of `integ1_sc` fails its LVS, and a leftover dp track under the comparator's sampling capacitors, which LVS passes, moves the mean offset to -3.61 mV and fails comp_mean.
 
 ![ota](layout_ota.png) ![integ1_sc](layout_integ1_sc.png) ![integ2_sc](layout_integ2_sc.png) ![integ3_sc](layout_integ3_sc.png) ![trim](layout_trim.png) ![comp](layout_comp.png)
 
