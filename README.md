@@ -100,7 +100,7 @@ The records are sized to what their figures need. The table below gives each tes
 | stab (core) | each OTA on its extracted network, AC | 3 | | | | 1.0 |
 | make check, measured CPU time | | | | | | 168.3 |
 
-`make check` took 1434 s of wall time and 9925 s user plus 170 s system CPU time, 168.3 CPU-minutes, within the 200 that keep CI within 120 minutes on 2 cores. The runs' wall times add to 166.2 minutes. The extracted trim array and comparator made each whole-filter record 15 to 42 % slower a period than in the run of commit 12fbf69, which took 133.3 CPU-minutes in 1068 s. The power-up records also run four periods longer, since calsar now waits ten cycles before its B0 decision, and the drawn core's configuration adds the comparator's and the trim array's own benches (10.9 minutes). The last `bash .ci/run`, on a clean clone of commit 9c3e99c (documents and curves from the run above), ended in SIGNOFF PASS for both configurations with make check at 1411 s of wall time and 9777 s user plus 158 s system CPU time, 165.6 CPU-minutes. The run of commit 51e416f, before the records were sized, took 254.5 CPU-minutes.
+`make check` took 1434 s of wall time and 9925 s user plus 170 s system CPU time, 168.3 CPU-minutes, within the 200 that keep CI within 120 minutes on 2 cores. The runs' wall times add to 166.2 minutes. The extracted trim array and comparator made each whole-filter record 15 to 42 % slower a period than in the run of commit 12fbf69, which took 133.3 CPU-minutes in 1068 s. The power-up records also run four periods longer, since calsar now waits ten cycles before its B0 decision, and the drawn core's configuration adds the comparator's and the trim array's own benches (10.9 minutes). A `bash .ci/run` on a clean clone of commit 9c3e99c (documents and curves from the run above) ended in SIGNOFF PASS for both configurations with make check at 1411 s of wall time and 9777 s user plus 158 s system CPU time, 165.6 CPU-minutes. The last one, on commit b6a475b (two tests and wording), also ended in SIGNOFF PASS for both, with make check at 1632 s of wall time and 10593 s user plus 166 s system CPU time, 179.3 CPU-minutes, the same work on the same machine. The spread between these runs shows how close the check now stands to the 200-minute bound. The run of commit 51e416f, before the records were sized, took 254.5 CPU-minutes.
 
 The saving against 51e416f came from the changes below, recorded in `doc/failures.md`. The trim array switches two phase lines and holds each bit with a static gate, 37 transistors in place of 80, and its zero bits stay on VSS without switching. The tones deck cut to 15 periods at tt took 27.6 s of CPU against 35.8 s with the earlier array, side by side on one machine, 23 % less. The trim record keeps code zero and the full range of each sign (90 periods in place of 258), and the single bits come from `trimbits` instead. The power-up records, eight of them by the locked rows, stay at trtol 1, since ngspice sets it for XSPICE devices and putting it back stopped records (entries 30, 37 and 47). Both tone records run at a slightly damped trapezoidal rule (xmu 0.4), after stops at fast (entries 51 and 57).
 
